@@ -1,0 +1,52 @@
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from quill_sizer import block as blocks
+from quill_sizer import symbolic
+
+
+def derive(arguments):
+    print(symbolic.report())
+
+
+def layout(arguments):
+    block = blocks.load(arguments.block)
+    generator = importlib.import_module(f"quill_sizer.layout.{block.top}")
+    gds = Path(arguments.output or f"build/gds/{block.top}.gds")
+    gds.parent.mkdir(parents=True, exist_ok=True)
+
+    # Write beside the target and rename, so that a failed build leaves no layout behind
+    partial = gds.with_suffix(".partial.gds")
+    try:
+        generator.build(block.netlist, partial)
+        partial.replace(gds)
+    finally:
+        partial.unlink(missing_ok=True)
+    print(f"{block.top}: {gds}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="quill-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("derive", help="derive the AVC equations in sympy")
+    command.set_defaults(run=derive)
+
+    command = commands.add_parser("layout", help="draw a block's layout from its netlist")
+    command.add_argument("block")
+    command.add_argument("--output")
+    command.set_defaults(run=layout)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (blocks.BlockError, ValueError) as error:
+        print("quill-sizer: " + " ".join(str(error).split()), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+kit = "sky130"
+top = "detector"
+netlist = "netlists/absent.spice"
+limits = "signoff/detector.limits.toml"

@@ -1,0 +1,3 @@
+kit = "sky130"
+top = "detector
+netlist = "netlists/detector.spice"

@@ -1,0 +1,3 @@
+kit = "sky130"
+top = "detector"
+limits = "signoff/detector.limits.toml"

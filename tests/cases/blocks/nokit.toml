@@ -1,0 +1,4 @@
+kit = "nokit"
+top = "detector"
+netlist = "netlists/detector.spice"
+limits = "signoff/detector.limits.toml"

@@ -1,0 +1,3 @@
+.subckt one a b
+xr1 = = w
+.ends

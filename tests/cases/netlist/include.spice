@@ -1,0 +1,3 @@
+.include other.spice
+.subckt one a b
+.ends

@@ -1,0 +1,3 @@
++ w=1
+.subckt one a b
+.ends

@@ -1,0 +1,87 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from quill_sizer import cli
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "blocks"
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    for folder in ("blocks", "netlists", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    for case in CASES.glob("*.toml"):
+        shutil.copy(case, tmp_path / "blocks" / case.name)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def files(root):
+    return sorted(str(path.relative_to(root)) for path in root.rglob("*"))
+
+
+def fails_cleanly(project, capsys, argv, words):
+    before = files(project)
+    assert cli.main(argv) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("quill-sizer: ")
+    for word in words:
+        assert word in error
+    assert files(project) == before
+
+
+# BAD BLOCK FILES
+def test_missing_block_file(project, capsys):
+    fails_cleanly(project, capsys, ["layout", "absent"], ["no block file", "absent.toml"])
+
+
+def test_garbled_block_file(project, capsys):
+    fails_cleanly(project, capsys, ["layout", "garbled"], ["garbled.toml", "line 2"])
+
+
+def test_unknown_kit(project, capsys):
+    fails_cleanly(project, capsys, ["layout", "nokit"], ["kit 'nokit' is not known"])
+
+
+def test_missing_key(project, capsys):
+    fails_cleanly(project, capsys, ["layout", "missing_netlist_key"], ["missing key 'netlist'"])
+
+
+def test_unknown_key(project, capsys):
+    fails_cleanly(project, capsys, ["layout", "unknown_key"], ["unknown key 'corner'"])
+
+
+def test_absent_netlist(project, capsys):
+    fails_cleanly(project, capsys, ["layout", "absent_netlist"], ["netlists/absent.spice"])
+
+
+def test_kit_not_installed(project, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(project / "nowhere"))
+    fails_cleanly(project, capsys, ["layout", "detector"], ["kit 'sky130' is not installed"])
+
+
+def test_limits_of_another_kit(project, capsys):
+    limits = project / "signoff" / "detector.limits.toml"
+    limits.write_text(limits.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    fails_cleanly(project, capsys, ["layout", "detector"], ["limits file's kit 'nokit'"])
+
+
+def test_garbled_netlist_leaves_no_layout(project, capsys):
+    netlist = project / "netlists" / "detector.spice"
+    netlist.write_text(netlist.read_text().replace("w=0.5 l=1.48 m=4", "w=0.5 l=1.48q m=4"))
+    fails_cleanly(project, capsys, ["layout", "detector"], ["detector.spice"])
+
+
+# GOOD BLOCK FILE
+def test_layout_of_detector(project, capsys):
+    assert cli.main(["layout", "detector"]) == 0
+    assert (project / "build" / "gds" / "detector.gds").stat().st_size > 0
+    assert not list((project / "build" / "gds").glob("*.partial.gds"))
+
+
+def test_derive_reports_the_difference(capsys):
+    assert cli.main(["derive"]) == 0
+    assert "2 times the derived one" in capsys.readouterr().out
