@@ -1,0 +1,54 @@
+# quill-sizer
+
+quill-sizer is a gm/ID sizing tool for analog blocks on sky130. It builds
+its own lookup tables from ngspice, sizes each block, records where it put
+each device and why, and checks every prediction against ngspice. We prove
+it on a resonant-sensor readout at 1.2 V: a 4:1 mux with pad protection
+ahead of a detector (amplitude-to-voltage converter, peak detector and
+bias).
+
+The detector's amplitude-to-voltage converter and its bias are built so
+far, from a hand-sized netlist, with a layout generated from that netlist.
+What is not built or not met yet is listed in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up:
+
+```
+make          # main job: the detector's layout and its sign-off run
+make test     # the tests
+```
+
+`make` creates a Python environment in `.venv`, draws the detector's
+layout into `build/gds/`, and runs `signoff run signoff/detector.toml`.
+
+## Tools the project needs
+
+The machine provides ngspice, Magic, Netgen, KLayout and the sky130A PDK
+under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` runs the
+kit's DRC, Magic's extraction, Netgen's LVS and our benches on the
+extracted netlists at every corner. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| quill_sizer/ | the tool: symbolic derivation, corners, netlist reader, layout |
+| blocks/ | one file for each block: kit, top cell, netlist and limits |
+| netlists/ | the detector's netlist, hand-sized for now |
+| benches/ | ngspice decks that signoff runs |
+| cells/primitives/ | schematics of the device primitives' test cells |
+| signoff/ | sign-off configurations, the copied limits and the pending list |
+| studies/ | design studies run outside CI |
+| tests/ | pytest suite, planted faults and test inputs |
+| doc/ | design notes and the design review table |
+
+## Commands
+
+```
+quill-sizer derive             # the AVC equations derived in sympy
+quill-sizer layout detector    # draw build/gds/detector.gds from the netlist
+```
