@@ -34,6 +34,10 @@ MOS_REQUESTS = [
     ("pfet_01v8_lvt", 0.42, 0.35, 1, 0),
     ("pfet_01v8_lvt", 0.42, 4.0, 1, 0),
     ("pfet_01v8_lvt", 1.0, 8.0, 2, 1),
+    ("pfet_01v8_lvt", 0.42, 20.0, 1, 0),
+    ("nfet_01v8_lvt", 0.5, 1.48, 2, (1, 0)),
+    ("nfet_01v8_lvt", 0.5, 1.48, 3, (0, 1)),
+    ("pfet_01v8_lvt", 0.42, 8.0, 5, (0, 2)),
 ]
 
 
@@ -43,7 +47,7 @@ def test_mos_gates_are_drawn_as_requested(kind, w, l, fingers, dummies):
     device = primitives.mos(layout, kind, w, l, fingers, dummies)
     gates = drawn(layout, device.cell, "poly") & drawn(layout, device.cell, "diff")
     shapes = list(gates.each())
-    assert len(shapes) == fingers + 2 * dummies
+    assert len(shapes) == fingers + (sum(dummies) if isinstance(dummies, tuple) else 2 * dummies)
     for shape in shapes:
         assert shape.is_box()
         assert shape.bbox().width() == nm(l)
@@ -79,6 +83,49 @@ def test_xhigh_po_bodies_are_drawn_as_requested(w, l, legs):
     assert all(contact.width() == 190 for contact in contacts)
 
 
+SNAKES = [(0.35, 135.6, 7), (0.35, 20.0, 2), (0.35, 270.0, 14), (0.69, 40.0, 4), (0.35, 57.4, 3)]
+
+
+def magic_length(body, width):
+    # Magic's length of a bent body: its area over w, less half a square for
+    # every turn of the current (two for each U-turn).
+    polygon = next(body.each())
+    turns = (polygon.num_points() - 4) // 2
+    return body.area() / width - (1 - primitives.CORNER_CHOP) * width * turns
+
+
+@pytest.mark.parametrize("w, l, legs", SNAKES)
+def test_snake_is_one_body_with_two_heads(w, l, legs):
+    layout = new_layout()
+    device = primitives.xhigh_po(layout, w, l, legs, snake=True)
+    body = drawn(layout, device.cell, "poly_res")
+    assert body.count() == 1
+    poly = drawn(layout, device.cell, "poly")
+    assert poly.count() == 1
+    assert (body - poly).is_empty()
+    assert abs(magic_length(body, nm(w)) - nm(l)) <= 1
+    assert next(body.each()).num_points() == 4 + 4 * (legs - 1)
+    assert body.bbox().width() == (legs - 1) * (nm(w) + primitives.SNAKE_SPACE) + nm(w)
+    contacts = [shape.bbox() for shape in drawn(layout, device.cell, "licon").each()
+                if shape.bbox().height() == 2000]
+    assert len(contacts) == 2
+    assert all(contact.width() == 190 for contact in contacts)
+    heads = poly - body
+    assert heads.count() == 2
+    _, first = device.pins["r0"][0]
+    _, last = device.pins["r1"][0]
+    assert first.left == 0 and last.right == body.bbox().right
+    assert (last.bottom > 0) == (legs % 2 == 1)
+
+
+@pytest.mark.parametrize("w, l, legs", SNAKES)
+def test_snake_legs_give_the_length_back(w, l, legs):
+    height, extra = primitives.snake_legs(w, l, legs)
+    corner = (1 - primitives.CORNER_CHOP) * 2 * nm(w)
+    assert legs * height + extra + (legs - 1) * (primitives.SNAKE_SPACE - corner) == nm(l)
+    assert 0 <= extra < 5 * legs and height % 5 == 0 and extra % 5 == 0
+
+
 def test_tap_and_via_stack_fill_the_box():
     layout = new_layout()
     base = primitives.tap(layout, "ntap", 1.5, 0.6)
@@ -99,6 +146,8 @@ def all_requests(layout):
         (primitives.mos(layout, "pfet_01v8_lvt", 0.42, 4.0, 1), {"d", "g", "s", "b"}),
         (primitives.mim_cap(layout, 20.0, 20.0), {"c0", "c1"}),
         (primitives.xhigh_po(layout, 0.35, 20.0, 4), {"r0", "r1", "sub"}),
+        (primitives.xhigh_po(layout, 0.35, 57.4, 3, snake=True), {"r0", "r1", "sub"}),
+        (primitives.xhigh_po(layout, 0.35, 40.0, 4, snake=True), {"r0", "r1", "sub"}),
         (primitives.tap(layout, "ptap", 2.0, 2.0, top="li1"), {"b"}),
         (primitives.tap(layout, "ntap", 1.0, 0.5), {"b"}),
         (primitives.via_stack(layout, "li1", "met4", 2.0, 2.0), {"net"}),
@@ -156,7 +205,7 @@ PAST_LIMITS = [
     (lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.415, 1.0), "below the limit of 0.42 um"),
     (lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 1.005, 1.0), "above the limit of 1 um"),
     (lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.5, 0.345), "below the limit of 0.35 um"),
-    (lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.5, 8.005), "above the limit of 8 um"),
+    (lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.5, 20.005), "above the limit of 20 um"),
     (lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 1.0, fingers=0), "below the limit of 1"),
     (lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 1.0, fingers=17), "above the limit of 16"),
     (lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 1.0, dummies=3), "above the limit of 2"),
@@ -166,6 +215,10 @@ PAST_LIMITS = [
     (lambda layout: primitives.xhigh_po(layout, 0.35, 60.005), "above the limit of 60 um"),
     (lambda layout: primitives.xhigh_po(layout, 0.355, 10.0), "not a kit width"),
     (lambda layout: primitives.xhigh_po(layout, 0.35, 10.0, legs=17), "above the limit of 16"),
+    (lambda layout: primitives.xhigh_po(layout, 0.35, 40.0, legs=1, snake=True), "below the limit of 2"),
+    (lambda layout: primitives.xhigh_po(layout, 0.35, 400.0, legs=33, snake=True), "above the limit of 32"),
+    (lambda layout: primitives.xhigh_po(layout, 0.35, 4.145, legs=2, snake=True), "below the limit of 2 um"),
+    (lambda layout: primitives.xhigh_po(layout, 0.35, 120.16, legs=2, snake=True), "above the limit of 60 um"),
     (lambda layout: primitives.tap(layout, "ptap", 0.405, 1.0), "below the limit of 0.41 um"),
     (lambda layout: primitives.tap(layout, "ntap", 1.0, 0.285), "below the limit of 0.29 um"),
     (lambda layout: primitives.via_stack(layout, "met2", "met4", 0.375, 1.0), "below the limit of 0.38 um"),
@@ -184,6 +237,10 @@ AT_LIMITS = [
     lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 2.0, 4.0, fingers=16, dummies=2),
     lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.42, 0.35),
     lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 1.0, 8.0),
+    lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.42, 20.0),
+    lambda layout: primitives.xhigh_po(layout, 0.35, 4.15, legs=2, snake=True),
+    lambda layout: primitives.xhigh_po(layout, 0.35, 120.15, legs=2, snake=True),
+    lambda layout: primitives.xhigh_po(layout, 0.35, 1920.0, legs=32, snake=True),
     lambda layout: primitives.mim_cap(layout, 5.0, 30.0),
     lambda layout: primitives.xhigh_po(layout, 0.69, 2.0, legs=1),
     lambda layout: primitives.xhigh_po(layout, 0.35, 60.0, legs=16),
@@ -209,9 +266,13 @@ GARBLED = [
     lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.0012),
     lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.0, fingers=2.0),
     lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.0, fingers=None),
+    lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.0, dummies=(1, 3)),
+    lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.0, dummies=(1.0, 0)),
     lambda layout: primitives.mos(layout, "nfet_nokit", 0.5, 1.0),
     lambda layout: primitives.mim_cap(layout, 10.0, -10.0),
     lambda layout: primitives.xhigh_po(layout, 0.35, None),
+    lambda layout: primitives.xhigh_po(layout, 0.35, 40.0, legs=2.0, snake=True),
+    lambda layout: primitives.xhigh_po(layout, 0.36, 40.0, legs=2, snake=True),
     lambda layout: primitives.tap(layout, "xtap", 1.0, 1.0),
     lambda layout: primitives.tap(layout, "ptap", 1.0, 1.0, top="met2"),
     lambda layout: primitives.via_stack(layout, "met4", "met1", 1.0, 1.0),

@@ -3,51 +3,48 @@ from pathlib import Path
 
 import klayout.db as db
 
-from quill_sizer.layout import primitives
+from quill_sizer.layout import layers, primitives
 
 DEFAULT_OUTDIR = "build/gds/primitives"
 
 
-def _nfet_w0p5_l1_nf4_dummy(layout):
-    return [primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.0, fingers=4, dummies=1)]
+def _alone(request):
+    def draw(layout, top):
+        device = request(layout)
+        top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans()))
+        return device.pins
+    return draw
 
 
-def _nfet_w1_l2_nf8(layout):
-    return [primitives.mos(layout, "nfet_01v8_lvt", 1.0, 2.0, fingers=8)]
-
-
-def _pfet_w0p42_l4_nf1(layout):
-    return [primitives.mos(layout, "pfet_01v8_lvt", 0.42, 4.0, fingers=1)]
-
-
-def _mim_w20_l20(layout):
-    return [primitives.mim_cap(layout, 20.0, 20.0)]
-
-
-def _xhigh_w0p35_l20(layout):
-    return [primitives.xhigh_po(layout, 0.35, 20.0)]
-
-
-def _xhigh_w0p35_l20_x4(layout):
-    return [primitives.xhigh_po(layout, 0.35, 20.0, legs=4)]
-
-
-def _ptap_stack_li_met4(layout):
+def _nfet_stack_li_met4(layout, top):
+    # The body is brought up to met4 through a li1 tap beside the transistor
+    # and a met1 strap from the transistor's own tap strip.
+    fet = primitives.mos(layout, "nfet_01v8_lvt", 1.0, 1.0, fingers=2)
     base = primitives.tap(layout, "ptap", 2.0, 2.0, top="li1")
     stack = primitives.via_stack(layout, "li1", "met4", 2.0, 2.0)
-    stack.pins = {"sub": stack.pins["net"]}
-    return [base, stack]
+    _, body = fet.pins["b"][0]
+    x = fet.box.right + round(primitives.spacing(fet, base) * 1000) - base.box.left
+    place = db.Trans(x, body.bottom)
+    for device, trans in ((fet, db.Trans()), (base, place), (stack, place)):
+        top.insert(db.CellInstArray(device.cell.cell_index(), trans))
+    top.shapes(layers.index(layout, "met1")).insert(db.Box(body.left, body.bottom, x + 500, body.top))
+    pins = dict(fet.pins)
+    pins["b"] = [(layer, box.transformed(place)) for layer, box in stack.pins["net"]]
+    return pins
 
 
-# Test cells, whose last device gives the ports
 CELLS = {
-    "prim_nfet_w0p5_l1_nf4_dummy": _nfet_w0p5_l1_nf4_dummy,
-    "prim_nfet_w1_l2_nf8": _nfet_w1_l2_nf8,
-    "prim_pfet_w0p42_l4_nf1": _pfet_w0p42_l4_nf1,
-    "prim_mim_w20_l20": _mim_w20_l20,
-    "prim_xhigh_w0p35_l20": _xhigh_w0p35_l20,
-    "prim_xhigh_w0p35_l20_x4": _xhigh_w0p35_l20_x4,
-    "prim_ptap_stack_li_met4": _ptap_stack_li_met4,
+    "prim_nfet_w0p5_l1_nf4_dummy": _alone(lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.0, 4, 1)),
+    "prim_nfet_w1_l2_nf8": _alone(lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 2.0, 8)),
+    "prim_nfet_w0p5_l1p48_nf3_dummy01": _alone(
+        lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.48, 3, (0, 1))),
+    "prim_pfet_w0p42_l4_nf1": _alone(lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.42, 4.0, 1)),
+    "prim_pfet_w0p42_l20_nf1": _alone(lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.42, 20.0, 1)),
+    "prim_mim_w20_l20": _alone(lambda layout: primitives.mim_cap(layout, 20.0, 20.0)),
+    "prim_xhigh_w0p35_l20": _alone(lambda layout: primitives.xhigh_po(layout, 0.35, 20.0)),
+    "prim_xhigh_w0p35_l20_x4": _alone(lambda layout: primitives.xhigh_po(layout, 0.35, 20.0, legs=4)),
+    "prim_xhigh_w0p35_l135p6_snake": _alone(lambda layout: primitives.xhigh_po(layout, 0.35, 135.6, 7, snake=True)),
+    "prim_nfet_stack_li_met4": _nfet_stack_li_met4,
 }
 
 
@@ -55,10 +52,8 @@ def build(name):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
-    devices = CELLS[name](layout)
-    for device in devices:
-        top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans()))
-    primitives.label(layout, top, devices[-1].pins)
+    pins = CELLS[name](layout, top)
+    primitives.label(layout, top, pins)
     return layout
 
 

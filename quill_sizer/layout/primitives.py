@@ -10,7 +10,7 @@ GRID = 5
 # SIZE LIMITS (nm)
 MOS_LIMITS = {
     "nfet_01v8_lvt": {"w": (420, 2000), "l": (500, 4000)},
-    "pfet_01v8_lvt": {"w": (420, 1000), "l": (350, 8000)},
+    "pfet_01v8_lvt": {"w": (420, 1000), "l": (350, 20000)},
 }
 FINGER_LIMITS = (1, 16)
 DUMMY_LIMITS = (0, 2)
@@ -21,6 +21,12 @@ MIM_LIMITS = (5000, 30000)
 XHIGH_WIDTHS = (350, 690)
 XHIGH_LENGTH_LIMITS = (2000, 60000)
 LEG_LIMITS = (1, 16)
+SNAKE_LEG_LIMITS = (2, 32)
+SNAKE_SPACE = 500
+
+# Magic counts each inner corner square of a bent xhigh_po body as half a
+# square, which is its corner chop for uhrpoly.
+CORNER_CHOP = 0.5
 
 TAP_KINDS = ("ptap", "ntap")
 TAP_MINIMUM = (410, 290)
@@ -207,25 +213,30 @@ def mos(layout, device, w, l, fingers=1, dummies=0):
     _within(width, "w", MOS_LIMITS[kind]["w"], kind)
     _within(length, "l", MOS_LIMITS[kind]["l"], kind)
     fingers = _count(fingers, "fingers", FINGER_LIMITS)
-    dummies = _count(dummies, "dummies", DUMMY_LIMITS)
+    if isinstance(dummies, (tuple, list)) and len(dummies) == 2:
+        left, right = (_count(count, "dummies", DUMMY_LIMITS) for count in dummies)
+    else:
+        left = right = _count(dummies, "dummies", DUMMY_LIMITS)
     p_type = kind.startswith("pfet")
 
     name = f"{kind}_w{_size_tag(width)}_l{_size_tag(length)}_nf{fingers}"
-    if dummies:
-        name += f"_dummy{dummies}"
+    if left == right and left:
+        name += f"_dummy{left}"
+    elif left != right:
+        name += f"_dummy{left}{right}"
     cell, draw = _open(layout, name)
     canvas = _Canvas(layout, cell, draw)
 
     # Gates and diffusion strips, left to right
-    gates = fingers + 2 * dummies
-    real = range(dummies, dummies + fingers)
+    gates = left + fingers + right
+    real = range(left, left + fingers)
     gate_x = [290 + k * (length + 280) for k in range(gates)]
     diff_right = gate_x[-1] + length + 290
     strip_x = [gate_x[0] - 140] + [x + length + 140 for x in gate_x]
 
     def strip_net(strip):
-        strip = min(max(strip, dummies), dummies + fingers)
-        return "s" if (strip - dummies) % 2 == 0 else "d"
+        strip = min(max(strip, left), left + fingers)
+        return "s" if (strip - left) % 2 == 0 else "d"
 
     canvas.box("diff", 0, 0, diff_right, width)
     implant, tap_implant = ("psdm", "nsdm") if p_type else ("nsdm", "psdm")
@@ -291,9 +302,9 @@ def mos(layout, device, w, l, fingers=1, dummies=0):
     # source bus or, on a drain end, through a met2 strap to the drain bus.
     dummy_high = -300
     dummy_low = dummy_high - 170
-    poly_bottom = dummy_low - 50 if dummies else -130
+    poly_bottom = dummy_low - 50 if left + right else -130
     dummy_gates = [k for k in range(gates) if k not in real]
-    for side in (dummy_gates[:dummies], dummy_gates[dummies:]):
+    for side in (dummy_gates[:left], dummy_gates[left:]):
         if not side:
             continue
         contacts = []
@@ -313,7 +324,7 @@ def mos(layout, device, w, l, fingers=1, dummies=0):
 
     # Body tap strip
     tap_centre = min(source_bottom - 285, poly_bottom - 220)
-    if dummies:
+    if left + right:
         tap_centre = min(tap_centre, dummy_low - 415)
     tap_centre = _snap_down(tap_centre)
     body_bus = canvas.tap_strip(0, diff_right, tap_centre)
@@ -327,7 +338,7 @@ def mos(layout, device, w, l, fingers=1, dummies=0):
         "s": [("met1", source_bus)],
         "b": [("met1", body_bus)],
     }
-    params = {"w": width / 1000, "l": length / 1000, "fingers": fingers, "dummies": dummies}
+    params = {"w": width / 1000, "l": length / 1000, "fingers": fingers, "dummies": (left, right)}
     return Device(cell, pins, kind, params)
 
 
@@ -358,13 +369,68 @@ def mim_cap(layout, w, l):
 
 # XHIGH_PO RESISTOR
 
-def xhigh_po(layout, w, l, legs=1):
+# Each head holds one 0.19 by 2 um contact that butts the resistor body.
+# Magic extracts l as the length of the poly_res marker, which ends at the
+# contacts.
+HEAD = 2080
+
+
+def _head(canvas, x0, width, edge, outward):
+    low, high = (edge - HEAD, edge) if outward < 0 else (edge, edge + HEAD)
+    cut_x = _snap_down((width - 190) // 2)
+    mcon_x = _snap_down((width - 170) // 2)
+    canvas.box("poly", x0, low, x0 + width, high)
+    if outward < 0:
+        canvas.box("licon", x0 + cut_x, edge - 2000, x0 + cut_x + 190, edge)
+        pad_low, pad_high = low, edge + 80
+    else:
+        canvas.box("licon", x0 + cut_x, edge, x0 + cut_x + 190, edge + 2000)
+        pad_low, pad_high = edge - 80, high
+    canvas.box("li1", x0, pad_low, x0 + width, pad_high)
+    for y in _cuts(pad_low + 60, pad_high - 60, 170, 190):
+        canvas.box("mcon", x0 + mcon_x, y, x0 + mcon_x + 170, y + 170)
+    return canvas.box("met1", x0, pad_low, x0 + width, pad_high)
+
+
+def _resistor_surround(canvas, right_edge, bottom, top):
+    urpm_x0, urpm_x1 = _grown(-200, right_edge + 200, 1270)
+    canvas.box("urpm", urpm_x0, bottom - 200, urpm_x1, top + 200)
+    canvas.box("psdm", -110, bottom - 110, right_edge + 110, top + 110)
+    canvas.box("npc", -95, bottom - 95, right_edge + 95, top + 95)
+
+    # Substrate tap below the heads
+    tap_centre = bottom - 865
+    sub_bus = canvas.tap_strip(urpm_x0, urpm_x1, tap_centre)
+    canvas.box("psdm", urpm_x0 - 125, tap_centre - 290, urpm_x1 + 125, tap_centre + 290)
+    return sub_bus
+
+
+def snake_legs(w, l, legs):
+    """Leg height and first-leg extension (nm) that give a snake Magic's length l."""
+    width = _size_nm(w, "w")
+    length = _size_nm(l, "l")
+    legs = _count(legs, "legs", SNAKE_LEG_LIMITS)
+    return _snake_legs(width, length, legs)
+
+
+def _snake_legs(width, length, legs):
+    # Magic's length of a snake of legs h high is N h + (N - 1)(s - 2 w + 2 chop w).
+    corner = round((2 - 2 * CORNER_CHOP) * width)
+    body = length - (legs - 1) * (SNAKE_SPACE - corner)
+    height = _snap_down(body // legs)
+    return height, body - legs * height
+
+
+def xhigh_po(layout, w, l, legs=1, snake=False):
     _check_layout(layout)
     width = _size_nm(w, "w")
     length = _size_nm(l, "l")
     if width not in XHIGH_WIDTHS:
         allowed = " or ".join(f"{x / 1000:g}" for x in XHIGH_WIDTHS)
         raise ValueError(f"res_xhigh_po w = {width / 1000:g} um is not a kit width ({allowed} um)")
+    if snake:
+        legs = _count(legs, "legs", SNAKE_LEG_LIMITS)
+        return _xhigh_po_snake(layout, width, length, legs)
     _within(length, "l", XHIGH_LENGTH_LIMITS, "res_xhigh_po")
     legs = _count(legs, "legs", LEG_LIMITS)
 
@@ -374,27 +440,13 @@ def xhigh_po(layout, w, l, legs=1):
     cell, draw = _open(layout, name)
     canvas = _Canvas(layout, cell, draw)
 
-    # Each head holds one 0.19 by 2 um contact that butts the resistor body.
-    # Magic extracts l as the length of the poly_res marker, which ends at the
-    # contacts.
-    head = 2080
     pitch = width + 500
-    cut_x = _snap_down((width - 190) // 2)
-    mcon_x = _snap_down((width - 170) // 2)
     pads = []
     for leg in range(legs):
         x0 = leg * pitch
-        canvas.box("poly", x0, -head, x0 + width, length + head)
+        canvas.box("poly", x0, 0, x0 + width, length)
         canvas.box("poly_res", x0, 0, x0 + width, length)
-        canvas.box("licon", x0 + cut_x, -2000, x0 + cut_x + 190, 0)
-        canvas.box("licon", x0 + cut_x, length, x0 + cut_x + 190, length + 2000)
-        leg_pads = []
-        for low, high in ((-head, 80), (length - 80, length + head)):
-            canvas.box("li1", x0, low, x0 + width, high)
-            for y in _cuts(low + 60, high - 60, 170, 190):
-                canvas.box("mcon", x0 + mcon_x, y, x0 + mcon_x + 170, y + 170)
-            leg_pads.append(canvas.box("met1", x0, low, x0 + width, high))
-        pads.append(leg_pads)
+        pads.append([_head(canvas, x0, width, 0, -1), _head(canvas, x0, width, length, 1)])
 
     # Series joins
     for leg in range(legs - 1):
@@ -403,15 +455,7 @@ def xhigh_po(layout, w, l, legs=1):
         canvas.box("met1", left.left, left.bottom, right.right, right.top)
 
     right_edge = (legs - 1) * pitch + width
-    urpm_x0, urpm_x1 = _grown(-200, right_edge + 200, 1270)
-    canvas.box("urpm", urpm_x0, -head - 200, urpm_x1, length + head + 200)
-    canvas.box("psdm", -110, -head - 110, right_edge + 110, length + head + 110)
-    canvas.box("npc", -95, -head - 95, right_edge + 95, length + head + 95)
-
-    # Substrate tap below the heads
-    tap_centre = -head - 865
-    sub_bus = canvas.tap_strip(urpm_x0, urpm_x1, tap_centre)
-    canvas.box("psdm", urpm_x0 - 125, tap_centre - 290, urpm_x1 + 125, tap_centre + 290)
+    sub_bus = _resistor_surround(canvas, right_edge, -HEAD, length + HEAD)
 
     pins = {
         "r0": [("met1", pads[0][0])],
@@ -419,6 +463,48 @@ def xhigh_po(layout, w, l, legs=1):
         "sub": [("met1", sub_bus)],
     }
     params = {"w": width / 1000, "l": length / 1000, "legs": legs}
+    return Device(cell, pins, "res_xhigh_po", params)
+
+
+def _xhigh_po_snake(layout, width, length, legs):
+    height, extra = _snake_legs(width, length, legs)
+    _within(height, "leg length", XHIGH_LENGTH_LIMITS, "res_xhigh_po")
+
+    name = f"res_xhigh_po_w{_size_tag(width)}_l{_size_tag(length)}_s{legs}"
+    cell, draw = _open(layout, name)
+    canvas = _Canvas(layout, cell, draw)
+
+    # One poly body, joined by bridges w high at alternate ends. The first leg
+    # runs on below the others by the rounding left over from the leg height.
+    pitch = width + SNAKE_SPACE
+    for leg in range(legs):
+        x0 = leg * pitch
+        bottom = -extra if leg == 0 else 0
+        for layer in ("poly", "poly_res"):
+            canvas.box(layer, x0, bottom, x0 + width, height)
+    for leg in range(legs - 1):
+        x0 = leg * pitch
+        low = height - width if leg % 2 == 0 else 0
+        for layer in ("poly", "poly_res"):
+            canvas.box(layer, x0, low, x0 + pitch + width, low + width)
+
+    last_x = (legs - 1) * pitch
+    first_pad = _head(canvas, 0, width, -extra, -1)
+    if legs % 2:
+        last_pad = _head(canvas, last_x, width, height, 1)
+        top = height + HEAD
+    else:
+        last_pad = _head(canvas, last_x, width, 0, -1)
+        top = height
+    sub_bus = _resistor_surround(canvas, last_x + width, -extra - HEAD, top)
+
+    pins = {
+        "r0": [("met1", first_pad)],
+        "r1": [("met1", last_pad)],
+        "sub": [("met1", sub_bus)],
+    }
+    params = {"w": width / 1000, "l": length / 1000, "legs": legs, "snake": True,
+              "leg": height / 1000, "extra": extra / 1000}
     return Device(cell, pins, "res_xhigh_po", params)
 
 
