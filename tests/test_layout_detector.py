@@ -1,0 +1,199 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from quill_sizer import netlist
+from quill_sizer.layout import detector, layers, primitives
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "netlists" / "detector.spice"
+
+
+@pytest.fixture(scope="module")
+def result():
+    return detector.generate(NETLIST)
+
+
+def patched(tmp_path, old, new, count=1):
+    text = NETLIST.read_text()
+    assert text.count(old) == count, old
+    path = tmp_path / "detector.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def drawn(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layers.index(layout, name))).merged()
+
+
+def body_length(layout, device):
+    body = drawn(layout, device.cell, "poly_res")
+    width = round(device.params["w"] * 1000)
+    polygon = next(body.each())
+    turns = (polygon.num_points() - 4) // 2
+    return (body.area() / width - (1 - primitives.CORNER_CHOP) * width * turns) / 1000
+
+
+# DEVICES
+
+def test_every_instance_is_drawn_at_its_netlist_size(result):
+    subcircuits = netlist.read(NETLIST)
+    for subcircuit in subcircuits[:-1]:
+        for instance in subcircuit.instances:
+            devices = result.units[(subcircuit.name, instance.name)]
+            w, l, m = instance.params["w"], instance.params["l"], instance.m
+            kinds = {device.kind for device in devices}
+            assert kinds == {instance.target.removeprefix("sky130_fd_pr__")}, instance.name
+            if devices[0].kind.endswith("fet_01v8_lvt"):
+                total = sum(device.params["w"] * device.params["fingers"] for device in devices)
+                assert total == pytest.approx(w * m), instance.name
+                assert {device.params["l"] for device in devices} == {l}
+            elif devices[0].kind == "cap_mim_m3_1":
+                assert len(devices) == m
+                assert all((device.params["w"], device.params["l"]) == (w, l) for device in devices)
+            else:
+                assert len(devices) == m
+                for device in devices:
+                    assert device.params["w"] == w
+                    assert body_length(result.layout, device) == pytest.approx(l, abs=0.005)
+
+
+def test_each_resistor_is_one_snake(result):
+    for (block, name), devices in result.units.items():
+        if devices[0].kind == "res_xhigh_po":
+            assert len(devices) == 1
+            assert drawn(result.layout, devices[0].cell, "poly_res").count() == 1
+            contacts = [shape for shape in drawn(result.layout, devices[0].cell, "licon").each()
+                        if shape.bbox().height() == 2000]
+            assert len(contacts) == 2, name
+
+
+def test_blocks_follow_the_subcircuits(result):
+    children = {result.layout.cell(index).name for index in result.top.each_child_cell()}
+    assert children == {"bias", "avc"}
+    for name, block in result.blocks.items():
+        placed = {result.layout.cell(index).name for index in block.cell.each_child_cell()}
+        expected = {device.cell.name for (owner, _), devices in result.units.items() if owner == name
+                    for device in devices}
+        assert placed == expected
+
+
+def row_of(block, name):
+    for index, row in enumerate(block.rows):
+        order = [unit.instance for unit in row.units]
+        if name in order:
+            return index, order
+    raise AssertionError(name)
+
+
+def test_m1_and_its_replica_share_a_row_of_equal_fingers(result):
+    block = result.blocks["avc"]
+    _, order = row_of(block, "xm1")
+    assert order[:3] == ["xm1", "xreplica", "xm1"]
+    fingers = result.units[("avc", "xm1")] + result.units[("avc", "xreplica")]
+    assert {device.params["w"] for device in fingers} == {0.5}
+    row = next(row for row in block.rows if row.units[0].instance == "xm1")
+    assert row.units[0].device.params["dummies"][0] == 1
+    assert row.units[2].device.params["dummies"][1] == 1
+
+
+def test_beta_multiplier_nfets_sit_together(result):
+    _, order = row_of(result.blocks["bias"], "xdiode")
+    assert order[:3] == ["xwide", "xdiode", "xwide"]
+
+
+def test_a_wider_m1_keeps_half_micron_fingers(tmp_path):
+    path = patched(tmp_path, "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5",
+                   "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0")
+    wide = detector.generate(path)
+    devices = wide.units[("avc", "xm1")]
+    assert {device.params["w"] for device in devices} == {0.5}
+    assert sum(device.params["fingers"] for device in devices) == 16
+    assert [device.params["fingers"] for device in wide.units[("avc", "xreplica")]] == [1]
+
+
+def test_a_removed_instance_is_absent(tmp_path, result):
+    path = patched(tmp_path, "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1\n", "")
+    smaller = detector.generate(path)
+    assert ("bias", "xkick") not in smaller.units
+    assert set(smaller.units) == set(result.units) - {("bias", "xkick")}
+
+
+# PORTS
+
+def test_every_port_is_labelled_on_metal_in_the_top_cell(result):
+    layout, top = result.layout, result.top
+    labels = {}
+    for layer in layers.ROUTING:
+        for shape in top.shapes(layers.label_index(layout, layer)).each():
+            labels.setdefault(shape.text.string, []).append((layer, shape.text.trans.disp))
+    assert sorted(labels) == sorted(["vdd", "vss", "in", "avc_out"])
+    for port, found in labels.items():
+        assert len(found) == 1, port
+        layer, point = found[0]
+        assert layer != "li1"
+        metal = drawn(layout, top, layer)
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, port
+
+
+def test_port_labels_lie_at_the_left_edge(result):
+    left = result.top.bbox().left
+    for layer in layers.ROUTING:
+        for shape in result.top.shapes(layers.label_index(result.layout, layer)).each():
+            assert shape.text.trans.disp.x - left < 10000
+
+
+# FAULTS
+
+def test_an_unknown_device_kind_raises_naming_it(tmp_path):
+    path = patched(tmp_path, "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt",
+                   "xkick pg start vss vss sky130_fd_pr__nfet_01v8")
+    with pytest.raises(ValueError, match=r"bias xkick: .*sky130_fd_pr__nfet_01v8\b"):
+        detector.generate(path)
+
+
+def test_a_device_of_another_kit_raises(tmp_path):
+    path = patched(tmp_path, "sky130_fd_pr__res_xhigh_po w=0.35 l=57.4", "nokit_res w=0.35 l=57.4")
+    with pytest.raises(ValueError, match="undefined subcircuit nokit_res"):
+        detector.generate(path)
+
+
+def test_a_missing_size_raises_naming_the_instance(tmp_path):
+    path = patched(tmp_path, "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1",
+                   "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42")
+    with pytest.raises(ValueError, match="bias xkick: l is missing"):
+        detector.generate(path)
+
+
+def test_a_size_past_a_limit_raises_naming_the_instance(tmp_path):
+    path = patched(tmp_path, "w=0.42 l=20", "w=0.42 l=20.005", count=4)
+    with pytest.raises(ValueError, match=re.escape("bias xleak1: pfet_01v8_lvt l = 20.005 um is above")):
+        detector.generate(path)
+
+
+def test_a_missing_netlist_raises(tmp_path):
+    with pytest.raises(ValueError, match="no such netlist"):
+        detector.generate(tmp_path / "absent.spice")
+
+
+def test_the_entry_writes_the_layout(tmp_path, capsys):
+    gds = tmp_path / "out" / "detector.gds"
+    assert detector.main([str(NETLIST), str(gds)]) == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == ["detector"]
+    assert "detector" in capsys.readouterr().out
+
+
+def test_the_entry_fails_on_a_bad_netlist(tmp_path, capsys):
+    assert detector.main([str(tmp_path / "absent.spice"), str(tmp_path / "x.gds")]) == 1
+    assert "no such netlist" in capsys.readouterr().err
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_a_second_ground_raises(tmp_path):
+    path = patched(tmp_path, "xload vdd drain vss", "xload vdd drain gnd")
+    with pytest.raises(ValueError, match="avc xload: its substrate terminal is on gnd"):
+        detector.generate(path)
