@@ -1,6 +1,8 @@
 import argparse
 import importlib
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 from quill_sizer import block as blocks
@@ -15,15 +17,13 @@ def layout(arguments):
     block = blocks.load(arguments.block)
     generator = importlib.import_module(f"quill_sizer.layout.{block.top}")
     gds = Path(arguments.output or f"build/gds/{block.top}.gds")
-    gds.parent.mkdir(parents=True, exist_ok=True)
 
-    # Write beside the target and rename, so that a failed build leaves no layout behind
-    partial = gds.with_suffix(".partial.gds")
-    try:
+    # Draw into a scratch folder first, so that a failed build writes nothing
+    with tempfile.TemporaryDirectory() as scratch:
+        partial = Path(scratch) / gds.name
         generator.build(block.netlist, partial)
-        partial.replace(gds)
-    finally:
-        partial.unlink(missing_ok=True)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        shutil.move(partial, gds)
     print(f"{block.top}: {gds}")
 
 

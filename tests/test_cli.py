@@ -78,8 +78,8 @@ def test_garbled_netlist_leaves_no_layout(project, capsys):
 # GOOD BLOCK FILE
 def test_layout_of_detector(project, capsys):
     assert cli.main(["layout", "detector"]) == 0
+    assert [path.name for path in (project / "build" / "gds").iterdir()] == ["detector.gds"]
     assert (project / "build" / "gds" / "detector.gds").stat().st_size > 0
-    assert not list((project / "build" / "gds").glob("*.partial.gds"))
 
 
 def test_derive_reports_the_difference(capsys):
