@@ -29,7 +29,7 @@ xcouple gate in sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 
 * SQUARE-LAW DEVICE AND LOAD
 xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.48 m=4
-xload vdd drain vss sky130_fd_pr__res_xhigh_po w=0.35 l=57.4
+xload vdd drain vss sky130_fd_pr__res_xhigh_po w=0.35 l=59.8
 xcdrain drain vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=3
 
 * FILTER

@@ -1,0 +1,34 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def test_every_fault_has_a_patch():
+    assert [patch.stem for patch in PATCHES] == ["m1_four_times_wider", "startup_removed"]
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_says_it_is_a_test_bug(patch):
+    assert patch.read_text().startswith("Deliberate test bug:")
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_applies_to_the_current_tree(patch, tmp_path):
+    shutil.copytree(ROOT / "netlists", tmp_path / "netlists")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+
+
+def test_a_stale_patch_is_refused(tmp_path):
+    shutil.copytree(ROOT / "netlists", tmp_path / "netlists")
+    netlist = tmp_path / "netlists" / "detector.spice"
+    netlist.write_text(netlist.read_text().replace("w=0.5 l=1.48 m=4", "w=0.6 l=1.48 m=4"))
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(PATCHES[0])], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
