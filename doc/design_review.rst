@@ -1,0 +1,240 @@
+Design review
+=============
+
+The plan was reviewed twice before any block was built, and the detector's
+AVC and bias were reviewed again after their change from the plan. Each
+finding has a failing case, a severity, the fix, and the test or run that
+covers it. A row whose test is not built yet says so and has an
+``unbuilt:review`` row in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A native OTA input pair holds the charging pfet off near resonance,
+       a tracking error of hundreds of millivolts.
+     - blocks sign-off
+     - nfet_01v8_lvt input pair, with the OTA budget checked at ss_cold and
+       fs_hot
+     - Not built yet. The tool's OTA budget check and the peak bench come
+       with the peak detector (unbuilt:review/R1).
+   * - R2
+     - M1 four times wider raises equation 4, so conversion_gain passes
+       while the output collapses.
+     - blocks sign-off
+     - The avc_headroom row holds the output at 200 mV above 0.6 V.
+     - The fault m1_four_times_wider in signoff/detector.toml must fail
+       spec:avc_headroom. In a schematic run its conversion gain rose to
+       36 to 45 mV/dB and avc_min_v fell below 0.15 V at all fifteen
+       corners. The tool's prediction of the faulty copy is not built yet
+       (unbuilt:review/R2).
+   * - R3
+     - The 1/2 that the planted patch drops is not on the prediction path.
+     - degrades a check
+     - The tool predicts the small-amplitude drop with <cos^2> from the
+       sympy derivation.
+     - Not built yet. The derivation exposes <cos^2> in one function, and
+       the prediction check and its fault come with the sizing tool
+       (unbuilt:review/R3).
+   * - R4
+     - A bench that starts from an operating point cannot see a reference
+       that fails to start.
+     - blocks sign-off
+     - The amplitude bench ramps the supply from 0 V with uic.
+     - The fault startup_removed must fail spec:conversion_gain. In a
+       schematic run the reference stayed off at seven of the fifteen
+       corners. The crossing runs with a slow supply ramp have not been
+       run (unbuilt:review/R4).
+   * - R5
+     - The kit's ss and ff sections carry nominal passives, and a hash of
+       the library file misses model changes.
+     - blocks sign-off
+     - The tool writes each corner's header from the locked corner and
+       hashes every included file.
+     - tests/test_corners.py checks 2300 ohm per square at ss_cold and
+       1700 at ff_hot, and measures the ss to tt resistor ratio in
+       ngspice. The table rebuild on a changed file comes with the tables
+       (unbuilt:review/R5).
+   * - R6
+     - An AVC floor of 0.35 V makes ripple and settling impossible
+       together with a triode load.
+     - blocks sign-off
+     - The output at 200 mV is budgeted at 0.7 V at tt. With the resistor
+       load of the changed design the drain node stays resistive at any
+       output level.
+     - ripple_mv and avc_min_v of the amplitude bench at all corners. The
+       tool's settling prediction is not built yet (unbuilt:review/R6).
+   * - R7
+     - CI does not fit in 60 minutes as first planned.
+     - blocks sign-off
+     - Fewer corners for the prediction check, a short amplitude bench,
+       and a CI table with every step.
+     - .ci/run prints each step's time. The CI table is kept in
+       doc/ci.rst.
+   * - R8
+     - The supply budget was stated at tt and left out the replica.
+     - degrades a margin
+     - Every current budget is stated at ff_hot, with the replica a quarter
+       of M1.
+     - supply_current at all corners. The tool's per-branch current
+       prediction is not built yet (unbuilt:review/R8).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. S1 to S4 concern parts that
+are not built yet, so each rule is written into the part's plan in
+doc/detector.rst or doc/mux.rst and the case waits in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In a slow sweep the charging pfet runs below threshold, vopa settles
+       near 1.0 V and ``peak`` never falls at resonance, while the peak
+       bench reads only the hold node.
+     - blocks the readout
+     - Drive ``peak`` from a wider copy of the charging pfet against a
+       small current sink, and make the peak bench fail unless ``peak``
+       rises and then falls at the slowest sweep slope.
+     - Not built yet (unbuilt:review/S1).
+   * - S2
+     - Hold drift of 50 mV/ms meets hold_droop but, over a 4.5 ms sweep,
+       hides a resonance near 9 MHz or gives a false late edge.
+     - blocks the readout
+     - Budget the drift in both directions over the longest sweep, below
+       the smallest resonance step in avc_out, and sweep with resonances
+       near 1 MHz and 10 MHz.
+     - Not built yet (unbuilt:review/S2).
+   * - S3
+     - Releasing reset before the tone stores the idle level, which lies
+       above every later level, so no edge marks the resonance.
+     - blocks the readout
+     - rst stays high until the channel is selected and the starting tone
+       has settled, in the port table, the sweep bench and the datasheet.
+     - Not built yet (unbuilt:review/S3).
+   * - S4
+     - A deselected native switch conducts when its pin swings below
+       ground, which a DC-coupled sensor centred on 0 V does.
+     - blocks the readout
+     - Every pin is biased at half the supply by its source, and isolation
+       is measured with 200 mV tones on the deselected pins.
+     - Not built yet (unbuilt:review/S4).
+   * - S5
+     - The CI table already sums to 60 minutes before its reserve, and it
+       counts three detector fault rows where four need simulation.
+     - blocks CI
+     - The CI table counts four detector faults, and the amplitude bench
+       simulates in under 10 s after the model load.
+     - doc/ci.rst, with the amplitude bench's measured time.
+
+Review of the AVC change
+------------------------
+
+The AVC's resistor load, its second RC section and the bias's start-up
+differ from the plan, so the changed design was reviewed once more by
+reading the specification, the plan, doc/detector.rst and the netlist.
+The reviewer worked every case by hand and ran no simulation. We then ran
+the case where a simulation could decide it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - C1
+     - M1's mobility is not tracked by the reference, so by hand estimate
+       the output at 200 mV falls to about 0.53 V at -40 C and the
+       conversion gain to about 14 mV/dB at 85 C.
+     - blocks sign-off
+     - Wrong. The sign-off run on the extracted layout gives 0.649 V at
+       worst (fs_cold) and 16.23 mV/dB at worst (ff_hot), margins of 8
+       percent.
+     - The amplitude bench at all fifteen corners, on the schematic and
+       after extraction.
+   * - C2
+     - The output follows vdd one to one, and the plan's crossings are the
+       benign ones for a resistor load. The worst are high passives with
+       a fast nfet at -40 C and low passives with a slow nfet at 85 C.
+     - degrades a margin
+     - Held. studies/crossings.py on the schematic passes the plan's
+       crossings at 1.14 V and 1.26 V, and misses at the other two: 0.525 V
+       at ff, high passives, -40 C and 1.14 V, and 14.1 mV/dB (14.3 mV/dB)
+       at ss, low passives, 85 C and 1.14 V (1.26 V). These lie outside
+       the specification's corners and are not mended.
+     - Listed as unbuilt:study/crossings.
+   * - C3
+     - avc_out at 20 mV sits 44 mV to 55 mV below vdd at -40 C by hand,
+       so the planned OTA cannot contain it with 50 mV to spare.
+     - blocks the planned OTA budget
+     - Held in substance. The sign-off run gives 62 mV below vdd at
+       ss_cold. The rule is written into the planned peak detector.
+     - Not built yet (unbuilt:review/C3).
+   * - C4
+     - The text put the filter's three poles near 1.7 us. The ladder's
+       time constants are 0.58 us, 1.37 us and 6.11 us, which settle to
+       1 percent in about 30 us at tt_room and 46 us at ss_cold.
+     - degrades a margin
+     - Held. The text is corrected. The typical budget of 40 us holds, and
+       the dwell at ss_cold is tight.
+     - The tool's settling prediction and the readout's sweep bench, not
+       built yet (unbuilt:review/R6).
+   * - C5
+     - With ``in`` at 0 V the gate bias needs about 87 us to power up at
+       ss_cold.
+     - degrades a margin
+     - Wrong for the bench, whose tone rides on half the supply. Its idle
+       segment lasts 90 us, and the output moves by less than 0.1 mV over
+       the last 10 us of the next segment at ss_cold.
+     - The amplitude bench.
+   * - C6
+     - The ripple scaling in the text ignored the resistors' temperature
+       coefficient.
+     - cosmetic
+     - Held. The text now quotes the sign-off run: 1.16 mV at tt_room,
+       2.15 mV at ff_hot and 2.79 mV at ff_cold.
+     - ripple_mv at all corners.
+   * - C7
+     - The reference formula assumed the wide device's body at its source.
+     - cosmetic
+     - Held. The text and the hand calculation use Ut * ln 8 / Rref and
+       state the operating point's 83 nA.
+     - The hand check in doc/detector.rst.
+   * - C8
+     - The AVC's current at 200 mV peaks at ff_cold, not ff_hot.
+     - cosmetic
+     - Held. The text states both corners.
+     - supply_current at all corners.
+   * - C9
+     - With a resistor load the 0.6 V floor no longer marks a physical
+       limit.
+     - cosmetic
+     - Held. The text says the row guards against an oversized M1.
+     - The fault m1_four_times_wider.
+   * - C10
+     - The lowest pfet resistance was said to be at fs and -40 C, where the
+       reviewer's 0.42/20 um case puts it at fs and 85 C.
+     - cosmetic
+     - Wrong for the case in the text. Our DC sweep of a 0.42/4 um pfet
+       at a 0.5 V drop gives 254 kohm at fs, -40 C and 272 kohm at fs,
+       85 C. The text now names the device size.
+     - The load study.
