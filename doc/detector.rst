@@ -190,6 +190,24 @@ The amplitude bench ramps the supply from 0 V with uic, so the reference
 must start in every run. Without xkick it stays off at seven of the
 fifteen corners.
 
+Supply budget
+~~~~~~~~~~~~~
+
+The branch currents are stated at ff_hot, where the reference current is
+highest. The reference and replica currents are from the operating point
+at ff_hot, and the AVC's is the sign-off run's supply current at 200 mV
+less those two.
+
+=========================  ==============  ==============
+Branch                     Budget, ff_hot  ff_hot
+=========================  ==============  ==============
+reference and start-up     0.8 uA          0.33 uA
+replica for Vb             0.4 uA          0.05 uA
+AVC at 200 mV              1.5 uA          1.09 uA
+=========================  ==============  ==============
+
+The AVC branch is larger at ff_cold, about 1.45 uA, as explained above.
+
 Hand calculation
 ----------------
 

@@ -155,7 +155,8 @@ def test_an_unknown_device_kind_raises_naming_it(tmp_path):
 
 
 def test_a_device_of_another_kit_raises(tmp_path):
-    path = patched(tmp_path, "sky130_fd_pr__res_xhigh_po w=0.35 l=57.4", "nokit_res w=0.35 l=57.4")
+    path = patched(tmp_path, "xload vdd drain vss sky130_fd_pr__res_xhigh_po",
+                   "xload vdd drain vss nokit_res")
     with pytest.raises(ValueError, match="undefined subcircuit nokit_res"):
         detector.generate(path)
 
