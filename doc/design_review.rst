@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before any block was built, and the detector's
-AVC and bias were reviewed again after their change from the plan. Each
-finding has a failing case, a severity, the fix, and the test or run that
-covers it. A row whose test is not built yet says so and has an
+Two readings of the plan and the specification found the cases below
+before any block was built, without simulation. The detector's AVC and
+bias then changed from the plan, and a third reading covered the changed
+design. Each finding has a failing case, a severity, the fix, and the test
+or run that covers it. A row whose test is not built yet says so and has an
 ``unbuilt:review`` row in ``signoff/pending``.
 
 First review of the plan
@@ -147,8 +148,8 @@ Review of the AVC change
 ------------------------
 
 The AVC's resistor load, its second RC section and the bias's start-up
-differ from the plan, so the changed design was reviewed once more by
-reading the specification, the plan, doc/detector.rst and the netlist.
+differ from the plan. A helper that saw only the specification, the plan,
+doc/detector.rst and the netlist read the changed design.
 The reviewer worked every case by hand and ran no simulation. We then ran
 the case where a simulation could decide it.
 

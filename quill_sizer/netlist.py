@@ -51,7 +51,7 @@ def is_kit_device(name):
 
 
 def value(text):
-    """A SPICE number with an optional scale factor, as ngspice reads it."""
+    """A SPICE number with an optional scale factor. Unit letters after it are refused."""
     match = NUMBER.fullmatch(text.lower())
     if not match:
         raise ValueError(f"{text!r} is not a number")
