@@ -177,11 +177,12 @@ the case where a simulation could decide it.
        benign ones for a resistor load. The worst are high passives with
        a fast nfet at -40 C and low passives with a slow nfet at 85 C.
      - degrades a margin
-     - Held. studies/crossings.py on the schematic passes the plan's
-       crossings at 1.14 V and 1.26 V, and misses at the other two: 0.525 V
-       at ff, high passives, -40 C and 1.14 V, and 14.1 mV/dB (14.3 mV/dB)
-       at ss, low passives, 85 C and 1.14 V (1.26 V). These lie outside
-       the specification's corners and are not mended.
+     - Held. studies/crossings.py on the schematic at commit 9759d05
+       passes the plan's crossings at 1.14 V and 1.26 V, and misses at the
+       other two: 0.502 V at ff, high passives, -40 C and 1.14 V, and
+       14.6 mV/dB (14.9 mV/dB) at ss, low passives, 85 C and 1.14 V
+       (1.26 V). These lie outside the specification's corners and are not
+       mended.
      - Listed as unbuilt:study/crossings.
    * - C3
      - avc_out at 20 mV sits 44 mV to 55 mV below vdd at -40 C by hand,
