@@ -34,7 +34,8 @@ First review of the plan
      - blocks sign-off
      - The avc_headroom row holds the output at 200 mV above 0.6 V.
      - The fault m1_four_times_wider in signoff/detector.toml must fail
-       spec:avc_headroom. In a schematic run its conversion gain rose to
+       spec:avc_headroom. In a schematic run of the first cut (RL of 57.4 um)
+       its conversion gain rose to
        36 to 45 mV/dB and avc_min_v fell below 0.15 V at all fifteen
        corners. The tool's prediction of the faulty copy is not built yet
        (unbuilt:review/R2).
@@ -52,8 +53,8 @@ First review of the plan
      - blocks sign-off
      - The amplitude bench ramps the supply from 0 V with uic.
      - The fault startup_removed must fail spec:conversion_gain. In a
-       schematic run the reference stayed off at seven of the fifteen
-       corners. The crossing runs with a slow supply ramp have not been
+       schematic run of the first cut the reference stayed off at seven
+       of the fifteen corners. The crossing runs with a slow supply ramp have not been
        run (unbuilt:review/R4).
    * - R5
      - The kit's ss and ff sections carry nominal passives, and a hash of

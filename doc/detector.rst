@@ -187,8 +187,8 @@ up at -40 C. There ``start`` sat at 0.3 V to 0.4 V, xkick added current to
 the reference, and the AVC output at 200 mV fell to 0.56 V at fs_cold.
 
 The amplitude bench ramps the supply from 0 V with uic, so the reference
-must start in every run. Without xkick it stays off at seven of the
-fifteen corners.
+must start in every run. In a schematic run of the first cut without
+xkick it stayed off at seven of the fifteen corners.
 
 Supply budget
 ~~~~~~~~~~~~~
