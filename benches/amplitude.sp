@@ -1,17 +1,17 @@
-* Amplitude bench: power-up from 0 V, then six settled tones
+* Amplitude bench: power-up from 0 V, then seven settled tones
 
-.param t1=90u t2=130u t3=200u t4=240u t5=310u t6=340u
-.csparam t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6}
+.param t1=90u t2=130u t3=200u t4=240u t5=310u t6=340u t7=380u
+.csparam t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6} t7={t7}
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 in avc_out detector
 
 * The tone rides on half the supply, as behind the mux, and steps through
-* the six conditions in an order that keeps each output step small.
-bin in 0 v = v(vdd)/2 + (time < t1 ? 0 : time < t2 ? 0.02*sin(2*pi*2e6*(time-t1)) : time < t3 ? 0.1*sin(2*pi*1e6*(time-t2)) : time < t4 ? 0.1*sin(2*pi*1e7*(time-t3)) : time < t5 ? 0.2*sin(2*pi*1e6*(time-t4)) : 0.2*sin(2*pi*2e6*(time-t5)))
+* the seven conditions in an order that keeps each output step small.
+bin in 0 v = v(vdd)/2 + (time < t1 ? 0 : time < t2 ? 0.02*sin(2*pi*2e6*(time-t1)) : time < t3 ? 0.1*sin(2*pi*1e6*(time-t2)) : time < t4 ? 0.1*sin(2*pi*1e7*(time-t3)) : time < t5 ? 0.2*sin(2*pi*1e6*(time-t4)) : time < t6 ? 0.2*sin(2*pi*2e6*(time-t5)) : 0.2*sin(2*pi*1e7*(time-t6)))
 
 .control
-tran 20n $&t6 0 20n uic
+tran 20n $&t7 0 20n uic
 
 * Means over the last 5 us of each tone, ripple over its last 2 us
 let window = 5u
@@ -19,25 +19,41 @@ let start1 = t1 - window
 let start2 = t2 - window
 let start3 = t3 - window
 let start4 = t4 - window
+let start5 = t5 - window
 let start6 = t6 - window
-let start5 = t5 - 2u
+let start7 = t7 - window
+let ripple5 = t5 - 2u
 meas tran out_idle avg v(avc_out) from=$&start1 to=$&t1
 meas tran out_20m_2meg avg v(avc_out) from=$&start2 to=$&t2
 meas tran out_100m_1meg avg v(avc_out) from=$&start3 to=$&t3
 meas tran out_100m_10meg avg v(avc_out) from=$&start4 to=$&t4
-meas tran ripple_200m_1meg pp v(avc_out) from=$&start5 to=$&t5
+meas tran out_200m_1meg avg v(avc_out) from=$&start5 to=$&t5
+meas tran ripple_200m_1meg pp v(avc_out) from=$&ripple5 to=$&t5
 meas tran out_200m_2meg avg v(avc_out) from=$&start6 to=$&t6
+meas tran out_200m_10meg avg v(avc_out) from=$&start7 to=$&t7
 meas tran supply_idle avg i(vdd) from=$&start1 to=$&t1
 meas tran supply_200m avg i(vdd) from=$&start6 to=$&t6
 
 let cg = (out_20m_2meg - out_200m_2meg) / 20 * 1000
 let flatness = abs(out_100m_1meg - out_100m_10meg) * 1000
+let flatness_200m = abs(out_200m_1meg - out_200m_10meg) * 1000
+
+* Lowest output at 200 mV over the band
+let lowest = out_200m_1meg
+if out_200m_2meg < lowest
+  let lowest = out_200m_2meg
+end
+if out_200m_10meg < lowest
+  let lowest = out_200m_10meg
+end
+
 let ripple = ripple_200m_1meg * 1000
 let idle = abs(supply_idle) * 1e6
 let loaded = abs(supply_200m) * 1e6
 echo "cg_mv_per_db = $&cg"
-echo "avc_min_v = $&out_200m_2meg"
+echo "avc_min_v = $&lowest"
 echo "flatness_mv = $&flatness"
+echo "flatness_200m_mv = $&flatness_200m"
 echo "ripple_mv = $&ripple"
 echo "idd_ua = $&idle"
 echo "idd_ua = $&loaded"
