@@ -1,8 +1,8 @@
-PYTHON := $(firstword $(wildcard .venv/bin/python) python3)
+PYTHON := .venv/bin/python
 
-.PHONY: all setup detector layout primitives test clean
+.PHONY: all setup tables detector layout primitives test bench-tables clean
 
-all: setup detector
+all: setup tables detector
 
 setup: .venv/bin/quill-sizer
 
@@ -12,10 +12,13 @@ setup: .venv/bin/quill-sizer
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-layout:
+tables: setup
+	$(PYTHON) -m quill_sizer.cli tables detector
+
+layout: setup
 	$(PYTHON) -m quill_sizer.cli layout detector
 
-primitives:
+primitives: setup
 	$(PYTHON) -m quill_sizer.layout.primitive_library build/gds/primitives
 	signoff run signoff/primitives.toml --only drc,lvs,pex
 
@@ -23,7 +26,10 @@ detector: layout
 	signoff run signoff/detector.toml
 
 test: setup
-	.venv/bin/python -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
+
+bench-tables: setup
+	$(PYTHON) studies/table_benchmark.py
 
 clean:
 	rm -rf build

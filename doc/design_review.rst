@@ -64,8 +64,9 @@ First review of the plan
        hashes every included file.
      - tests/test_corners.py checks 2300 ohm per square at ss_cold and
        1700 at ff_hot, and measures the ss to tt resistor ratio in
-       ngspice. The table rebuild on a changed file comes with the tables
-       (unbuilt:review/R5).
+       ngspice. tests/test_tables.py rebuilds a table after one of its
+       included model files changes, and hashes files that a model file
+       includes in turn.
    * - R6
      - An AVC floor of 0.35 V makes ripple and settling impossible
        together with a triode load.
@@ -168,9 +169,9 @@ the case where a simulation could decide it.
        the output at 200 mV falls to about 0.53 V at -40 C and the
        conversion gain to about 14 mV/dB at 85 C.
      - blocks sign-off
-     - Wrong. The sign-off run on the extracted layout gives 0.649 V at
-       worst (fs_cold) and 16.23 mV/dB at worst (ff_hot), margins of 8
-       percent.
+     - Wrong. The sign-off run at commit c55f3c4 on the extracted layout
+       gives 0.641 V at worst (fs_cold, the lowest of 1, 2 and 10 MHz) and
+       16.23 mV/dB at worst (ff_hot), margins of 7 and 8 percent.
      - The amplitude bench at all fifteen corners, on the schematic and
        after extraction.
    * - C2

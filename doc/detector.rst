@@ -245,7 +245,7 @@ factor of 2 in any step would break.
 Figure                 Hand          Bench         Error   Tolerance
 =====================  ============  ============  ======  =========
 cg_mv_per_db           17.4 mV/dB    19.24 mV/dB   -10 %   30 %
-avc_min_v              0.808 V       0.741 V       +9 %    30 %
+avc_min_v              0.808 V       0.734 V       +10 %   30 %
 idd_ua, idle           0.32 uA       0.430 uA      -25 %   30 %
 idd_ua, 200 mV         1.11 uA       1.310 uA      -15 %   30 %
 =====================  ============  ============  ======  =========
@@ -259,35 +259,47 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/detector.toml`` at commit
-faa13f9, on the netlist that Magic extracted from the generated layout
+c55f3c4, on the netlist that Magic extracted from the generated layout
 (12311 um2). The run ended SIGNOFF OPEN, with the three peak detector rows
-open and both planted faults caught. After the first extraction the
-conversion gain at ff_hot was 15.6 mV/dB against 16.35 mV/dB on the
-schematic. We put this down to about 40 fF of extracted wiring capacitance
-at M1's gate, which divides the tone down. We then lengthened RL from 57.4
-um to 59.8 um, which moved the worst margins to 8 percent on both rows.
+open and both planted faults caught. From this commit avc_min is the
+lowest output at 200 mV over 1 MHz, 2 MHz and 10 MHz, which the locked
+avc_headroom row reads. It is lowest at 10 MHz at all fifteen corners,
+5 mV to 12 mV below the output at 2 MHz that the earlier runs read.
 
-==========  ==========  ==========  ==========  ==========  ==========  ==========
-Corner      cg          avc_min     flatness    ripple      idd idle    idd 200 mV
-            (mV/dB)     (V)         (mV)        (mV)        (uA)        (uA)
-==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt_room     19.24       0.741       1.57        1.16        0.430       1.310
-tt_cold     24.21       0.651       2.02        1.36        0.373       1.480
-tt_hot      16.55       0.786       1.33        1.06        0.488       1.245
-ss_room     19.23       0.744       1.25        0.67        0.353       1.117
-ss_cold     24.16       0.655       1.59        0.78        0.300       1.260
-ss_hot      16.55       0.789       1.10        0.61        0.405       1.062
-ff_room     18.84       0.747       2.25        2.36        0.530       1.544
-ff_cold     23.72       0.658       3.01        2.79        0.467       1.743
-ff_hot      16.23       0.790       1.94        2.15        0.596       1.470
-sf_room     19.19       0.743       1.57        1.16        0.401       1.279
-sf_cold     24.09       0.655       2.01        1.35        0.341       1.442
-sf_hot      16.51       0.788       1.38        1.06        0.461       1.216
-fs_room     19.29       0.740       1.53        1.16        0.460       1.342
-fs_cold     24.29       0.649       2.02        1.36        0.405       1.516
-fs_hot      16.67       0.782       1.32        1.07        0.519       1.282
-limit       >= 15       >= 0.6      <= 10       <= 5        <= 5        <= 5
-==========  ==========  ==========  ==========  ==========  ==========  ==========
+After the first extraction, at commit faa13f9, the conversion gain at
+ff_hot was 15.6 mV/dB against 16.35 mV/dB on the schematic. We put this
+down to about 40 fF of extracted wiring capacitance at M1's gate, which
+divides the tone down. We then lengthened RL from 57.4 um to 59.8 um.
+
+==========  ========  ========  ========  ========  ========  ========  ========
+Corner      cg        avc_min   flatness  ripple    idd idle  idd       flatness
+                                                              200 mV    200 mV
+            (mV/dB)   (V)       (mV)      (mV)      (uA)      (uA)      (mV)
+==========  ========  ========  ========  ========  ========  ========  ========
+tt_room     19.24     0.734     1.57      1.16      0.430     1.310     14.32
+tt_cold     24.21     0.643     2.02      1.36      0.373     1.480     17.74
+tt_hot      16.55     0.780     1.33      1.06      0.488     1.245     10.83
+ss_room     19.23     0.738     1.25      0.67      0.353     1.117     12.04
+ss_cold     24.16     0.648     1.59      0.78      0.300     1.261     13.89
+ss_hot      16.55     0.784     1.10      0.61      0.405     1.063     8.96
+ff_room     18.84     0.739     2.25      2.36      0.530     1.544     18.17
+ff_cold     23.72     0.646     3.01      2.79      0.467     1.743     25.47
+ff_hot      16.23     0.784     1.94      2.15      0.596     1.470     13.97
+sf_room     19.19     0.737     1.57      1.16      0.401     1.279     13.01
+sf_cold     24.09     0.644     2.01      1.35      0.341     1.442     19.46
+sf_hot      16.51     0.783     1.38      1.06      0.461     1.216     9.95
+fs_room     19.29     0.732     1.53      1.16      0.460     1.342     13.92
+fs_cold     24.29     0.641     2.02      1.36      0.405     1.516     16.93
+fs_hot      16.67     0.775     1.32      1.07      0.519     1.282     11.71
+limit       >= 15     >= 0.6    <= 10     <= 5      <= 5      <= 5      none
+==========  ========  ========  ========  ========  ========  ========  ========
+
+The same run held the two mismatch rows over 40 samples at tt_room. The
+lowest conversion gain was 15.75 mV/dB (sample 30) and the lowest avc_min
+0.637 V (sample 39), against 15 mV/dB and 0.6 V. On the schematic the same
+40 samples reach 0.551 V (``signoff sim signoff/detector.toml amplitude
+--schematic``), so the margin after extraction is thin and rests on the
+sample draw.
 
 The amplitude bench ran in 9.9 s at tt_room on the extracted netlist with
 one ngspice thread, of which 0.2 s was the model load.

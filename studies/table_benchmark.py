@@ -1,0 +1,111 @@
+import argparse
+import os
+import resource
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from quill_sizer import block as blocks
+from quill_sizer import corners, ngspice, tables
+
+LIMITS = Path("signoff/detector.limits.toml")
+FOLDER = Path("build/bench-tables")
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(work):
+    wall, cpu = time.monotonic(), children_seconds()
+    work()
+    return time.monotonic() - wall, children_seconds() - cpu
+
+
+def in_parallel(function, jobs, items):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for _ in pool.map(function, items):
+            pass
+
+
+# BARE LOADS
+
+def bare_load(item):
+    corner, pdk = item
+    folder = FOLDER / "floor" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(corners.header(corner, pdk))
+    ngspice.run("* bare load\n.include header.sp\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", folder)
+
+
+# ONE RUN PER LENGTH AND BODY BIAS
+
+def single_run(item):
+    corner, pdk, name, index, length, position, bias = item
+    device = tables.device(name)
+    folder = FOLDER / "single" / corner.name / f"{name}_{index}_{position}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(corners.header(corner, pdk))
+    gate, drain, body = ("gate", "drain", "body") if device.polarity == "n" else ("pgate", "pdrain", "pbody")
+    vgs, vds = tables.GRID.vgs, tables.GRID.vds
+    probes = " ".join(tables.probe(name, index, quantity) for quantity in tables.QUANTITIES)
+    deck = "\n".join([
+        "* one length and body bias",
+        ".include header.sp",
+        "vgs gate 0 0",
+        "vds drain 0 0",
+        f"vsb 0 body {bias:g}",
+        "egate pgate 0 gate 0 -1",
+        "edrain pdrain 0 drain 0 -1",
+        "ebody pbody 0 body 0 -1",
+        f"{tables.instance_name(name, index)} {drain} {gate} 0 {body} {device.model} w={device.width:g} l={length:g}",
+        ".control",
+        "set filetype=binary",
+        f"save {probes}",
+        f"dc vgs {vgs[0]:g} {vgs[1]:g} {vgs[2]:g} vds {vds[0]:g} {vds[1]:g} {vds[2]:g}",
+        "write sweep.raw",
+        ".endc",
+        ".end",
+        ""])
+    ngspice.run(deck, folder)
+    ngspice.read_raw(folder / "sweep.raw")
+    (folder / "sweep.raw").unlink()
+
+
+def main():
+    parser = argparse.ArgumentParser(description="time the table build against its floor and a run per length")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args()
+
+    pdk = blocks.kit_path("sky130")
+    selected = list(corners.read(LIMITS).values())
+    shutil.rmtree(FOLDER, ignore_errors=True)
+
+    singles = [(corner, pdk, name, index, length, position, bias)
+               for corner in selected
+               for name, lengths in tables.GRID.lengths.items()
+               for index, length in enumerate(lengths)
+               for position, bias in enumerate(tables.GRID.vsb)]
+
+    floor = timed(lambda: in_parallel(bare_load, arguments.jobs, [(corner, pdk) for corner in selected]))
+    ours = timed(lambda: tables.build_all(selected, pdk, FOLDER / "tables", jobs=arguments.jobs,
+                                          report=lambda line: None))
+    single = timed(lambda: in_parallel(single_run, arguments.jobs, singles))
+
+    print(f"{len(selected)} corners, {arguments.jobs} ngspice runs at once, {ngspice.version()}")
+    print(f"{'build':<44}{'runs':>6}{'wall (s)':>10}{'cpu (s)':>10}")
+    for label, runs, (wall, cpu) in (
+            ("bare model loads (the floor)", len(selected), floor),
+            ("tables, one process per corner", len(selected), ours),
+            ("one process per length and body bias", len(singles), single)):
+        print(f"{label:<44}{runs:>6}{wall:>10.1f}{cpu:>10.1f}")
+    print(f"tables against the floor: {ours[0] / floor[0]:.1f} times the wall time, "
+          f"{ours[1] / floor[1]:.1f} times the cpu time")
+    print(f"tables against a run per length and body bias: {ours[0] / single[0]:.2f} of the wall time, "
+          f"{ours[1] / single[1]:.2f} of the cpu time")
+
+
+if __name__ == "__main__":
+    main()

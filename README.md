@@ -7,21 +7,26 @@ it on a resonant-sensor readout at 1.2 V: a 4:1 mux with pad protection
 ahead of a detector (amplitude-to-voltage converter, peak detector and
 bias).
 
-The detector's amplitude-to-voltage converter and its bias are built so
-far, from a hand-sized netlist, with a layout generated from that netlist.
-What is not built or not met yet is listed in `signoff/pending`.
+The tool builds its gm/ID lookup tables from ngspice at all fifteen
+corners of the specification. The detector's amplitude-to-voltage
+converter and its bias are built so far, from a hand-sized netlist, with a
+layout generated from that netlist. What is not built or not met yet is
+listed in `signoff/pending`.
 
 ## Set-up and use
 
 On a fresh machine two commands do all the set-up:
 
 ```
-make          # main job: the detector's layout and its sign-off run
+make          # main job: the tables, the detector's layout and its sign-off run
 make test     # the tests
 ```
 
-`make` creates a Python environment in `.venv`, draws the detector's
-layout into `build/gds/`, and runs `signoff run signoff/detector.toml`.
+`make` creates a Python environment in `.venv`, builds the lookup tables
+into `build/tables/`, draws the detector's layout into `build/gds/`, and
+runs `signoff run signoff/detector.toml`. `make bench-tables` times the
+table build against the model-load floor and against one ngspice run per
+length and body bias (see `doc/tables.rst`).
 
 ## Tools the project needs
 
@@ -36,7 +41,7 @@ is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| quill_sizer/ | the tool: symbolic derivation, corners, netlist reader, layout |
+| quill_sizer/ | the tool: symbolic derivation, corners, ngspice runner, lookup tables, netlist reader, layout |
 | blocks/ | one file for each block: kit, top cell, netlist and limits |
 | netlists/ | the detector's netlist, hand-sized for now |
 | benches/ | ngspice decks that signoff runs |
@@ -50,5 +55,7 @@ is on the pending list.
 
 ```
 quill-sizer derive             # the AVC equations derived in sympy
+quill-sizer tables detector    # build the gm/ID tables at the detector's corners
+quill-sizer tables detector --corner tt_room --mat   # one corner, with the starter kit's .mat files
 quill-sizer layout detector    # draw build/gds/detector.gds from the netlist
 ```
