@@ -216,7 +216,7 @@ symbolic module, with device parameters read off two ngspice DC sweeps at
 tt_room. The nfet_01v8_lvt at 0.5/1.48 um follows
 I = (k/2) * (W/L) * (Vgs - Vt)^2 above threshold, with k = 203 uA/V^2 and
 Vt = 0.446 V (the square-root fit between 0.65 V and 0.75 V). The
-pfet_01v8_lvt at 0.42/20 um gives k = 58 uA/V^2 and |Vt| = 0.509 V in the
+pfet_01v8_lvt at 0.42/20 um gives k = 58 uA/V^2 and a threshold magnitude of 0.509 V in the
 same way.
 
 #. Reference. Iref = Ut * ln 8 / Rref = 25.85 mV * 2.079 / 867 kohm =

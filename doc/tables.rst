@@ -22,14 +22,14 @@ once, and the control script repeats it at each body bias. The pfets see
 the negated gate and drain voltages and the reversed body bias through
 controlled sources.
 
-===============  ============  ==============  ===============================
-Device           Finger (um)   Lengths (um)    Used for
-===============  ============  ==============  ===============================
-nfet_01v8_lvt    1             0.15 to 20, 42  square-law device, mirrors,
-                                               switches
-pfet_01v8_lvt    1             0.35 to 20, 33  charging device, mirrors
-nfet_03v3_nvt    2             0.5 to 0.9, 10  mux switches
-===============  ============  ==============  ===============================
+===============  ======  ============  =======  ==============================
+Device           Finger  Lengths       Count    Used for
+===============  ======  ============  =======  ==============================
+nfet_01v8_lvt    1 um    0.15 to 20    42       square-law device, mirrors,
+                                                switches
+pfet_01v8_lvt    1 um    0.35 to 20    33       charging device, mirrors
+nfet_03v3_nvt    2 um    0.5 to 0.9    10       mux switches
+===============  ======  ============  =======  ==============================
 
 The grid steps VGS from -0.6 V to 1.2 V by 25 mV, VDS from 0 V to 1.2 V by
 50 mV, and VSB over 0, 0.2, 0.4, 0.6 and 0.8 V. VGS reaches -0.6 V for the
@@ -64,7 +64,7 @@ Model caveats
 * A table holds one finger, and a device is drawn as m such fingers, which
   the models scale exactly. A finger of another width does not scale, so
   the lookup refuses a finger more than 10 percent from the table's. In
-  the run of ``studies/finger_width.py`` at commit COMMIT, an nfet_01v8_lvt
+  the run of ``studies/finger_width.py`` at commit c482c66, an nfet_01v8_lvt
   finger of 1.1 um near threshold (L 1.37 um, VGS 0.512 V) carried 2.26,
   1.29 and 2.75 percent more current per um than a 1 um finger at tt_room,
   ff_hot and ss_cold.
@@ -78,7 +78,7 @@ Model caveats
 * Some model bins do not meet. ``studies/model_bins.py`` steps the length
   2 nm to either side of each bin edge at all fifteen corners and compares
   the step with the slope below it. The upper bin starts about 1 nm above
-  the edge.
+  the edge. The table below is from its run at commit c482c66.
 
 ===============  =========  ============  ======================  =======
 Device           Edge (um)  Largest step  Where                   Jump
@@ -126,15 +126,30 @@ tests/test_tables.py compares each device at one point off the grid (W,
 L, VGS, VDS and VSB all between grid values) with a direct ngspice
 operating point, at tt_room and ff_hot, within 2 percent.
 ``studies/table_accuracy.py`` prints the same points and a fixed-seed draw
-of further points. The figures below are from its run at commit COMMIT
-with ``--random 60``.
+of 60 further points a device, each with one to four fingers. The figures
+below are from its run at commit c482c66 with ``--random 60``. At the
+three test points every error stayed within 0.2 percent at tt_room,
+ff_hot and ss_cold.
 
-ACCURACY
+=======  ===============  ====================  ====================
+Corner   Device           Largest error (%)     95th percentile (%)
+                          id / gm / gds         id / gm / gds
+=======  ===============  ====================  ====================
+tt_room  nfet_01v8_lvt    1.34 / 2.16 / 3.83    0.59 / 0.23 / 0.73
+tt_room  pfet_01v8_lvt    2.10 / 1.99 / 3.89    0.41 / 0.39 / 0.40
+tt_room  nfet_03v3_nvt    3.85 / 4.58 / 4.90    0.65 / 0.62 / 1.22
+ff_hot   nfet_01v8_lvt    2.14 / 3.35 / 5.43    0.27 / 0.19 / 0.83
+ff_hot   pfet_01v8_lvt    0.38 / 0.37 / 1.46    0.21 / 0.11 / 0.49
+ff_hot   nfet_03v3_nvt    1.76 / 1.74 / 3.69    0.53 / 0.76 / 0.87
+ss_cold  nfet_01v8_lvt    2.06 / 2.01 / 4.29    0.55 / 0.55 / 0.70
+ss_cold  pfet_01v8_lvt    2.82 / 2.84 / 3.29    0.73 / 0.74 / 1.05
+ss_cold  nfet_03v3_nvt    7.22 / 8.23 / 3.20    1.61 / 1.97 / 1.74
+=======  ===============  ====================  ====================
 
-The drawn points show where the tables are weakest. The largest errors
-come at VDS below 0.1 V, where the 50 mV step of VDS is coarse against
-the knee, and for the native device near cut-off. The draw is a score
-and gates nothing.
+The drawn points show where the tables are weakest. Most of the largest
+errors come at VDS below 0.1 V, where the 50 mV step of VDS is coarse
+against the knee, and for the native device near cut-off (VGS near
+-0.03 V). The draw is a score and gates nothing.
 
 Export
 ------
@@ -148,4 +163,22 @@ Lookup and finds the same gm/ID at one point.
 Build time
 ----------
 
-BENCHMARK
+``make bench-tables`` times three builds of the same grid at the fifteen
+corners, with the same number of ngspice runs at once: the bare model
+loads, which are the floor, the tables as built here, and one ngspice
+process for each device, length and body bias. The figures below are from
+its run with ``--jobs 2`` on the working tree that became commit c482c66,
+on an 8-core machine with the other cores idle.
+
+=====================================  ======  ========  =======
+Build                                  Runs    Wall (s)  CPU (s)
+=====================================  ======  ========  =======
+bare model loads (the floor)           15      1.1       2.2
+tables, one process per corner         15      114.1     205.7
+one process per length and body bias   6375    738.8     1441.8
+=====================================  ======  ========  =======
+
+The tables take 100 times the floor's wall time, since the sweep and not
+the model load is their cost. They take 0.15 of the wall time of one run
+per length and body bias, where each of 6375 processes loads the models
+again.
