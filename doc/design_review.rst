@@ -242,3 +242,74 @@ the case where a simulation could decide it.
        at a 0.5 V drop gives 254 kohm at fs, -40 C and 272 kohm at fs,
        85 C. The text now names the device size.
      - The load study.
+
+Second review of the landed AVC
+-------------------------------
+
+One reviewer read the requirements, the plan and the built AVC, and ran
+operating points and schematic runs of a stand-in peak detector. The
+locked specification and the plan changed with these findings, and the
+project took over the changed lock at commit c55f3c4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The AVC's output at 200 mV spreads by 64 mV (one sigma) over
+       mismatch, and no row saw it.
+     - blocks sign-off
+     - The locked rows conversion_gain_mismatch and avc_headroom_mismatch
+       hold 40 samples at tt_room. The tool predicts sigma and sizes for
+       it.
+     - Both rows in ``signoff run``. At commit c55f3c4 on the extracted
+       netlist they gave 15.75 mV/dB and 0.637 V at worst. The tool's
+       sigma prediction and the study at fs_cold and ff_hot are not built
+       yet (unbuilt:review/M1).
+   * - M2
+     - The output at 200 mV is lowest at 10 MHz, and avc_headroom read it
+       at 2 MHz.
+     - blocks sign-off
+     - The amplitude bench adds the 200 mV tone at 10 MHz, avc_min_v is
+       the lowest of 1, 2 and 10 MHz, and the 1 MHz to 10 MHz difference
+       at 200 mV is our stretch row flatness_200m.
+     - avc_headroom at all fifteen corners. At commit c55f3c4 the output
+       was lowest at 10 MHz at every corner, 0.641 V at worst (fs_cold).
+   * - F1
+     - A single charging pfet leaks 252 pA into the hold at fs_hot.
+     - blocks sign-off
+     - Two charging pfets in series with their midpoint driven to the hold
+       voltage, and ``peak`` taken from the stack's charging current.
+     - Not built yet (unbuilt:review/F1).
+   * - F2
+     - The OTA's headroom is worst at sf_cold, not ss_cold.
+     - blocks sign-off
+     - The tool checks both OTA budgets at all fifteen corners from the
+       tables, and simulates sf_cold and ss_cold.
+     - Not built yet (unbuilt:review/F2). The tables that the check will
+       read are built at all fifteen corners.
+   * - F3
+     - Growing M1 and its replica alone cuts the spread only to 30 mV and
+       divides the tone on Cc.
+     - degrades a margin
+     - M1, the replica, the reference pair and the mirror are sized
+       together, with Cc and RL.
+     - Not built yet (unbuilt:review/F3).
+   * - F4
+     - The offset budget counted only the input pair, where the pfet
+       mirror dominates.
+     - blocks sign-off
+     - The budget sums the pair, the mirror and any level shift, and the
+       stability check includes the mirror's pole.
+     - Not built yet (unbuilt:review/F4).
+   * - F5
+     - A literal 1 ms ramp at the slowest slope pushes CI past 60 minutes.
+     - blocks CI
+     - The peak bench holds about 350 us of tone with a short segment at
+       the slowest slope, and the full ramp runs as a study.
+     - Not built yet (unbuilt:review/F5).

@@ -146,6 +146,11 @@ ss_cold  pfet_01v8_lvt    2.82 / 2.84 / 3.29    0.73 / 0.74 / 1.05
 ss_cold  nfet_03v3_nvt    7.22 / 8.23 / 3.20    1.61 / 1.97 / 1.74
 =======  ===============  ====================  ====================
 
+The gate capacitance is checked the same way. tests/test_tables.py
+measures it for a 1/1 um nfet_01v8_lvt at VGS = VDS = 0.6 V from the gate
+current of an AC run at tt_room. In its run at commit COMMIT the AC run
+gave 5.28 fF, cgg_total 5.29 fF and the model's cgg alone 4.79 fF.
+
 The drawn points show where the tables are weakest. Most of the largest
 errors come at VDS below 0.1 V, where the 50 mV step of VDS is coarse
 against the knee, and for the native device near cut-off (VGS near

@@ -266,3 +266,29 @@ def test_export_reads_back_in_scipy_and_pygmid(copied_pdk, tmp_path):
 
     theirs = pygmid.Lookup(str(path)).look_up("GM_ID", L=1.0, VGS=0.6, VDS=0.6, VSB=0.4)
     assert float(np.squeeze(theirs)) == pytest.approx(ours, rel=1e-5)
+
+
+def test_gate_capacitance_against_an_ac_simulation(room, pdk, tmp_path):
+    # The gate current of a small AC signal gives the whole gate capacitance, overlap included
+    deck = "\n".join([
+        "* gate capacitance",
+        ".include header.sp",
+        "vgs gate 0 dc 0.6 ac 1",
+        "vds drain 0 0.6",
+        "xdevice drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let capacitance = abs(imag(i(vgs))) / (2 * pi * 1e6)",
+        'echo "capacitance = $&capacitance"',
+        ".endc",
+        ".end",
+        ""])
+    (tmp_path / "header.sp").write_text(corners.header(tt_room(), pdk))
+    log = ngspice.run(deck, tmp_path)
+    match = re.search(r"^capacitance = (\S+)$", log, re.M)
+    assert match, "no capacitance in the log"
+    measured = float(match.group(1))
+
+    lookup = Lookup(room, "nfet_01v8_lvt")
+    assert lookup.look_up("cgg_total", 1.0, 0.6, vgs=0.6) == pytest.approx(measured, rel=0.05)
+    assert lookup.look_up("cgg", 1.0, 0.6, vgs=0.6) < 0.95 * measured
