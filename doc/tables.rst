@@ -148,7 +148,7 @@ ss_cold  nfet_03v3_nvt    7.22 / 8.23 / 3.20    1.61 / 1.97 / 1.74
 
 The gate capacitance is checked the same way. tests/test_tables.py
 measures it for a 1/1 um nfet_01v8_lvt at VGS = VDS = 0.6 V from the gate
-current of an AC run at tt_room. In its run at commit COMMIT the AC run
+current of an AC run at tt_room. In its run at commit 67656b7 the AC run
 gave 5.28 fF, cgg_total 5.29 fF and the model's cgg alone 4.79 fF.
 
 The drawn points show where the tables are weakest. Most of the largest
