@@ -13,17 +13,24 @@ OUTPUTS = tables.QUANTITIES + DERIVED
 FINE_STEPS = 25
 
 
-def _weights(positions, value, index, fraction, cubic):
-    """First index and weights of one query on one axis: a cubic through four points, or two points."""
+def _stencil(positions, values, cubic):
+    """First index and weights of each query on one axis: a cubic through the four nearest points,
+    or the two points either side."""
+    values = np.atleast_1d(np.asarray(values, dtype=float))
     count = len(positions)
     if count == 1:
-        return 0, np.ones(1)
+        return np.zeros(len(values), dtype=int), np.ones((len(values), 1))
+    index = np.clip(np.searchsorted(positions, values, side="right") - 1, 0, count - 2)
     if not cubic or count < 4:
-        return index, np.array([1 - fraction, fraction])
-    start = min(max(index - 1, 0), count - 4)
-    nodes = positions[start:start + 4]
-    weights = np.array([np.prod([(value - nodes[j]) / (nodes[k] - nodes[j]) for j in range(4) if j != k])
-                        for k in range(4)])
+        fraction = np.clip((values - positions[index]) / (positions[index + 1] - positions[index]), 0.0, 1.0)
+        return index, np.stack([1 - fraction, fraction], axis=-1)
+    start = np.clip(index - 1, 0, count - 4)
+    nodes = positions[start[:, None] + np.arange(4)]
+    weights = np.ones((len(values), 4))
+    for k in range(4):
+        for j in range(4):
+            if j != k:
+                weights[:, k] *= (values - nodes[:, j]) / (nodes[:, k] - nodes[:, j])
     return start, weights
 
 
@@ -90,12 +97,12 @@ class Lookup:
     # INTERPOLATION
 
     def _stencils(self, length, vds, vsb):
-        l_index, l_fraction = self._length(length)
-        stencils = [_weights(np.log(self.lengths), math.log(length), l_index, l_fraction, False)]
-        for name, value in (("vds", vds), ("vsb", vsb)):
-            index, fraction = self._bracket(self.axes[name], value, name.upper())
-            stencils.append(_weights(self.axes[name], value, index, fraction, True))
-        return stencils
+        self._length(length)
+        self._bracket(self.axes["vds"], vds, "VDS")
+        self._bracket(self.axes["vsb"], vsb, "VSB")
+        stencils = [_stencil(np.log(self.lengths), math.log(length), False),
+                    _stencil(self.axes["vds"], vds, True), _stencil(self.axes["vsb"], vsb, True)]
+        return [(int(start[0]), weights[0]) for start, weights in stencils]
 
     @staticmethod
     def _take(array, axis, start, size):
@@ -113,10 +120,9 @@ class Lookup:
         return _contract(np.moveaxis(block, 0, -1), l_weights, logarithmic)
 
     def _along_vgs(self, column, vgs, logarithmic=True):
-        axis = self.axes["vgs"]
-        index, fraction = self._bracket(axis, vgs, "VGS")
-        start, weights = _weights(axis, vgs, index, fraction, True)
-        return float(_contract(column[start:start + len(weights)], weights, logarithmic))
+        self._bracket(self.axes["vgs"], vgs, "VGS")
+        start, weights = _stencil(self.axes["vgs"], vgs, True)
+        return float(_contract(column[start[0]:start[0] + weights.shape[1]], weights[0], logarithmic)[()])
 
     def _stored(self, quantity, length, vgs, vds, vsb):
         return self._along_vgs(self._vgs_column(quantity, length, vds, vsb), vgs, quantity != "vth")
@@ -141,20 +147,10 @@ class Lookup:
         """gm/ID against VGS on a fine grid, from the interpolated current and transconductance."""
         axis = self.axes["vgs"]
         fine_vgs = np.linspace(axis[0], axis[-1], (len(axis) - 1) * FINE_STEPS + 1)
-        index = np.clip(np.searchsorted(axis, fine_vgs, side="right") - 1, 0, len(axis) - 2)
-        start = np.clip(index - 1, 0, len(axis) - 4)
-        nodes = axis[start[:, None] + np.arange(4)]
-        weights = np.ones((len(fine_vgs), 4))
-        for k in range(4):
-            for j in range(4):
-                if j != k:
-                    weights[:, k] *= (fine_vgs - nodes[:, j]) / (nodes[:, k] - nodes[:, j])
-
-        def fine(quantity):
-            column = self._vgs_column(quantity, length, vds, vsb)
-            return _contract(column[start[:, None] + np.arange(4)], weights, True)
-
-        current, gm = fine("id"), fine("gm")
+        start, weights = _stencil(axis, fine_vgs, True)
+        rows = start[:, None] + np.arange(weights.shape[1])
+        current = _contract(self._vgs_column("id", length, vds, vsb)[rows], weights, True)
+        gm = _contract(self._vgs_column("gm", length, vds, vsb)[rows], weights, True)
         with np.errstate(divide="ignore", invalid="ignore"):
             ratio = np.where((current > 0) & (gm > 0), gm / current, 0.0)
         return fine_vgs, ratio

@@ -152,9 +152,10 @@ def record(corner, pdk, grid, version):
         "devices": {name: {"model": device(name).model, "width_um": device(name).width}
                     for name in grid.lengths},
         "ngspice": version,
-        "stored": "per um of drawn width, from one finger of each device's width; pfet id and vth as magnitudes, VGS and VDS as source-gate and "
-                  "source-drain voltages, VSB as body above source; gm, gds and gmb at the model's inner "
-                  "nodes, behind the kit's source and drain resistance; cgg without overlap capacitance",
+        "stored": "per um of drawn width, from one finger of each device's width; pfet id and vth as "
+                  "magnitudes, VGS and VDS as source-gate and source-drain voltages, VSB as body above "
+                  "source; gm, gds and gmb at the model's inner nodes, behind the kit's source and drain "
+                  "resistance; cgg without overlap capacitance",
     }
 
 
@@ -286,30 +287,36 @@ def write(path, table_record, arrays):
     os.replace(partial, path)
 
 
-def load(path):
+def _read(path, with_arrays):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no table {path}")
     try:
         with np.load(path, allow_pickle=False) as data:
             table_record = json.loads(str(data["record"]))
-            arrays = {key: data[key] for key in data.files if key != "record"}
+            arrays = {key: data[key] for key in data.files if key != "record"} if with_arrays else {}
     except (zipfile.BadZipFile, ValueError, KeyError, OSError, EOFError, json.JSONDecodeError) as error:
         raise TableError(f"{path}: not a readable table ({' '.join(str(error).split()) or type(error).__name__})") \
             from None
     if not isinstance(table_record, dict) or table_record.get("format") != FORMAT:
         raise TableError(f"{path}: not a table of format {FORMAT}")
-    for name, lengths in table_record["grid"]["lengths"].items():
+    return table_record, arrays
+
+
+def load(path):
+    table_record, arrays = _read(path, True)
+    for name in table_record["grid"]["lengths"]:
         for quantity in QUANTITIES:
             key = f"{name}.{quantity}"
             if key not in arrays:
                 raise TableError(f"{path}: no array {key}")
-    return Table(table_record, arrays, path)
+    return Table(table_record, arrays, Path(path))
 
 
 def is_current(path, expected):
+    """Whether a table's record matches, read without its arrays."""
     try:
-        return load(path).record == expected
+        return _read(path, False)[0] == expected
     except TableError:
         return False
 
