@@ -41,7 +41,9 @@ Each point saves id, gm, gds, gmb, cgg, cgs, cgd and vth, and the overlap
 capacitances cgso, cgdo and cgbo. The values are read from ngspice's
 binary raw file with numpy and stored per micrometre of drawn width. A
 pfet's id and vth are stored as magnitudes, as ngspice gives them, and its
-VGS and VDS are the source-gate and source-drain voltages.
+VGS and VDS are the source-gate and source-drain voltages. A table file
+holds single-precision arrays and takes about 31 MB, so the fifteen
+corners take about 470 MB of build/.
 
 Record and rebuild
 ------------------
