@@ -42,8 +42,8 @@ capacitances cgso, cgdo and cgbo. The values are read from ngspice's
 binary raw file with numpy and stored per micrometre of drawn width. A
 pfet's id and vth are stored as magnitudes, as ngspice gives them, and its
 VGS and VDS are the source-gate and source-drain voltages. A table file
-holds single-precision arrays and takes about 31 MB, so the fifteen
-corners take about 470 MB of build/.
+holds single-precision arrays and takes about 34 MB, so the fifteen
+corners take about 510 MB of build/.
 
 Record and rebuild
 ------------------
