@@ -2,13 +2,13 @@ import argparse
 import json
 import math
 import random
-import subprocess
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from quill_sizer import block as blocks
 from quill_sizer import corners as corner_headers
+from quill_sizer import ngspice
 
 PHASES = 16
 LIMITS = "signoff/detector.limits.toml"
@@ -65,12 +65,10 @@ def deck(header, size, load):
 def simulate(job):
     header, size, load, corner = job
     with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\n")
-        Path(folder, "run.sp").write_text(deck(header, size, load))
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        ngspice.run(deck(header, size, load), folder, "run.sp")
         output = Path(folder, "sweep.out")
-        if result.returncode != 0 or not output.exists():
-            raise RuntimeError(f"ngspice failed at {corner}: {result.stdout[-300:]}")
+        if not output.exists():
+            raise RuntimeError(f"ngspice wrote no sweep at {corner}")
         rows = {}
         for line in output.read_text().splitlines():
             values = [float(word) for word in line.split()]

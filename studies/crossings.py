@@ -1,12 +1,11 @@
 import argparse
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from quill_sizer import block as blocks
-from quill_sizer import corners
+from quill_sizer import corners, ngspice
 
 LIMITS = Path("signoff/detector.limits.toml")
 NETLIST = Path("netlists/detector.spice")
@@ -25,19 +24,15 @@ SUPPLIES = (1.14, 1.26)
 
 def run(job):
     corner, folder = job
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     bench = BENCH.read_text().split("\n", 1)[1]
     deck = f"* crossing {corner.name}\n{corners.header(corner, blocks.kit_path('sky130'))}\n"
     deck += f".include {NETLIST.resolve()}\n{bench}"
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    log = ngspice.run(deck, folder, "run.sp")
     figures = {}
-    for name, value in re.findall(r"^(\w+) = ([-\d.e+]+)$", result.stdout, re.M):
+    for name, value in re.findall(r"^(\w+) = ([-\d.e+]+)$", log, re.M):
         figures.setdefault(name, []).append(float(value))
-    if result.returncode != 0 or not figures:
-        raise RuntimeError(f"{corner.name}: ngspice failed, see {folder / 'run.log'}")
+    if not figures:
+        raise RuntimeError(f"{corner.name}: ngspice printed no figure, see {folder / 'run.log'}")
     return corner, figures
 
 

@@ -44,33 +44,12 @@ def bare_load(item):
 
 def single_run(item):
     corner, pdk, name, index, length, position, bias = item
-    device = tables.device(name)
+    grid = tables.Grid(lengths={name: (length,)}, vgs=tables.GRID.vgs, vds=tables.GRID.vds, vsb=(bias,))
     folder = FOLDER / "single" / corner.name / f"{name}_{index}_{position}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(corners.header(corner, pdk))
-    gate, drain, body = ("gate", "drain", "body") if device.polarity == "n" else ("pgate", "pdrain", "pbody")
-    vgs, vds = tables.GRID.vgs, tables.GRID.vds
-    probes = " ".join(tables.probe(name, index, quantity) for quantity in tables.QUANTITIES)
-    deck = "\n".join([
-        "* one length and body bias",
-        ".include header.sp",
-        "vgs gate 0 0",
-        "vds drain 0 0",
-        f"vsb 0 body {bias:g}",
-        "egate pgate 0 gate 0 -1",
-        "edrain pdrain 0 drain 0 -1",
-        "ebody pbody 0 body 0 -1",
-        f"{tables.instance_name(name, index)} {drain} {gate} 0 {body} {device.model} w={device.width:g} l={length:g}",
-        ".control",
-        "set filetype=binary",
-        f"save {probes}",
-        f"dc vgs {vgs[0]:g} {vgs[1]:g} {vgs[2]:g} vds {vds[0]:g} {vds[1]:g} {vds[2]:g}",
-        "write sweep.raw",
-        ".endc",
-        ".end",
-        ""])
-    ngspice.run(deck, folder)
-    ngspice.read_raw(folder / "sweep.raw")
+    ngspice.run(tables.sweep_deck(corner, grid), folder, "sweep.sp")
+    tables.read_sweep(folder / "sweep.raw", grid)
     (folder / "sweep.raw").unlink()
 
 

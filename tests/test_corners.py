@@ -1,10 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from quill_sizer import block, corners
+from quill_sizer import block, corners, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "detector.limits.toml"
@@ -59,11 +58,8 @@ def test_every_locked_corner_has_a_header(pdk):
 
 # SECOND SIMULATION
 def resistance(header, folder):
-    deck = folder / "r.sp"
-    deck.write_text("* sheet\n" + header + "vr a 0 1\nxr a 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=69\n"
-                    ".control\nop\nlet r = 1 / abs(i(vr))\necho \"r = $&r\"\n.endc\n.end\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    output = subprocess.run(["ngspice", "-b", "r.sp"], cwd=folder, capture_output=True, text=True).stdout
+    output = ngspice.run("* sheet\n" + header + "vr a 0 1\nxr a 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=69\n"
+                         ".control\nop\nlet r = 1 / abs(i(vr))\necho \"r = $&r\"\n.endc\n.end\n", folder, "r.sp")
     match = re.search(r"^r = ([\d.e+-]+)$", output, re.M)
     assert match, output[-500:]
     return float(match.group(1))
