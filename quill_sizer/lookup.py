@@ -57,8 +57,7 @@ class Lookup:
         self.finger = table.record["devices"][device_name]["width_um"]
         self.lengths = table.axis("length", device_name)
         self.axes = {name: table.axis(name) for name in ("vgs", "vds", "vsb")}
-        self.data = {quantity: table.arrays[f"{device_name}.{quantity}"].astype(float)
-                     for quantity in tables.QUANTITIES}
+        self.data = {quantity: table.arrays[f"{device_name}.{quantity}"] for quantity in tables.QUANTITIES}
 
     # BRACKETS
 
@@ -113,7 +112,7 @@ class Lookup:
         (l_start, l_weights), (d_start, d_weights), (b_start, b_weights) = self._stencils(length, vds, vsb)
         block = self._take(self.data[quantity], 0, l_start, len(l_weights))
         block = self._take(block, 2, d_start, len(d_weights))
-        block = self._take(block, 3, b_start, len(b_weights))
+        block = self._take(block, 3, b_start, len(b_weights)).astype(float)
         logarithmic = quantity != "vth"
         block = _contract(block, b_weights, logarithmic)
         block = _contract(block, d_weights, logarithmic)
