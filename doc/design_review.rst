@@ -183,8 +183,9 @@ the case where a simulation could decide it.
        passes the plan's crossings at 1.14 V and 1.26 V, and misses at the
        other two: 0.502 V at ff, high passives, -40 C and 1.14 V, and
        14.6 mV/dB (14.9 mV/dB) at ss, low passives, 85 C and 1.14 V
-       (1.26 V). These lie outside the specification's corners and are not
-       mended.
+       (1.26 V). A rerun at commit ac2db01, with avc_min_v taken over 1, 2
+       and 10 MHz, gave the same figures. These lie outside the
+       specification's corners and are not mended.
      - Listed as unbuilt:study/crossings.
    * - C3
      - avc_out at 20 mV sits 44 mV to 55 mV below vdd at -40 C by hand,
