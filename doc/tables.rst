@@ -174,18 +174,20 @@ Build time
 corners, with the same number of ngspice runs at once: the bare model
 loads, which are the floor, the tables as built here, and one ngspice
 process for each device, length and body bias. The figures below are from
-its run with ``--jobs 2`` on the working tree that became commit c482c66,
-on an 8-core machine with the other cores idle.
+its run with ``--jobs 2`` at commit ac2db01, held to two cores of an
+8-core machine by ``taskset`` while another study used four of the
+others. From that commit the single runs use the tables' own sweep deck
+with one length and one body bias.
 
 =====================================  ======  ========  =======
 Build                                  Runs    Wall (s)  CPU (s)
 =====================================  ======  ========  =======
-bare model loads (the floor)           15      1.1       2.2
-tables, one process per corner         15      114.1     205.7
-one process per length and body bias   6375    738.8     1441.8
+bare model loads (the floor)           15      1.5       2.7
+tables, one process per corner         15      137.3     246.2
+one process per length and body bias   6375    794.0     1548.2
 =====================================  ======  ========  =======
 
-The tables take 100 times the floor's wall time, since the sweep and not
-the model load is their cost. They take 0.15 of the wall time of one run
+The tables take 93 times the floor's wall time, since the sweep and not
+the model load is their cost. They take 0.17 of the wall time of one run
 per length and body bias, where each of 6375 processes loads the models
 again.
