@@ -298,7 +298,7 @@ The same run held the two mismatch rows over 40 samples at tt_room. The
 lowest conversion gain was 15.75 mV/dB (sample 30) and the lowest avc_min
 0.637 V (sample 39), against 15 mV/dB and 0.6 V. On the schematic the same
 40 samples reach 0.551 V (``signoff sim signoff/detector.toml amplitude
---schematic``), so the margin after extraction is thin and rests on the
+--schematic --corner tt_room`` on the tree of commit c55f3c4), so the margin after extraction is thin and rests on the
 sample draw.
 
 The amplitude bench ran in 9.9 s at tt_room on the extracted netlist with

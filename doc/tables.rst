@@ -34,16 +34,15 @@ nfet_03v3_nvt    2 um    0.5 to 0.9    10       mux switches
 The grid steps VGS from -0.6 V to 1.2 V by 25 mV, VDS from 0 V to 1.2 V by
 50 mV, and VSB over 0, 0.2, 0.4, 0.6 and 0.8 V. VGS reaches -0.6 V for the
 native device, which a deselected mux switch sees. The lengths are dense
-below 4 um, since log-log interpolation between five lengths a decade errs
-by up to 7 percent there.
+below 4 um, where the current changes fastest with length.
 
 Each point saves id, gm, gds, gmb, cgg, cgs, cgd and vth, and the overlap
 capacitances cgso, cgdo and cgbo. The values are read from ngspice's
 binary raw file with numpy and stored per micrometre of drawn width. A
 pfet's id and vth are stored as magnitudes, as ngspice gives them, and its
 VGS and VDS are the source-gate and source-drain voltages. A table file
-holds single-precision arrays and takes about 34 MB, so the fifteen
-corners take about 510 MB of build/.
+holds single-precision arrays. In the CI run on a clean clone at commit
+77d2701 each file took 34.1 MB, and the fifteen 512 MB of build/.
 
 Record and rebuild
 ------------------
@@ -62,7 +61,8 @@ Model caveats
   overlap terms, and the lookup's ``cgg_total`` and ``ft`` add them.
 * gm, gds and gmb are the model's values at its inner nodes, behind the
   source and drain resistance of the kit's subcircuit. The gm that a
-  circuit sees at the terminals is up to 4.4 percent lower.
+  circuit sees at the terminals is lower. The architecture note gives up
+  to 4.4 percent for a short pfet at ff_hot, which we have not measured.
 * A table holds one finger, and a device is drawn as m such fingers, which
   the models scale exactly. A finger of another width does not scale, so
   the lookup refuses a finger more than 10 percent from the table's. In

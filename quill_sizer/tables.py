@@ -83,7 +83,7 @@ class Grid:
 
 
 # The gate sweep reaches -0.6 V for the native device, which a deselected mux switch sees. Lengths
-# are dense below 4 um, where log-log interpolation errs by up to 7 percent at five lengths a decade.
+# are dense below 4 um, where the current changes fastest with length.
 GRID = Grid(
     lengths={
         "nfet_01v8_lvt": (0.15, 0.16, 0.17, 0.18, 0.19, 0.2, 0.22, 0.25, 0.26, 0.28, 0.32, 0.36, 0.4, 0.45, 0.5,
