@@ -1,8 +1,8 @@
 PYTHON := .venv/bin/python
 
-.PHONY: all setup tables detector layout primitives test bench-tables clean
+.PHONY: all setup tables size check detector layout primitives test bench-tables clean
 
-all: setup tables detector
+all: setup tables size check detector
 
 setup: .venv/bin/quill-sizer
 
@@ -15,6 +15,12 @@ setup: .venv/bin/quill-sizer
 tables: setup
 	$(PYTHON) -m quill_sizer.cli tables detector
 
+size: tables
+	$(PYTHON) -m quill_sizer.cli size detector
+
+check: tables
+	$(PYTHON) -m quill_sizer.cli check detector
+
 layout: setup
 	$(PYTHON) -m quill_sizer.cli layout detector
 
@@ -22,7 +28,7 @@ primitives: setup
 	$(PYTHON) -m quill_sizer.layout.primitive_library build/gds/primitives
 	signoff run signoff/primitives.toml --only drc,lvs,pex
 
-detector: layout
+detector: size layout
 	signoff run signoff/detector.toml
 
 test: setup

@@ -6,6 +6,9 @@ from pathlib import Path
 KITS = {"sky130": "sky130A"}
 KEYS = {"kit": str, "top": str, "netlist": str, "limits": str}
 
+# Read by the sizing tool, which checks their contents
+TABLES = ("conditions", "budgets", "tolerances")
+
 
 class BlockError(Exception):
     pass
@@ -47,7 +50,7 @@ def load(name, root="."):
             raise BlockError(f"{path}: missing key '{key}'")
         if not isinstance(data[key], kind):
             raise BlockError(f"{path}: key '{key}' must be a {kind.__name__}")
-    unknown = sorted(set(data) - set(KEYS))
+    unknown = sorted(set(data) - set(KEYS) - set(TABLES))
     if unknown:
         raise BlockError(f"{path}: unknown key '{unknown[0]}'")
 

@@ -1,12 +1,14 @@
 import argparse
 import importlib
+import os
 import shutil
 import sys
 import tempfile
 from pathlib import Path
 
+from quill_sizer import avc, check, detector_netlist, passives, sizing, specification, symbolic, tables
 from quill_sizer import block as blocks
-from quill_sizer import corners, ngspice, symbolic, tables
+from quill_sizer import corners, ngspice
 
 
 def derive(arguments):
@@ -44,6 +46,68 @@ def build_tables(arguments):
                 print(f"tables: {path}")
 
 
+def size(arguments):
+    block = blocks.load(arguments.block)
+    spec = specification.read(block)
+    folder = Path(arguments.folder)
+    source = f"blocks/{block.name}.toml"
+    design, figures, notes, contexts = sizing.size(spec, block.pdk, arguments.tables, folder / "run",
+                                                   jobs=_jobs(arguments), report=lambda line: print(line, flush=True))
+    records = sizing.decision_records(design, figures, notes, contexts, spec)
+    outputs = {
+        folder / f"{block.top}.spice": detector_netlist.text(design, source),
+        folder / f"{block.top}.records.txt": sizing.records_text(records) + "\n" + sizing.figures_text(figures) + "\n",
+        folder / f"{block.top}_sizing.rst": sizing.records_rst(records, figures, source),
+    }
+    for path, text in outputs.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    print(sizing.records_text(records))
+    print(sizing.figures_text(figures))
+    if arguments.update:
+        shutil.copy(folder / f"{block.top}.spice", block.netlist)
+        shutil.copy(folder / f"{block.top}_sizing.rst", Path("doc") / f"{block.top}_sizing.rst")
+        print(f"size: updated {block.netlist} and doc/{block.top}_sizing.rst")
+
+
+def check_predictions(arguments):
+    block = blocks.load(arguments.block)
+    spec = specification.read(block)
+    names = arguments.corner or spec.conditions["check_corners"]
+    unknown = [name for name in names if name not in spec.corners]
+    if unknown:
+        raise check.CheckError(f"{block.limits}: no corner {unknown[0]}")
+    design = detector_netlist.read(block.netlist)
+    folder = Path(arguments.folder)
+    conditions = dict(spec.conditions, tones=spec.tones())
+    logs = check.run_all([spec.corners[name] for name in names], block.pdk, block.netlist, spec.conditions,
+                         folder, _jobs(arguments))
+
+    results, missing = [], []
+    for name in names:
+        context = sizing.corner_context(spec, block.pdk, arguments.tables, folder / "passives", name)
+        predicted = avc.predict(context, design, conditions)[0]
+        measured = check.parse(logs[name], predicted)
+        found, absent = check.compare(name, predicted, measured, spec.tolerances)
+        results += found
+        missing += [(name, figure) for figure in absent]
+    print(check.table(results, missing))
+    failures = [f"{result.figure} at {result.corner} is outside its tolerance" for result in results
+                if not result.passed]
+    failures += [f"{figure} at {corner} is missing from the ngspice log" for corner, figure in missing]
+    for failure in failures:
+        print(f"check: {failure}")
+    if failures:
+        print(f"check: FAIL, {len(failures)} of {len(results) + len(missing)} figures")
+        return 1
+    print(f"check: PASS, {len(results)} figures at {len(names)} corners")
+    return 0
+
+
+def _jobs(arguments):
+    return arguments.jobs or os.cpu_count() or 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="quill-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -64,13 +128,30 @@ def main(argv=None):
     command.add_argument("--output")
     command.set_defaults(run=layout)
 
+    command = commands.add_parser("size", help="size a block from the tables and write its netlist and records")
+    command.add_argument("block")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--folder", default="build/sizing")
+    command.add_argument("--jobs", type=int, help="processes at once (default: one per core)")
+    command.add_argument("--update", action="store_true", help="also copy the netlist and records into the project")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("check", help="check every prediction against ngspice on the block's netlist")
+    command.add_argument("block")
+    command.add_argument("--corner", action="append", help="one corner, repeated for more (default: the block file's)")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--folder", default="build/check")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.set_defaults(run=check_predictions)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (blocks.BlockError, corners.CornerError, tables.TableError, ngspice.SpiceError, ValueError) as error:
+        return arguments.run(arguments) or 0
+    except (blocks.BlockError, corners.CornerError, tables.TableError, ngspice.SpiceError, ValueError,
+            specification.SpecificationError, sizing.SizingError, avc.ModelError, check.CheckError,
+            detector_netlist.DesignError, passives.PassiveError) as error:
         print("quill-sizer: " + " ".join(str(error).split()), file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ OUTPUTS = tables.QUANTITIES + DERIVED
 # Steps within one grid interval of VGS when a gm/ID is solved for
 FINE_STEPS = 25
 
+COLUMNS_KEPT = 64
+
 
 def _stencil(positions, values, cubic):
     """First index and weights of each query on one axis: a cubic through the four nearest points,
@@ -58,6 +60,7 @@ class Lookup:
         self.lengths = table.axis("length", device_name)
         self.axes = {name: table.axis(name) for name in ("vgs", "vds", "vsb")}
         self.data = {quantity: table.arrays[f"{device_name}.{quantity}"] for quantity in tables.QUANTITIES}
+        self._columns = {}
 
     # BRACKETS
 
@@ -108,7 +111,18 @@ class Lookup:
         return np.take(array, range(start, start + size), axis=axis)
 
     def _vgs_column(self, quantity, length, vds, vsb):
-        """A stored quantity over the VGS grid, interpolated to one length, VDS and VSB."""
+        """A stored quantity over the VGS grid, interpolated to one length, VDS and VSB. Solvers ask for
+        the same column many times, so the last few are kept."""
+        key = (quantity, float(length), float(vds), float(vsb))
+        if key in self._columns:
+            return self._columns[key]
+        column = self._interpolated_column(quantity, length, vds, vsb)
+        if len(self._columns) >= COLUMNS_KEPT:
+            self._columns.pop(next(iter(self._columns)))
+        self._columns[key] = column
+        return column
+
+    def _interpolated_column(self, quantity, length, vds, vsb):
         (l_start, l_weights), (d_start, d_weights), (b_start, b_weights) = self._stencils(length, vds, vsb)
         block = self._take(self.data[quantity], 0, l_start, len(l_weights))
         block = self._take(block, 2, d_start, len(d_weights))
@@ -139,6 +153,49 @@ class Lookup:
         if output == "gm_gds":
             return parts["gm"] / parts["gds"]
         return parts["gm"] / (2 * math.pi * total)
+
+    def curve(self, quantity, length, vgs, vds, vsb=0.0):
+        """A stored quantity per micrometre at many VGS, for one length, VDS and VSB."""
+        if quantity not in tables.QUANTITIES:
+            raise TableError(f"unknown stored quantity '{quantity}' (known: {', '.join(tables.QUANTITIES)})")
+        vgs = np.asarray(vgs, dtype=float)
+        axis = self.axes["vgs"]
+        if vgs.size and (vgs.min() < axis[0] - 1e-9 or vgs.max() > axis[-1] + 1e-9):
+            low, high = (vgs.min(), vgs.max()) if vgs.min() < axis[0] - 1e-9 else (vgs.max(), vgs.max())
+            raise TableError(f"VGS {low if low < axis[0] else high:g} V is outside the table of {self.device.name} "
+                             f"at {self.corner} ({axis[0]:g} V to {axis[-1]:g} V)")
+        column = self._vgs_column(quantity, length, vds, vsb)
+        flat = vgs.ravel()
+        start, weights = _stencil(axis, flat, True)
+        rows = start[:, None] + np.arange(weights.shape[1])
+        values = _contract(column[rows], weights, quantity != "vth")
+        return values.reshape(vgs.shape)
+
+    def curve_vds(self, quantity, length, vgs, vds, vsb=0.0):
+        """A stored quantity per micrometre at many VDS, for one length, VGS and VSB."""
+        if quantity not in tables.QUANTITIES:
+            raise TableError(f"unknown stored quantity '{quantity}' (known: {', '.join(tables.QUANTITIES)})")
+        vds = np.asarray(vds, dtype=float)
+        self._length(length)
+        self._bracket(self.axes["vgs"], vgs, "VGS")
+        self._bracket(self.axes["vsb"], vsb, "VSB")
+        for value in (vds.min(), vds.max()):
+            self._bracket(self.axes["vds"], float(value), "VDS")
+        logarithmic = quantity != "vth"
+        (l_start, l_weights), (g_start, g_weights), (b_start, b_weights) = [
+            (int(start[0]), weights[0]) for start, weights in (
+                _stencil(np.log(self.lengths), math.log(length), False),
+                _stencil(self.axes["vgs"], vgs, True), _stencil(self.axes["vsb"], vsb, True))]
+        block = self._take(self.data[quantity], 0, l_start, len(l_weights))
+        block = self._take(block, 1, g_start, len(g_weights))
+        block = self._take(block, 3, b_start, len(b_weights)).astype(float)
+        block = _contract(block, b_weights, logarithmic)
+        block = _contract(np.moveaxis(block, 1, -1), g_weights, logarithmic)
+        column = _contract(np.moveaxis(block, 0, -1), l_weights, logarithmic)
+        flat = vds.ravel()
+        start, weights = _stencil(self.axes["vds"], flat, True)
+        rows = start[:, None] + np.arange(weights.shape[1])
+        return _contract(column[rows], weights, logarithmic).reshape(vds.shape)
 
     # GM/ID
 

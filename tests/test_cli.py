@@ -71,7 +71,9 @@ def test_limits_of_another_kit(project, capsys):
 
 def test_garbled_netlist_leaves_no_layout(project, capsys):
     netlist = project / "netlists" / "detector.spice"
-    netlist.write_text(netlist.read_text().replace("w=0.5 l=1.48 m=4", "w=0.5 l=1.48q m=4"))
+    text = netlist.read_text()
+    assert "w=1 l=2 m=4" in text
+    netlist.write_text(text.replace("w=1 l=2 m=4", "w=1 l=2q m=4"))
     fails_cleanly(project, capsys, ["layout", "detector"], ["detector.spice"])
 
 

@@ -9,7 +9,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_fault_has_a_patch():
-    assert [patch.stem for patch in PATCHES] == ["m1_four_times_wider", "startup_removed"]
+    assert [patch.stem for patch in PATCHES] == ["drop_half_average", "m1_four_times_wider", "startup_removed"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
@@ -19,7 +19,8 @@ def test_patch_says_it_is_a_test_bug(patch):
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
 def test_patch_applies_to_the_current_tree(patch, tmp_path):
-    shutil.copytree(ROOT / "netlists", tmp_path / "netlists")
+    for folder in ("netlists", "quill_sizer"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout
@@ -28,7 +29,7 @@ def test_patch_applies_to_the_current_tree(patch, tmp_path):
 def test_a_stale_patch_is_refused(tmp_path):
     shutil.copytree(ROOT / "netlists", tmp_path / "netlists")
     netlist = tmp_path / "netlists" / "detector.spice"
-    netlist.write_text(netlist.read_text().replace("w=0.5 l=1.48 m=4", "w=0.6 l=1.48 m=4"))
+    netlist.write_text(netlist.read_text().replace("w=1 l=2 m=4", "w=1 l=2.1 m=4"))
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(PATCHES[0])], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode != 0

@@ -93,7 +93,7 @@ def test_m1_and_its_replica_share_a_row_of_equal_fingers(result):
     _, order = row_of(block, "xm1")
     assert order[:3] == ["xm1", "xreplica", "xm1"]
     fingers = result.units[("avc", "xm1")] + result.units[("avc", "xreplica")]
-    assert {device.params["w"] for device in fingers} == {0.5}
+    assert {device.params["w"] for device in fingers} == {1.0}
     row = next(row for row in block.rows if row.units[0].instance == "xm1")
     assert row.units[0].device.params["dummies"][0] == 1
     assert row.units[2].device.params["dummies"][1] == 1
@@ -104,18 +104,18 @@ def test_beta_multiplier_nfets_sit_together(result):
     assert order[:3] == ["xwide", "xdiode", "xwide"]
 
 
-def test_a_wider_m1_keeps_half_micron_fingers(tmp_path):
-    path = patched(tmp_path, "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5",
-                   "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0")
+def test_a_wider_m1_keeps_the_replicas_finger_width(tmp_path):
+    path = patched(tmp_path, "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1",
+                   "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4")
     wide = detector.generate(path)
     devices = wide.units[("avc", "xm1")]
-    assert {device.params["w"] for device in devices} == {0.5}
+    assert {device.params["w"] for device in devices} == {1.0}
     assert sum(device.params["fingers"] for device in devices) == 16
     assert [device.params["fingers"] for device in wide.units[("avc", "xreplica")]] == [1]
 
 
 def test_a_removed_instance_is_absent(tmp_path, result):
-    path = patched(tmp_path, "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1\n", "")
+    path = patched(tmp_path, "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n", "")
     smaller = detector.generate(path)
     assert ("bias", "xkick") not in smaller.units
     assert set(smaller.units) == set(result.units) - {("bias", "xkick")}
@@ -162,14 +162,14 @@ def test_a_device_of_another_kit_raises(tmp_path):
 
 
 def test_a_missing_size_raises_naming_the_instance(tmp_path):
-    path = patched(tmp_path, "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1",
-                   "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42")
+    path = patched(tmp_path, "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1",
+                   "xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=1")
     with pytest.raises(ValueError, match="bias xkick: l is missing"):
         detector.generate(path)
 
 
 def test_a_size_past_a_limit_raises_naming_the_instance(tmp_path):
-    path = patched(tmp_path, "w=0.42 l=20", "w=0.42 l=20.005", count=4)
+    path = patched(tmp_path, "w=1 l=20", "w=1 l=20.005", count=4)
     with pytest.raises(ValueError, match=re.escape("bias xleak1: pfet_01v8_lvt l = 20.005 um is above")):
         detector.generate(path)
 

@@ -32,8 +32,8 @@ def test_the_detector_netlist_is_read_in_order():
     assert (bias.name, avc.name, detector.name) == ("bias", "avc", "detector")
     assert detector.ports == ["vdd", "vss", "in", "avc_out"]
     assert len(bias.instances) == 12 and len(avc.instances) == 11
-    assert avc.instance("xcdrain").m == 3
-    assert avc.instance("xrbias").params == {"w": 0.35, "l": 270.0}
+    assert avc.instance("xcouple").m == 2
+    assert avc.instance("xrbias").params["w"] == 0.35
     assert bias.instance("xleak4").nodes == ["start", "vss", "leak3", "vdd"]
 
 

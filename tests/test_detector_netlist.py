@@ -1,0 +1,79 @@
+import shutil
+from pathlib import Path
+
+import pytest
+from test_cli import fails_cleanly, project  # noqa: F401
+
+from quill_sizer import detector_netlist
+from quill_sizer.avc import Design
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "netlists" / "detector.spice"
+CASES = ROOT / "tests" / "cases" / "detector_netlist"
+
+# Every length, side and count differs from every other, so that two swapped fields show
+DISTINCT = Design(unit_length=1.1, reference_ratio=7, reference_length=123.4, mirror_length=8.5,
+                  mirror_fingers=6, output_fingers=3, leak_length=19.5, sense_fingers=9, kick_length=1.3,
+                  m1_length=2.2, m1_fingers=5, replica_fingers=2, bias_cap_side=16.1, bias_resistor_length=371.5,
+                  couple_side=24.7, couple_count=4, load_length=58.3, drain_cap_side=22.9, drain_cap_count=8,
+                  filter_length=401.2, filter_cap_side=18.2)
+SINGLE = DISTINCT.but(reference_ratio=1, mirror_fingers=1, output_fingers=1, sense_fingers=1, m1_fingers=1,
+                      replica_fingers=1, couple_count=1, drain_cap_count=1)
+
+
+def written(tmp_path, design):
+    path = tmp_path / "detector.spice"
+    path.write_text(detector_netlist.text(design, "blocks/detector.toml"))
+    return path
+
+
+# ROUND TRIP
+def test_detector_netlist_reads_back_as_the_same_design(tmp_path):
+    design = detector_netlist.read(NETLIST)
+    assert detector_netlist.read(written(tmp_path, design)) == design
+
+
+def test_detector_netlist_is_as_the_tool_writes_it():
+    assert detector_netlist.text(detector_netlist.read(NETLIST), "blocks/detector.toml") == NETLIST.read_text()
+
+
+@pytest.mark.parametrize("design", [DISTINCT, SINGLE], ids=["distinct", "single"])
+def test_written_design_reads_back_unchanged(tmp_path, design):
+    assert detector_netlist.read(written(tmp_path, design)) == design
+
+
+# BAD NETLISTS
+BAD = {
+    "no_m1": "avc has no xm1",
+    "m1_half_width": "avc xm1 has w=0.5",
+    "replica_longer": "avc xreplica differs in length from xm1",
+    "filter_output_longer": "the two filter sections differ",
+    "filter_input_longer": "the two filter sections differ",
+    "non_square_mim": "avc xcouple is not square",
+    "garbled_line": "garbled parameter 'l=' on xload",
+}
+
+
+@pytest.mark.parametrize("case, words", BAD.items(), ids=BAD)
+def test_bad_netlist_is_refused(case, words):
+    path = CASES / f"{case}.spice"
+    with pytest.raises(detector_netlist.DesignError) as error:
+        detector_netlist.read(path)
+    assert words in str(error.value)
+    assert path.name in str(error.value)
+
+
+def test_netlist_with_m1_on_another_model_is_refused():
+    with pytest.raises(detector_netlist.DesignError, match="xm1"):
+        detector_netlist.read(CASES / "m1_pfet.spice")
+
+
+def test_absent_netlist_is_refused(tmp_path):
+    with pytest.raises(detector_netlist.DesignError, match="absent.spice"):
+        detector_netlist.read(tmp_path / "absent.spice")
+
+
+# COMMAND LINE
+def test_check_of_a_bad_netlist_fails_before_simulating(project, capsys):
+    shutil.copy(CASES / "non_square_mim.spice", project / "netlists" / "detector.spice")
+    fails_cleanly(project, capsys, ["check", "detector"], ["detector.spice", "xcouple is not square"])
