@@ -125,3 +125,20 @@ fs_room    19.88       0.745        1.147          1.89           1.53         2
 fs_cold    24.83       0.653        1.156          2.42           1.86         29.7           1.231
 fs_hot     16.91       0.797        1.139          1.53           1.34         29.7           0.909
 =========  ==========  ===========  =============  =============  ===========  =============  ========
+
+Output against amplitude
+------------------------
+
+The predicted AVC output (V) at the gain's frequency, with the wiring budget at M1's gate.
+
+=========  =======  =======  =======
+Amplitude  tt_room  ss_cold  ff_hot 
+=========  =======  =======  =======
+0 mV       1.150    1.161    1.140
+10 mV      1.149    1.160    1.140
+20 mV      1.147    1.158    1.138
+50 mV      1.133    1.142    1.125
+100 mV     1.073    1.071    1.074
+150 mV     0.952    0.917    0.975
+200 mV     0.751    0.647    0.817
+=========  =======  =======  =======

@@ -266,28 +266,26 @@ class Point:
 
 
 def operating(corner, design, state, amplitude, frequency, gate_wiring=0.0):
-    """The AVC output at one tone: M1's current averaged over the tone, solved against RL."""
+    """The AVC output at one tone: M1's current averaged over the tone, solved against RL. The drain is
+    solved by bisection, since a wide M1 leaves saturation and its current then falls with the drain."""
     load = corner.passives.resistor(design.load_length)
     drain = corner.vdd - 0.2
     gate_load = gate_capacitance(corner, design, state.vb, drain)
     gate_tone = replica_tone = 0.0
     gate_dc = state.vb
-    for _ in range(4):
+    for _ in range(3):
         if amplitude > 0:
             gate_tone, replica_tone = tones(corner, design, state, amplitude, frequency, gate_wiring, gate_load)
             gate_dc = shifted_vb(corner, design, state, replica_tone)
-        current = m1_current(corner, design, gate_dc, gate_tone, drain)
-        updated = corner.vdd - load * float(np.mean(current))
-        if updated < 0.05:
-            raise ModelError(f"{corner.name}: M1 pulls the drain to {updated:.2f} V at {amplitude * 1e3:g} mV")
-        gate_load = gate_capacitance(corner, design, gate_dc, updated, gate_tone)
-        if abs(updated - drain) < 1e-5:
-            drain = updated
-            break
-        drain = updated
+
+        def excess(voltage):
+            return voltage - corner.vdd + load * float(np.mean(m1_current(corner, design, gate_dc, gate_tone,
+                                                                           voltage)))
+
+        drain = brentq(excess, 0.0, corner.vdd, xtol=1e-6)
+        gate_load = gate_capacitance(corner, design, gate_dc, drain, gate_tone)
     current = m1_current(corner, design, gate_dc, gate_tone, drain)
-    return Point(amplitude, frequency, corner.vdd - load * float(np.mean(current)), current, gate_tone,
-                 replica_tone, gate_dc)
+    return Point(amplitude, frequency, drain, current, gate_tone, replica_tone, gate_dc)
 
 
 # FILTER

@@ -54,16 +54,17 @@ def size(arguments):
     design, figures, notes, contexts = sizing.size(spec, block.pdk, arguments.tables, folder / "run",
                                                    jobs=_jobs(arguments), report=lambda line: print(line, flush=True))
     records = sizing.decision_records(design, figures, notes, contexts, spec)
+    sweep = sizing.amplitude_sweep(contexts, design, spec, spec.budgets["gate_wiring_ff"] * 1e-15)
+    printed = "\n".join([sizing.records_text(records), sizing.figures_text(figures), "", sizing.sweep_text(sweep)])
     outputs = {
         folder / f"{block.top}.spice": detector_netlist.text(design, source),
-        folder / f"{block.top}.records.txt": sizing.records_text(records) + "\n" + sizing.figures_text(figures) + "\n",
-        folder / f"{block.top}_sizing.rst": sizing.records_rst(records, figures, source),
+        folder / f"{block.top}.records.txt": printed + "\n",
+        folder / f"{block.top}_sizing.rst": sizing.records_rst(records, figures, sweep, source),
     }
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-    print(sizing.records_text(records))
-    print(sizing.figures_text(figures))
+    print(printed)
     if arguments.update:
         shutil.copy(folder / f"{block.top}.spice", block.netlist)
         shutil.copy(folder / f"{block.top}_sizing.rst", Path("doc") / f"{block.top}_sizing.rst")

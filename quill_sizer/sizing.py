@@ -747,12 +747,39 @@ def _outcome(ranked, length, gm_id, units):
 
 
 def records_text(records):
-    lines = []
+    width = max(len(record.devices) for record in records)
+    lines = [f"{'devices':{width}}  size", f"{'-' * width}  {'-' * 4}"]
+    lines += [f"{record.devices:{width}}  {record.size}" for record in records]
+    lines.append("")
     for record in records:
         lines += [f"{record.devices}: {record.size}", f"  chosen   {record.choice}", f"  set by   {record.set_by}"]
         lines += [f"  rejected {line}" for line in record.rejected]
         lines += [f"  predicts {key}: {value}" for key, value in record.predicted.items()]
         lines.append("")
+    return "\n".join(lines)
+
+
+# AVC OUTPUT AGAINST AMPLITUDE
+
+SWEEP_AMPLITUDES = (0.0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2)
+
+
+def amplitude_sweep(contexts, design, specification, wiring):
+    """Predicted AVC output at the gain's frequency over the amplitudes, at the check corners."""
+    frequency = specification.conditions["gain_frequency"]
+    sweep = {}
+    for name in specification.conditions["check_corners"]:
+        context = contexts[name]
+        state = avc.bias(context, design)
+        sweep[name] = [avc.operating(context, design, state, amplitude, frequency, wiring).output
+                       for amplitude in SWEEP_AMPLITUDES]
+    return sweep
+
+
+def sweep_text(sweep):
+    lines = [f"{'amplitude':9}" + "".join(f"{name:>10}" for name in sweep)]
+    for index, amplitude in enumerate(SWEEP_AMPLITUDES):
+        lines.append(f"{amplitude * 1e3:6.0f} mV" + "".join(f"{values[index]:10.3f}" for values in sweep.values()))
     return "\n".join(lines)
 
 
@@ -770,7 +797,7 @@ def figures_text(figures):
     return "\n".join(lines)
 
 
-def records_rst(records, figures, source):
+def records_rst(records, figures, sweep, source):
     lines = [
         "Detector sizing",
         "===============",
@@ -795,6 +822,16 @@ def records_rst(records, figures, source):
                              zip(["Corner"] + [title for _, title, _ in FIGURE_COLUMNS], widths)), rule]
     for name, values in figures.items():
         cells = [name] + [form.format(values[key]) for key, _, form in FIGURE_COLUMNS]
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
+    lines += [rule, ""]
+
+    lines += ["Output against amplitude", "------------------------", "",
+              "The predicted AVC output (V) at the gain's frequency, with the wiring budget at M1's gate.", ""]
+    widths = [9] + [max(len(name), 7) for name in sweep]
+    rule = "  ".join("=" * width for width in widths)
+    lines += [rule, "  ".join(title.ljust(width) for title, width in zip(["Amplitude"] + list(sweep), widths)), rule]
+    for index, amplitude in enumerate(SWEEP_AMPLITUDES):
+        cells = [f"{amplitude * 1e3:.0f} mV"] + [f"{values[index]:.3f}" for values in sweep.values()]
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
     lines += [rule, ""]
     return "\n".join(lines)
