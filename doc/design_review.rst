@@ -37,16 +37,19 @@ First review of the plan
        spec:avc_headroom. In a schematic run of the first cut (RL of 57.4 um)
        its conversion gain rose to
        36 to 45 mV/dB and avc_min_v fell below 0.15 V at all fifteen
-       corners. The tool's prediction of the faulty copy is not built yet
-       (unbuilt:review/R2).
+       corners. tests/test_prediction.py predicts the faulty copy from its
+       netlist: avc_min_v below 0.6 V and the gain more than 1.5 times the
+       sized design's at tt_room (0.065 V and 46.7 mV/dB).
    * - R3
      - The 1/2 that the planted patch drops is not on the prediction path.
      - degrades a check
      - The tool predicts the small-amplitude drop with <cos^2> from the
        sympy derivation.
-     - Not built yet. The derivation exposes <cos^2> in one function, and
-       the prediction check and its fault come with the sizing tool
-       (unbuilt:review/R3).
+     - The fault drop_half_average in signoff/detector.toml runs
+       ``quill-sizer check detector --corner tt_room`` on a copy whose
+       <cos^2> is 1, and the check must print that drop_20m_mv is outside
+       its 25 percent. tests/test_avc.py compares the small-amplitude drop
+       with a hand calculation for an ideal square law.
    * - R4
      - A bench that starts from an operating point cannot see a reference
        that fails to start.
@@ -75,7 +78,8 @@ First review of the plan
        load of the changed design the drain node stays resistive at any
        output level.
      - ripple_mv and avc_min_v of the amplitude bench at all corners. The
-       tool's settling prediction is not built yet (unbuilt:review/R6).
+       tool predicts the settling time and the prediction check holds it
+       within 15 percent of ngspice at tt_room, ss_cold and ff_hot.
    * - R7
      - CI does not fit in 60 minutes as first planned.
      - blocks sign-off
@@ -88,8 +92,10 @@ First review of the plan
      - degrades a margin
      - Every current budget is stated at ff_hot, with the replica a quarter
        of M1.
-     - supply_current at all corners. The tool's per-branch current
-       prediction is not built yet (unbuilt:review/R8).
+     - supply_current at all corners. The tool predicts the reference,
+       start-up, replica and AVC branch currents, and the prediction check
+       holds each within 10 percent of ngspice at tt_room, ss_cold and
+       ff_hot.
 
 Second review of the plan
 -------------------------

@@ -5,8 +5,11 @@ The detector turns the amplitude of the sensor tone into a DC level and
 holds the highest level of a sweep. It has three parts. The
 amplitude-to-voltage converter (AVC) rectifies the tone in a square-law
 nfet. The peak detector holds the AVC output. The bias block is a
-beta-multiplier reference that feeds both. The AVC and the bias are built,
-and the peak detector is planned (see `Planned peak detector`_).
+beta-multiplier reference that feeds both. The AVC and the bias are built
+and sized by quill-sizer (``quill-sizer size detector``), and the peak
+detector is planned (see `Planned peak detector`_). The tool's decision
+record for every device is in "Detector sizing", and its method in "The
+sizing tool".
 
 The design follows "A 20 GHz Power Detector with 176 mV/dB Conversion
 Gain", section III.A (AVC) and section III.B (peak detector), moved to
@@ -35,36 +38,53 @@ through a capacitor. Behind the mux it sits at half the supply.
 Amplitude-to-voltage converter
 ------------------------------
 
-M1 (nfet_01v8_lvt, four fingers of 0.5/1.48 um) has its gate coupled to
-``in`` through Cc and biased at Vb through Rb. Vb is the gate voltage of a
+M1 (nfet_01v8_lvt, four fingers of 1/2 um) has its gate coupled to ``in``
+through Cc and biased at Vb through Rb. Vb is the gate voltage of a
 diode-connected replica, one finger of the same size, fed by the bias
 block. M1's idle current is therefore four times the replica current and
-tracks it over process and temperature. M1 idles just below threshold, so
-it conducts for about half of each period at 200 mV and rectifies the
-tone. Its mean current flows through the load RL and lowers the drain
-voltage as the amplitude grows.
+tracks it over process and temperature. M1 idles in weak inversion, at a
+gm/ID of 25 /V at tt_room, so it conducts for about half of each period
+at 200 mV and rectifies the tone. Its mean current flows through the load
+RL and lowers the drain voltage as the amplitude grows.
 
-==========  ==============  ==================  ==================================
-Instance    Device          Size                Role
-==========  ==============  ==================  ==================================
-xm1         nfet_01v8_lvt   0.5/1.48 um, m=4    square-law rectifier M1
-xreplica    nfet_01v8_lvt   0.5/1.48 um         sets Vb, a quarter of M1
-xcbias      cap_mim_m3_1    22 x 22 um          holds Vb against the tone
-xrbias      res_xhigh_po    0.35 x 270 um       Rb, 2.0 Mohm
-xcouple     cap_mim_m3_1    22 x 22 um, m=2     Cc, 2.0 pF
-xload       res_xhigh_po    0.35 x 59.8 um      RL, 441 kohm
-xcdrain     cap_mim_m3_1    27 x 27 um, m=3     drain capacitor, 4.4 pF
-xrfilter    res_xhigh_po    0.35 x 135.6 um     first RC section, 1.0 Mohm
-xcfilter    cap_mim_m3_1    28.3 x 28.3 um      first RC section, 1.6 pF
-xrout       res_xhigh_po    0.35 x 135.6 um     second RC section, 1.0 Mohm
-xcout       cap_mim_m3_1    28.3 x 28.3 um      second RC section, 1.6 pF
-==========  ==============  ==================  ==================================
+Every device is drawn as fingers of the tables' width, 1 um, since the
+tables hold one finger and a finger of another width does not scale (see
+"gm/ID lookup tables"). The first cut, sized by hand, used 0.5 um fingers
+that the tables cannot predict.
 
-Rb and Cc put the high-pass corner at 40 kHz. Cb keeps the tone off the
-replica. Without it a large part of the tone reaches Vb through Rb, the
-replica rectifies it and Vb falls. In a schematic run of the first cut
-(RL of 57.4 um) at tt_room, removing Cb cut the conversion gain from
-19.3 mV/dB to 9.3 mV/dB.
+==========  ==============  ======================  ==================================
+Instance    Device          Size                    Role
+==========  ==============  ======================  ==================================
+xm1         nfet_01v8_lvt   1/2 um, m=4             square-law rectifier M1
+xreplica    nfet_01v8_lvt   1/2 um                  sets Vb, a quarter of M1
+xcbias      cap_mim_m3_1    16.4 x 16.4 um          Cb, 0.55 pF, holds Vb against the tone
+xrbias      res_xhigh_po    0.35 x 370 um           Rb, 2.73 Mohm
+xcouple     cap_mim_m3_1    24.2 x 24.2 um, m=2     Cc, 2.37 pF
+xload       res_xhigh_po    0.35 x 59.6 um          RL, 439 kohm
+xcdrain     cap_mim_m3_1    22.3 x 22.3 um, m=2     drain capacitor, 2.02 pF
+xrfilter    res_xhigh_po    0.35 x 396.7 um         first RC section, 2.93 Mohm
+xcfilter    cap_mim_m3_1    18.6 x 18.6 um          first RC section, 0.70 pF
+xrout       res_xhigh_po    0.35 x 396.7 um         second RC section, 2.93 Mohm
+xcout       cap_mim_m3_1    18.6 x 18.6 um          second RC section, 0.70 pF
+==========  ==============  ======================  ==================================
+
+The values are at tt_room, from the tool's passives run. The tool chose
+M1's length, idle gm/ID and width together, as the candidate with the
+largest smallest margin of conversion_gain and avc_headroom over the
+fifteen corners (7.0 percent in its screen), and then re-centred RL on the
+full prediction so that the worst gain (ff_hot) and the worst headroom
+(ss_cold) have equal margins. Cc keeps the tone loss at M1's gate within
+3 percent with 40 fF of wiring. Rb keeps the high-pass corner at 33 kHz
+at most, and Cb keeps the tone that leaks to the replica within 20 mV at
+1 MHz and 200 mV.
+
+Cb keeps the tone off the replica. Without it a large part of the tone
+reaches Vb through Rb, the replica rectifies it and Vb falls. In a
+schematic run of the first cut (RL of 57.4 um) at tt_room, removing Cb cut
+the conversion gain from 19.3 mV/dB to 9.3 mV/dB. The tone that still
+leaks is rectified by the replica at the low end of the band, which is
+why the output at 200 mV is 11 mV to 24 mV higher at 1 MHz than at
+10 MHz (flatness_200m in `Results`_).
 
 Why the load is a resistor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -103,9 +123,9 @@ Attempt  What was varied                              Worst corner
 =======  ===========================================  ======================
 
 No pfet size met conversion_gain or avc_headroom at the worst corner. From
-one start the same local search met both with a res_xhigh_po load, with a
-smallest margin of 7.6 percent (16.34 mV/dB and 0.646 V at the worst
-corners), because the load and the reference resistor are the same
+one start the same local search met both with a res_xhigh_po load on the
+first cut, with a smallest margin of 7.6 percent (16.34 mV/dB and 0.646 V
+at the worst corners), because the load and the reference resistor are the same
 material. The reference current goes as Ut/R and the drop as the
 current times RL, so the sheet resistance and its temperature coefficient
 cancel. What remains is the temperature dependence of M1's rectification.
@@ -121,139 +141,173 @@ floor therefore no longer marks a physical limit of this circuit, but it
 still catches an M1 that is too wide, which the planted fault tests.
 
 The AVC's current at 200 mV is largest at ff_cold, where M1's mobility is
-highest, not at ff_hot. The supply current at 200 mV in the sign-off run
-is 1.74 uA at ff_cold and 1.47 uA at ff_hot for the whole of the AVC and
-bias, of which the AVC branch is about 1.45 uA and 1.1 uA. Both are within
-the supply row's 5 uA with room for the peak detector's 1.5 uA.
+highest, not at ff_hot (see `Supply budget`_).
 
 Output filter
 ~~~~~~~~~~~~~
 
-The drain capacitor and two RC sections form a three-pole ladder. The
-sections alone would have time constants of 1.87 us (RL and the drain
-capacitor) and 1.62 us (each RC section), but they load each other, and
-the ladder's time constants at tt_room are 0.58 us, 1.37 us and 6.11 us.
-Their sum, the Elmore constant, is 8.1 us. The slowest one sets the
-settling, to 1 percent in about 30 us at tt_room and 46 us at ss_cold (by
-hand). One RC section with the same ripple would need two poles near
-5.5 us, settling in about 36 us at tt_room and 54 us at ss_cold, with
-about 17 pF of filter capacitance against 7.7 pF here.
+The drain capacitor and two RC sections form a three-pole ladder. Its
+time constants at tt_room are 0.65 us, 0.95 us and 6.08 us (the tool's
+ladder model), and 0.84 us, 1.23 us and 7.87 us at ss_cold. The slowest
+sets the settling, which the tool predicts at 29.7 us to 1 percent at
+tt_room and 38.5 us at ss_cold, against the budget of 40 us. The tool
+chose the filter with the least area that keeps the ripple within 2.5 mV
+at tt_room and within 4 mV (80 percent of the ripple row) at ff_cold,
+the worst corner, and the settling within 40 us at tt_room and at the
+corner of the slowest passives. Resistors cost far less area than MIM
+capacitors per unit of time constant, so the sections use long resistors
+and small capacitors: 3.4 pF of filter capacitance against 7.7 pF in the
+first cut.
 
 The ripple at avc_out goes as 1/(Rf^2 * Cd * Cf^2), since RL cancels once
 the poles lie well below 1 MHz. It is highest at ff_cold, where the
-capacitors are low and M1's fundamental is largest. The sign-off run gives
-1.16 mV at tt_room, 2.15 mV at ff_hot and 2.79 mV at ff_cold, against the
-row's 5 mV.
+capacitors are low and M1's fundamental is largest.
 
 Bias
 ----
 
 The reference is a beta multiplier. Two nfet_01v8_lvt branches, one unit
-(1/2 um) and eight units with the reference resistor Rref in their source,
+(1/1 um) and eight units with the reference resistor Rref in their source,
 are forced to equal current by a pfet mirror. The wide side's body is at
-vss. In weak inversion the current would be
+vss, and the tool solves the current from the tables with the body effect
+of the wide side's source. In weak inversion the current would be
 
     Iref = Ut * ln(8) / Rref
 
-which is 62 nA with Rref = 867 kohm (res_xhigh_po, 0.35 x 117.6 um). The
-unit device runs in moderate inversion, which raises the current, and the
-operating point at tt_room gives 83 nA. The current is roughly
-proportional to absolute temperature and inversely proportional to the
-sheet resistance. A third pfet, two units against five in the mirror,
-sources 0.4 * Iref into the replica.
+which is 44 nA with Rref = 1220 kohm (res_xhigh_po, 0.35 x 165.4 um). The
+unit device runs at a gm/ID of 24 /V, in weak inversion near its edge,
+which raises the current, and the tool predicts 58.7 nA at tt_room. The
+current is roughly proportional to absolute temperature and inversely
+proportional to the sheet resistance. A third pfet, three fingers against
+eight in the mirror, sources about 3/8 of Iref into the replica.
 
 ================  ==============  ==================  ==============================
 Instance          Device          Size                Role
 ================  ==============  ==================  ==============================
-xdiode            nfet_01v8_lvt   1/2 um              beta multiplier, unit side
-xwide             nfet_01v8_lvt   1/2 um, m=8         beta multiplier, wide side
-xreference        res_xhigh_po    0.35 x 117.6 um     Rref
-xmirror, xreturn  pfet_01v8_lvt   0.42/8 um, m=5      mirror
-xoutput           pfet_01v8_lvt   0.42/8 um, m=2      replica current, 0.4 * Iref
-xleak1 to xleak4  pfet_01v8_lvt   0.42/20 um each     start-up pull-up, in series
-xsense            nfet_01v8_lvt   1/2 um, m=4         start-up sense
-xkick             nfet_01v8_lvt   0.42/1 um           start-up device
+xdiode            nfet_01v8_lvt   1/1 um              beta multiplier, unit side
+xwide             nfet_01v8_lvt   1/1 um, m=8         beta multiplier, wide side
+xreference        res_xhigh_po    0.35 x 165.4 um     Rref
+xmirror, xreturn  pfet_01v8_lvt   1/8 um, m=8         mirror
+xoutput           pfet_01v8_lvt   1/8 um, m=3         replica current
+xleak1 to xleak4  pfet_01v8_lvt   1/20 um each        start-up pull-up, in series
+xsense            nfet_01v8_lvt   1/1 um, m=10        start-up sense
+xkick             nfet_01v8_lvt   1/1 um              start-up device
 ================  ==============  ==================  ==============================
 
+The tool chose the unit length of 1 um for the best screened margin of
+the AVC rows (6.8 percent, against 4.9 percent at 2 um and 4.7 percent at
+4 um), and set Iref so that the reference and the start-up take half of
+their budget at ff_hot. The mirror's length of 8 um is the shortest whose
+output differs from its diode by at most 5 percent at every corner, since
+the output pfet's drain sits 0.4 V lower than the diode's.
+
 The reference has a second stable state with no current. The four long
-pfets in series pull the node ``start`` up with 41 nA (sf_cold) to 97 nA
-(ff_hot) in the operating points at the fifteen corners. While the
-reference is off, ``start`` turns on xkick, which pulls the pfet gates
-down and starts the current. Once the reference runs, xsense mirrors four
-times Iref and can sink more than the pull-up at every corner, so
-``start`` sits within 12 mV of ground and xkick is off. Our first version
-with a 1/1 um sense device and two pull-up pfets could not sink the pull-
-up at -40 C. There ``start`` sat at 0.3 V to 0.4 V, xkick added current to
-the reference, and the AVC output at 200 mV fell to 0.56 V at fs_cold.
+pfets in series pull the node ``start`` up with 103 nA (sf_cold) to
+235 nA (fs_hot), as the tool predicts from the tables. While the reference
+is off, ``start`` turns on xkick, which pulls the pfet gates down and
+starts the current. Once the reference runs, xsense mirrors ten units of
+the reference and sinks at least 2.09 times the pull-up at every corner,
+so ``start`` sits near ground and xkick is off. The pull-up is the weakest
+that the tables hold (20 um, their longest length), and the sense device
+has the fewest fingers that sink twice the pull-up.
 
 The amplitude bench ramps the supply from 0 V with uic, so the reference
 must start in every run. In a schematic run of the first cut without
-xkick it stayed off at seven of the fifteen corners.
+xkick it stayed off at seven of the fifteen corners, and the planted fault
+startup_removed is caught on the sized design too.
 
 Supply budget
 ~~~~~~~~~~~~~
 
 The branch currents are stated at ff_hot, where the reference current is
-highest. The reference and replica currents are from the operating point
-at ff_hot, and the AVC's is the sign-off run's supply current at 200 mV
-less those two.
+highest. The table gives the tool's prediction and the current measured in
+the prediction check on the schematic at ff_hot (``quill-sizer check
+detector`` at commit ecc90f6).
 
-=========================  ==============  ==============
-Branch                     Budget, ff_hot  ff_hot
-=========================  ==============  ==============
-reference and start-up     0.8 uA          0.33 uA
-replica for Vb             0.4 uA          0.05 uA
-AVC at 200 mV              1.5 uA          1.09 uA
-=========================  ==============  ==============
+=========================  ==============  ==========  ==========
+Branch                     Budget, ff_hot  Predicted   Measured
+=========================  ==============  ==========  ==========
+reference and start-up     0.8 uA          0.393 uA    0.394 uA
+replica for Vb             0.4 uA          0.032 uA    0.032 uA
+AVC at 200 mV              1.5 uA          1.065 uA    1.067 uA
+=========================  ==============  ==========  ==========
 
-The AVC branch is larger at ff_cold, about 1.45 uA, as explained above.
+The AVC branch is larger at ff_cold, where M1's mobility is highest: the
+tool predicts 1.38 uA there, and the sign-off run's supply current at
+200 mV is largest at ff_cold too.
 
-Hand calculation
+Prediction check
 ----------------
 
-The first cut was sized by hand from the derivation in quill_sizer's
-symbolic module, with device parameters read off two ngspice DC sweeps at
-tt_room. The nfet_01v8_lvt at 0.5/1.48 um follows
-I = (k/2) * (W/L) * (Vgs - Vt)^2 above threshold, with k = 203 uA/V^2 and
-Vt = 0.446 V (the square-root fit between 0.65 V and 0.75 V). The
-pfet_01v8_lvt at 0.42/20 um gives k = 58 uA/V^2 and a threshold magnitude of 0.509 V in the
-same way.
+``quill-sizer check detector`` runs one ngspice deck on the committed
+netlist at tt_room, ss_cold and ff_hot, and prints the tool's prediction
+beside the measured figure. The tolerances are in the block file. Every
+figure is within its tolerance. The largest errors are 4.5 mV on
+avc_min_v at ss_cold, 8.4 percent on flatness_200m, and 4.7 percent on the
+ripple (``quill-sizer check detector`` at commit ecc90f6).
 
-#. Reference. Iref = Ut * ln 8 / Rref = 25.85 mV * 2.079 / 867 kohm =
-   62 nA, and the replica current is 0.4 * Iref = 24.8 nA.
-#. Bias of M1. The replica carries 24.8 nA at Vgs = 0.407 V in the sweep,
-   so M1 idles at Vov = -0.039 V and carries 4 * 24.8 nA = 99 nA.
-#. Rectified current. The derivation's mean of the square law, taken over
-   the part of the period where Vov + Va*cos(theta) is positive, gives
-   <(Vov + Va*cos(theta))^2> = 5.77e-3 V^2 at Va = 200 mV and nothing at
-   20 mV. M1 then carries (k/2) * 1.351 * 5.77e-3 = 0.79 uA above
-   threshold, plus its idle current below threshold.
-#. Output. RL = 441 kohm, so the output is 1.2 V - 441 kohm * 99 nA =
-   1.156 V at 20 mV and 1.2 V - 441 kohm * (0.79 uA + 0.10 uA) = 0.808 V
-   at 200 mV. The conversion gain by equation 4 is
-   (1.156 V - 0.808 V) / 20 dB = 17.4 mV/dB.
-#. Supply current. The reference draws 2 * 62 nA, the start-up pull-up
-   (k/2) * (0.42/80) * (1.2 V - 0.509 V)^2 = 73 nA, the replica 25 nA and
-   M1 99 nA idle, which is 0.32 uA. At 200 mV M1 draws 0.89 uA in place of
-   99 nA, which gives 1.11 uA.
+=================  ==========  ==========  ==========  ==========  ==========  ==========  =========
+Figure             tt_room                 ss_cold                 ff_hot                  Tolerance
+-----------------  ----------------------  ----------------------  ----------------------  ---------
+\                  Predicted   Measured    Predicted   Measured    Predicted   Measured
+=================  ==========  ==========  ==========  ==========  ==========  ==========  =========
+cg_mv_per_db       20.63       20.50       26.52       26.28       16.78       16.71       5 %
+avc_min_v          0.7303      0.7323      0.6233      0.6278      0.7966      0.7970      20 mV
+out_idle_v         1.150       1.150       1.161       1.161       1.140       1.140       20 mV
+drop_20m_mv        2.778       2.710       3.026       2.920       2.485       2.430       25 %
+drop_50m_mv        17.36       17.66       18.92       19.33       15.53       15.70       25 %
+flatness_mv        1.982       2.110       1.597       1.630       2.618       2.790       25 %
+flatness_200m_mv   17.17       18.60       15.96       17.43       20.48       22.14       25 %
+ripple_mv          1.583       1.519       0.937       0.895       3.028       2.919       20 %
+settling_us        29.75       30.87       38.50       39.77       22.25       23.30       15 %
+i_avc_ua           1.059       1.058       1.133       1.129       1.065       1.067       10 %
+=================  ==========  ==========  ==========  ==========  ==========  ==========  =========
 
-The bench figures beside it are the sign-off run's at tt_room, on the
-extracted layout (see `Results`_). The tolerance is 30 percent, which a
-factor of 2 in any step would break.
+The check also prints the outputs at 20 mV, 50 mV and 200 mV and the
+reference, start-up and replica currents, all within 1 percent or 5 mV.
+The small-amplitude drops are predicted as (1/2) * I'' * rL * Va^2 *
+<cos^2>, with <cos^2> = 1/2 from the sympy derivation, and agree within
+4 percent. The planted fault drop_half_average sets <cos^2> to 1, and the
+check then reads +105 percent on drop_20m_mv at tt_room.
 
-=====================  ============  ============  ======  =========
-Figure                 Hand          Bench         Error   Tolerance
-=====================  ============  ============  ======  =========
-cg_mv_per_db           17.4 mV/dB    19.24 mV/dB   -10 %   30 %
-avc_min_v              0.808 V       0.734 V       +10 %   30 %
-idd_ua, idle           0.32 uA       0.430 uA      -25 %   30 %
-idd_ua, 200 mV         1.11 uA       1.310 uA      -15 %   30 %
-=====================  ============  ============  ======  =========
+Two things the check found are worth knowing.
 
-Most of the gap is the reference current, which the operating point puts
-at 83 nA against 62 nA by the weak-inversion formula. The clipped square
-law is the other weak step, since M1 spends much of each period near
-threshold. The sizing tool replaces both with table currents.
+* At a 20 ns step a 10 MHz period has five points, and the trapezoidal
+  rule folds M1's higher harmonics into its mean current. In the first
+  trial of the check, on a netlist with M1 at four fingers of 1/2.96 um,
+  the output at 200 mV and 10 MHz read 6 mV high against a 5 ns step. So
+  the check runs its 10 MHz tones in a second transient at 5 ns. The
+  amplitude bench keeps its 20 ns step: on the sized netlist its output at
+  200 mV and 10 MHz reads 1.3 mV high at tt_room and 0.2 mV high at
+  ss_cold against a 5 ns step (schematic runs of the bench, not a sign-off
+  run).
+* The prediction of the wider-M1 fault's netlist collapses the output at
+  200 mV to 0.065 V at tt_room and raises the gain to 46.7 mV/dB, which
+  tests/test_prediction.py holds. The check itself fails on that netlist
+  (10 of 32 figures outside at tt_room and ff_hot), since with M1 in
+  triode the drain ripple modulates its current and the quasi-static mean
+  no longer holds.
+
+Hand check
+~~~~~~~~~~
+
+tests/test_avc.py runs the tool's averaging and load solve on a synthetic
+table of an ideal square-law device (k = 200 uA/V^2, four fingers of
+1/2 um, Vov = 0.3 V, rL = 25 kohm, so beta * rL = 10 /V) and compares the
+conversion gain with the derivation's equation 4,
+
+    CG = (1/2) * beta * rL * (Va_max^2 - Va_min^2) / 2 / 20 dB
+       = 0.5 * 10 * (0.04 - 0.0004) / 2 / 20 = 4.95 mV/dB,
+
+within 2 percent, and the small-amplitude drop with
+(1/2) * beta * rL * Va^2 * (1/2) within 2 percent at 20 mV and 50 mV. A
+factor of 2 in either breaks the test.
+
+The first cut was sized by hand from the same derivation (commit c55f3c4
+and earlier). Its hand calculation came within 25 percent of its sign-off
+figures, mostly because the weak-inversion formula put the reference
+current at 62 nA against 83 nA in the operating point. The tool replaces
+both with table currents.
 
 Results
 -------

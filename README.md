@@ -9,9 +9,11 @@ bias).
 
 The tool builds its gm/ID lookup tables from ngspice at all fifteen
 corners of the specification. The detector's amplitude-to-voltage
-converter and its bias are built so far, from a hand-sized netlist, with a
-layout generated from that netlist. What is not built or not met yet is
-listed in `signoff/pending`.
+converter and its bias are built so far. The tool sizes them, writes their
+netlist and a decision record for every device, and checks its
+predictions against ngspice on that netlist. The layout is generated from
+the netlist. What is not built or not met yet is listed in
+`signoff/pending`.
 
 ## Set-up and use
 
@@ -23,8 +25,9 @@ make test     # the tests
 ```
 
 `make` creates a Python environment in `.venv`, builds the lookup tables
-into `build/tables/`, draws the detector's layout into `build/gds/`, and
-runs `signoff run signoff/detector.toml`. `make bench-tables` times the
+into `build/tables/`, sizes the detector into `build/sizing/`, checks the
+tool's predictions against ngspice, draws the detector's layout into
+`build/gds/`, and runs `signoff run signoff/detector.toml`. `make bench-tables` times the
 table build against the model-load floor and against one ngspice run per
 length and body bias (see `doc/tables.rst`).
 
@@ -41,9 +44,9 @@ is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| quill_sizer/ | the tool: symbolic derivation, corners, ngspice runner, lookup tables, netlist reader, layout |
-| blocks/ | one file for each block: kit, top cell, netlist and limits |
-| netlists/ | the detector's netlist, hand-sized for now |
+| quill_sizer/ | the tool: symbolic derivation, corners, ngspice runner, lookup tables, passives, AVC model, sizing, prediction check, netlists, layout |
+| blocks/ | one file for each block: kit, top cell, netlist, limits, row conditions, budgets and tolerances |
+| netlists/ | the detector's netlist, written by `quill-sizer size` |
 | benches/ | ngspice decks that signoff runs |
 | cells/primitives/ | schematics of the device primitives' test cells |
 | signoff/ | sign-off configurations, the copied limits and the pending list |
@@ -57,5 +60,7 @@ is on the pending list.
 quill-sizer derive             # the AVC equations derived in sympy
 quill-sizer tables detector    # build the gm/ID tables at the detector's corners
 quill-sizer tables detector --corner tt_room --mat   # one corner, with the starter kit's .mat files
+quill-sizer size detector      # size the AVC and bias, write build/sizing/ (--update: netlists/ and doc/)
+quill-sizer check detector     # predicted against simulated figures at tt_room, ss_cold and ff_hot
 quill-sizer layout detector    # draw build/gds/detector.gds from the netlist
 ```
