@@ -24,7 +24,7 @@ xm1, xreplica
 * Rejected: 8 fingers of M1: the AVC current at ff_hot exceeds its budget.
 * Predicted idle gm/ID (table, with Vb): 25.0 /V.
 * Predicted Vb at tt_room: 0.389 V.
-* Predicted worst gain: conversion_gain 16.06 at ff_hot (+7.0 %).
+* Predicted worst gain: conversion_gain 16.05 at ff_hot (+7.0 %).
 * Predicted worst headroom: avc_headroom 0.6433 at ss_cold (+7.2 %).
 
 xload
@@ -49,23 +49,23 @@ xcouple
 xrbias, xcbias
 --------------
 
-res_xhigh_po 0.35 x 370 um, cap_mim_m3_1 16.4 um square.
+res_xhigh_po 0.35 x 330 um, cap_mim_m3_1 17.4 um square.
 
-* Chosen: Rb 2.73 Mohm, Cb 0.55 pF.
+* Chosen: Rb 2.43 Mohm, Cb 0.62 pF.
 * Set by: Rb of at least 121 um keeps the high-pass corner within 100 kHz at every corner, and Cb keeps the tone at the replica within 20 mV (200 mV at 1 MHz, tt_room). Of the pairs that do both, the least area wins..
-* Rejected: Rb 350 um with Cb 16.9 um: 571 um2 against 570 um2.
-* Rejected: Rb 330 um with Cb 17.4 um: 572 um2 against 570 um2.
-* Predicted high-pass corner, highest: 33 kHz.
+* Rejected: Rb 350 um with Cb 16.9 um: 661 um2 against 660 um2.
+* Rejected: Rb 310 um with Cb 18 um: 662 um2 against 660 um2.
+* Predicted high-pass corner, highest: 37 kHz.
 
 xcdrain, xrfilter, xcfilter, xrout, xcout
 -----------------------------------------
 
-Cd 2 x 22.3 um, two sections of res_xhigh_po 0.35 x 396.7 um and cap_mim_m3_1 18.6 um.
+Cd 2 x 22.3 um, two sections of res_xhigh_po 0.35 x 396.3 um and cap_mim_m3_1 18.6 um.
 
-* Chosen: Cd 2.02 pF, Rf 2.93 Mohm, Cf 0.70 pF.
+* Chosen: Cd 2.02 pF, Rf 2.92 Mohm, Cf 0.70 pF.
 * Set by: the least area whose ripple is within 2.5 mV at tt_room and within 80 % of the ripple row at ff_cold, the worst corner, and whose settling to 1 % is within 40 us at tt_room and at ss_room, the corner of the slowest passives.
 * Rejected: 0 pairs of Cd and Cf could not reach the ripple with Rf up to 2000 um.
-* Rejected: 92 pairs settled too slowly at the Rf that met the ripple.
+* Rejected: 91 pairs settled too slowly at the Rf that met the ripple.
 * Predicted ripple, ff_cold: 4.00 mV.
 * Predicted settling, ss_room: 38.5 us.
 
@@ -109,21 +109,21 @@ Predicted figures
 =========  ==========  ===========  =============  =============  ===========  =============  ========
 Corner     cg (mV/dB)  avc_min (V)  out 20 mV (V)  flatness (mV)  ripple (mV)  settling (us)  AVC (uA)
 =========  ==========  ===========  =============  =============  ===========  =============  ========
-tt_room    19.82       0.747        1.147          1.88           1.53         29.7           1.022
-tt_cold    24.73       0.656        1.156          2.42           1.85         29.7           1.225
-tt_hot     16.80       0.800        1.140          1.52           1.33         29.7           0.902
-ss_room    20.46       0.737        1.149          1.18           0.74         38.5           0.910
-ss_cold    25.54       0.643        1.158          1.52           0.90         38.5           1.094
-ss_hot     17.29       0.793        1.141          0.95           0.64         38.5           0.801
-ff_room    18.85       0.762        1.146          3.05           3.31         22.2           1.155
-ff_cold    23.51       0.675        1.155          3.92           4.00         22.2           1.381
-ff_hot     16.06       0.811        1.138          2.48           2.91         22.2           1.026
-sf_room    19.75       0.749        1.148          1.88           1.52         29.7           1.017
-sf_cold    24.59       0.659        1.157          2.41           1.84         29.7           1.218
-sf_hot     16.76       0.802        1.140          1.52           1.33         29.7           0.899
-fs_room    19.88       0.745        1.147          1.89           1.53         29.7           1.026
-fs_cold    24.83       0.653        1.156          2.42           1.86         29.7           1.231
-fs_hot     16.91       0.797        1.139          1.53           1.34         29.7           0.909
+tt_room    19.81       0.747        1.147          1.95           1.53         29.7           1.021
+tt_cold    24.73       0.656        1.156          2.50           1.85         29.7           1.225
+tt_hot     16.80       0.800        1.140          1.59           1.33         29.7           0.902
+ss_room    20.46       0.737        1.149          1.23           0.74         38.5           0.910
+ss_cold    25.53       0.643        1.158          1.57           0.91         38.5           1.094
+ss_hot     17.29       0.793        1.141          0.99           0.65         38.5           0.801
+ff_room    18.85       0.762        1.146          3.18           3.31         22.2           1.154
+ff_cold    23.50       0.675        1.155          4.08           4.00         22.2           1.380
+ff_hot     16.05       0.811        1.138          2.59           2.91         22.2           1.026
+sf_room    19.75       0.749        1.148          1.95           1.52         29.7           1.017
+sf_cold    24.59       0.659        1.157          2.49           1.84         29.7           1.217
+sf_hot     16.75       0.802        1.140          1.58           1.33         29.7           0.899
+fs_room    19.88       0.745        1.147          1.96           1.53         29.7           1.025
+fs_cold    24.83       0.653        1.156          2.51           1.86         29.7           1.231
+fs_hot     16.90       0.797        1.139          1.59           1.34         29.7           0.909
 =========  ==========  ===========  =============  =============  ===========  =============  ========
 
 Output against amplitude
@@ -138,7 +138,7 @@ Amplitude  tt_room  ss_cold  ff_hot
 10 mV      1.149    1.160    1.140
 20 mV      1.147    1.158    1.138
 50 mV      1.133    1.142    1.125
-100 mV     1.073    1.071    1.074
+100 mV     1.073    1.072    1.074
 150 mV     0.952    0.917    0.975
 200 mV     0.751    0.647    0.817
 =========  =======  =======  =======

@@ -23,8 +23,8 @@ xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 
 * BIAS AND COUPLING
 xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
-xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-xrbias ibias gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=370
+xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
+xrbias ibias gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=330
 xcouple gate in sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2 m=2
 
 * SQUARE-LAW DEVICE AND LOAD
@@ -33,9 +33,9 @@ xload vdd drain vss sky130_fd_pr__res_xhigh_po w=0.35 l=59.6
 xcdrain drain vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
 
 * FILTER
-xrfilter drain filter vss sky130_fd_pr__res_xhigh_po w=0.35 l=396.7
+xrfilter drain filter vss sky130_fd_pr__res_xhigh_po w=0.35 l=396.3
 xcfilter filter vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
-xrout filter avc_out vss sky130_fd_pr__res_xhigh_po w=0.35 l=396.7
+xrout filter avc_out vss sky130_fd_pr__res_xhigh_po w=0.35 l=396.3
 xcout avc_out vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 .ends
 

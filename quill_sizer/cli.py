@@ -1,6 +1,5 @@
 import argparse
 import importlib
-import os
 import shutil
 import sys
 import tempfile
@@ -106,7 +105,7 @@ def check_predictions(arguments):
 
 
 def _jobs(arguments):
-    return arguments.jobs or os.cpu_count() or 1
+    return arguments.jobs or ngspice.cores()
 
 
 def main(argv=None):

@@ -21,6 +21,14 @@ class Plot:
     vectors: dict = field(default_factory=dict)
 
 
+def cores():
+    """The cores that this process may run on, which a taskset or a container may hold below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def version():
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)

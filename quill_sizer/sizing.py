@@ -34,15 +34,15 @@ MIRROR_ERROR = 0.05
 MIRROR_GM_ID = 17.0
 
 # Drawing grid of the sizes (um) and the largest MIM square (um)
-LENGTH_STEP = 0.01
 RESISTOR_STEP = 0.1
 SIDE_STEP = 0.1
 LARGEST_SIDE = 30.0
 
-# Area per unit of each passive, for choosing between them (um2 per ohm of res_xhigh_po with its
-# spacing, and um2 per farad of MIM)
-RESISTOR_AREA = 0.8 / 7376
-CAPACITOR_AREA = 1 / 2e-15
+# Area per unit of each passive, for choosing between them, from the layout primitives' cells at
+# tt_room: a res_xhigh_po snake of 0.35 um takes about 1.0 um2 per um of length (7376 ohm), and a MIM
+# square about 1.07 times its side squared (2 fF per um2).
+RESISTOR_AREA = 1.0 / 7376
+CAPACITOR_AREA = 1.07 / 2e-15
 
 # Filter search. The ripple at the worst corner is held to this share of the ripple row.
 RIPPLE_ROW_SHARE = 0.8
@@ -433,8 +433,6 @@ def row_margins(figures, specification):
             if figure not in values:
                 continue
             value = values[figure]
-            if figure == "idd_ua":
-                continue
             margin = value / row.low - 1 if math.isfinite(row.low) else 1 - value / row.high
             if worst is None or margin < worst[0]:
                 worst = (margin, corner, value)

@@ -364,7 +364,7 @@ def build_all(selected, pdk, folder, grid=GRID, jobs=None, report=print):
     if not stale:
         return []
 
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(stale)))
+    jobs = max(1, min(jobs or ngspice.cores(), len(stale)))
     failures = []
 
     def one(corner):

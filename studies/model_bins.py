@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -53,7 +52,7 @@ def scan(item):
 
 def main():
     parser = argparse.ArgumentParser(description="find the steps of the kit's models at their length bins")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=ngspice.cores())
     arguments = parser.parse_args()
 
     pdk = blocks.kit_path("sky130")

@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import shutil
 import time
@@ -55,7 +54,7 @@ def single_run(item):
 
 def main():
     parser = argparse.ArgumentParser(description="time the table build against its floor and a run per length")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=ngspice.cores())
     arguments = parser.parse_args()
 
     pdk = blocks.kit_path("sky130")
