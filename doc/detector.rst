@@ -57,14 +57,14 @@ Instance    Device          Size                    Role
 ==========  ==============  ======================  ==================================
 xm1         nfet_01v8_lvt   1/2 um, m=4             square-law rectifier M1
 xreplica    nfet_01v8_lvt   1/2 um                  sets Vb, a quarter of M1
-xcbias      cap_mim_m3_1    16.4 x 16.4 um          Cb, 0.55 pF, holds Vb against the tone
-xrbias      res_xhigh_po    0.35 x 370 um           Rb, 2.73 Mohm
+xcbias      cap_mim_m3_1    17.4 x 17.4 um          Cb, 0.62 pF, holds Vb against the tone
+xrbias      res_xhigh_po    0.35 x 330 um           Rb, 2.43 Mohm
 xcouple     cap_mim_m3_1    24.2 x 24.2 um, m=2     Cc, 2.37 pF
 xload       res_xhigh_po    0.35 x 59.6 um          RL, 439 kohm
 xcdrain     cap_mim_m3_1    22.3 x 22.3 um, m=2     drain capacitor, 2.02 pF
-xrfilter    res_xhigh_po    0.35 x 396.7 um         first RC section, 2.93 Mohm
+xrfilter    res_xhigh_po    0.35 x 396.3 um         first RC section, 2.92 Mohm
 xcfilter    cap_mim_m3_1    18.6 x 18.6 um          first RC section, 0.70 pF
-xrout       res_xhigh_po    0.35 x 396.7 um         second RC section, 2.93 Mohm
+xrout       res_xhigh_po    0.35 x 396.3 um         second RC section, 2.92 Mohm
 xcout       cap_mim_m3_1    18.6 x 18.6 um          second RC section, 0.70 pF
 ==========  ==============  ======================  ==================================
 
@@ -74,7 +74,7 @@ largest smallest margin of conversion_gain and avc_headroom over the
 fifteen corners (7.0 percent in its screen), and then re-centred RL on the
 full prediction so that the worst gain (ff_hot) and the worst headroom
 (ss_cold) have equal margins. Cc keeps the tone loss at M1's gate within
-3 percent with 40 fF of wiring. Rb keeps the high-pass corner at 33 kHz
+3 percent with 40 fF of wiring. Rb keeps the high-pass corner at 37 kHz
 at most, and Cb keeps the tone that leaks to the replica within 20 mV at
 1 MHz and 200 mV.
 
@@ -147,10 +147,10 @@ Output filter
 ~~~~~~~~~~~~~
 
 The drain capacitor and two RC sections form a three-pole ladder. Its
-time constants at tt_room are 0.65 us, 0.95 us and 6.08 us (the tool's
-ladder model), and 0.84 us, 1.23 us and 7.87 us at ss_cold. The slowest
+time constants at tt_room are 0.65 us, 0.95 us and 6.07 us (the tool's
+ladder model), and 0.84 us, 1.23 us and 7.86 us at ss_cold. The slowest
 sets the settling, which the tool predicts at 29.7 us to 1 percent at
-tt_room and 38.5 us at ss_cold, against the budget of 40 us. The tool
+tt_room and 38.5 us at ss_room and ss_cold, against the budget of 40 us. The tool
 chose the filter with the least area that keeps the ripple within 2.5 mV
 at tt_room and within 4 mV (80 percent of the ripple row) at ff_cold,
 the worst corner, and the settling within 40 us at tt_room and at the
@@ -222,14 +222,14 @@ Supply budget
 The branch currents are stated at ff_hot, where the reference current is
 highest. The table gives the tool's prediction and the current measured in
 the prediction check on the schematic at ff_hot (``quill-sizer check
-detector`` at commit ecc90f6).
+detector`` at commit bd8826b).
 
 =========================  ==============  ==========  ==========
 Branch                     Budget, ff_hot  Predicted   Measured
 =========================  ==============  ==========  ==========
 reference and start-up     0.8 uA          0.393 uA    0.394 uA
 replica for Vb             0.4 uA          0.032 uA    0.032 uA
-AVC at 200 mV              1.5 uA          1.065 uA    1.067 uA
+AVC at 200 mV              1.5 uA          1.065 uA    1.068 uA
 =========================  ==============  ==========  ==========
 
 The AVC branch is larger at ff_cold, where M1's mobility is highest: the
@@ -242,25 +242,25 @@ Prediction check
 ``quill-sizer check detector`` runs one ngspice deck on the committed
 netlist at tt_room, ss_cold and ff_hot, and prints the tool's prediction
 beside the measured figure. The tolerances are in the block file. Every
-figure is within its tolerance. The largest errors are 4.5 mV on
-avc_min_v at ss_cold, 8.4 percent on flatness_200m, and 4.7 percent on the
-ripple (``quill-sizer check detector`` at commit ecc90f6).
+figure is within its tolerance. The largest errors are 4.1 mV on
+avc_min_v at ss_cold, 8.8 percent on flatness_200m, and 4.6 percent on the
+ripple (``quill-sizer check detector`` at commit bd8826b).
 
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
 Figure             tt_room                 ss_cold                 ff_hot                  Tolerance
 -----------------  ----------------------  ----------------------  ----------------------  ---------
 \                  Predicted   Measured    Predicted   Measured    Predicted   Measured
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
-cg_mv_per_db       20.63       20.50       26.52       26.28       16.78       16.71       5 %
-avc_min_v          0.7303      0.7323      0.6233      0.6278      0.7966      0.7970      20 mV
+cg_mv_per_db       20.63       20.51       26.52       26.29       16.77       16.71       5 %
+avc_min_v          0.7303      0.7320      0.6233      0.6274      0.7966      0.7968      20 mV
 out_idle_v         1.150       1.150       1.161       1.161       1.140       1.140       20 mV
-drop_20m_mv        2.778       2.710       3.026       2.920       2.485       2.430       25 %
-drop_50m_mv        17.36       17.66       18.92       19.33       15.53       15.70       25 %
-flatness_mv        1.982       2.110       1.597       1.630       2.618       2.790       25 %
-flatness_200m_mv   17.17       18.60       15.96       17.43       20.48       22.14       25 %
-ripple_mv          1.583       1.519       0.937       0.895       3.028       2.919       20 %
-settling_us        29.75       30.87       38.50       39.77       22.25       23.30       15 %
-i_avc_ua           1.059       1.058       1.133       1.129       1.065       1.067       10 %
+drop_20m_mv        2.777       2.720       3.026       2.920       2.485       2.440       25 %
+drop_50m_mv        17.36       17.67       18.91       19.34       15.53       15.70       25 %
+flatness_mv        2.058       2.190       1.650       1.720       2.740       2.940       25 %
+flatness_200m_mv   17.63       19.11       16.30       17.88       21.19       22.93       25 %
+ripple_mv          1.584       1.521       0.938       0.897       3.028       2.920       20 %
+settling_us        29.70       30.82       38.45       39.71       22.25       23.28       15 %
+i_avc_ua           1.059       1.058       1.133       1.129       1.065       1.068       10 %
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
 
 The check also prints the outputs at 20 mV, 50 mV and 200 mV and the

@@ -5,37 +5,37 @@
 * BETA MULTIPLIER
 xdiode ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 xwide pg ng source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=8
-xreference source vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=165.4
-xmirror pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8
-xreturn ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8
-xoutput ibias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=3
+xreference source vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=160.4
+xmirror pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=2
+xreturn ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=2
+xoutput ibias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
 
 * START-UP
 xleak1 leak1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
 xleak2 leak2 vss leak1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
 xleak3 leak3 vss leak2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
 xleak4 start vss leak3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
-xsense start ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=10
+xsense start ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=12
 xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 .ends
 
 .subckt avc vdd vss in ibias avc_out
 
 * BIAS AND COUPLING
-xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
-xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
-xrbias ibias gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=330
-xcouple gate in sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2 m=2
+xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4
+xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+xrbias ibias gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=350
+xcouple gate in sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=2
 
 * SQUARE-LAW DEVICE AND LOAD
-xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=4
-xload vdd drain vss sky130_fd_pr__res_xhigh_po w=0.35 l=59.6
+xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 m=4
+xload vdd drain vss sky130_fd_pr__res_xhigh_po w=0.35 l=55.1
 xcdrain drain vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
 
 * FILTER
-xrfilter drain filter vss sky130_fd_pr__res_xhigh_po w=0.35 l=396.3
+xrfilter drain filter vss sky130_fd_pr__res_xhigh_po w=0.35 l=410.9
 xcfilter filter vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
-xrout filter avc_out vss sky130_fd_pr__res_xhigh_po w=0.35 l=396.3
+xrout filter avc_out vss sky130_fd_pr__res_xhigh_po w=0.35 l=410.9
 xcout avc_out vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 .ends
 

@@ -35,6 +35,7 @@ class Design:
     output_fingers: int
     leak_length: float
     sense_fingers: int
+    sense_length: float
     kick_length: float
 
     # AVC
@@ -110,6 +111,8 @@ def reference_resistance(corner, design, current):
     source = 0.05
     for _ in range(6):
         drain = vdd - mirror_vsg - source
+        if drain <= 0:
+            raise ModelError(f"{corner.name}: the wide reference device has no drain voltage at {current:.3g} A")
         per_um = nfet.curve("id", design.unit_length, DIODE_STEPS, drain, source)
         wide_vgs = _invert(per_um, per_finger / FINGER, DIODE_STEPS, f"wide reference device at {corner.name}")
         updated = unit_vgs - wide_vgs
@@ -131,21 +134,29 @@ def reference_current(corner, design, resistance):
     """The beta multiplier's current for a reference resistance."""
     def residual(logarithm):
         return math.log(reference_resistance(corner, design, math.exp(logarithm))[0]) - math.log(resistance)
-    # The lowest current that the tables can place the mirror's diode at
-    low = 5e-9
+    # The range of currents that the tables can solve the beta multiplier at
+    low, high = 5e-9, 2e-6
     while True:
         try:
             residual(math.log(low))
             break
         except ModelError:
             low *= 1.25
-            if low > 2e-6:
+            if low > high:
+                raise
+    while True:
+        try:
+            residual(math.log(high))
+            break
+        except ModelError:
+            high /= 1.25
+            if high < low:
                 raise
     try:
-        current = math.exp(brentq(residual, math.log(low), math.log(2e-6), xtol=1e-5))
+        current = math.exp(brentq(residual, math.log(low), math.log(high), xtol=1e-5))
     except ValueError:
-        raise ModelError(f"{corner.name}: no reference current between {low * 1e9:.0f} nA and 2 uA for "
-                         f"{resistance / 1e3:.0f} kohm") from None
+        raise ModelError(f"{corner.name}: no reference current between {low * 1e9:.0f} nA and "
+                         f"{high * 1e9:.0f} nA for {resistance / 1e3:.0f} kohm") from None
     return current, reference_resistance(corner, design, current)[1]
 
 

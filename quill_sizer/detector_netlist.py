@@ -59,7 +59,7 @@ def text(design, source):
         lines.append(_fet(f"xleak{index}", f"{below} vss {above} vdd", PFET, d.leak_length))
         above = below
     lines += [
-        _fet("xsense", "start ng vss vss", NFET, d.unit_length, d.sense_fingers),
+        _fet("xsense", "start ng vss vss", NFET, d.sense_length, d.sense_fingers),
         _fet("xkick", "pg start vss vss", NFET, d.kick_length),
         ".ends",
         "",
@@ -135,7 +135,7 @@ def read(path):
             raise DesignError(f"{path}: {subcircuit.name} {name} is not square")
         return float(found.params["w"])
 
-    for subcircuit, first, others in ((bias, "xdiode", ("xwide", "xsense")),
+    for subcircuit, first, others in ((bias, "xdiode", ("xwide",)),
                                       (bias, "xmirror", ("xreturn", "xoutput")),
                                       (avc, "xm1", ("xreplica",))):
         for other in others:
@@ -161,6 +161,7 @@ def read(path):
         output_fingers=fingers(bias, "xoutput"),
         leak_length=leak_lengths.pop(),
         sense_fingers=fingers(bias, "xsense"),
+        sense_length=size(bias, "xsense", "l", FINGER),
         kick_length=size(bias, "xkick", "l", FINGER),
         m1_length=size(avc, "xm1", "l", FINGER),
         m1_fingers=fingers(avc, "xm1"),

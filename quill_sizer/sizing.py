@@ -17,15 +17,21 @@ M1_UNITS = (1, 2)
 UNIT_LENGTHS = (1.0, 2.0, 4.0)
 MIRROR_LENGTHS = (2.0, 4.0, 8.0, 12.0)
 LEAK_LENGTH = 20.0
-MIRROR_MOST_FINGERS = 8
+MIRROR_MOST_FINGERS = 5
 REFERENCE_CURRENTS = np.geomspace(10e-9, 600e-9, 24)
 
 # Fixed by the circuit. The wide side of the beta multiplier is eight units, the replica is a quarter
-# of M1, the start-up sense device mirrors four units, and the kick device is one finger of 1 um.
+# of M1, and the kick device is one finger of 1 um.
 REFERENCE_RATIO = 8
 REPLICA_SHARE = 4
 SENSE_FINGERS = 4
 KICK_LENGTH = 1.0
+
+# The start-up sense device shares the unit's gate. A shorter one sinks more per finger, and each
+# finger is a device that the benches evaluate on the extracted netlist. Its drain is taken at this
+# voltage (V), where the start node may rise while the pull-up runs.
+SENSE_LENGTHS = (0.51, 0.71, 1.0)
+SENSE_DRAIN = 0.2
 
 # Mirror: an output that differs from its diode by more than this through its higher drain voltage
 # is rejected, and so is a mirror pfet above this gm/ID at tt_room, since the mirror's current
@@ -141,7 +147,7 @@ def _reference_curve(name):
 def _placeholder(unit_length=2.0, mirror_length=8.0, mirror_fingers=5):
     return Design(unit_length=unit_length, reference_ratio=REFERENCE_RATIO, reference_length=100.0,
                   mirror_length=mirror_length, mirror_fingers=mirror_fingers, output_fingers=2, leak_length=20.0,
-                  sense_fingers=SENSE_FINGERS, kick_length=KICK_LENGTH, m1_length=2.0, m1_fingers=4,
+                  sense_fingers=SENSE_FINGERS, sense_length=1.0, kick_length=KICK_LENGTH, m1_length=2.0, m1_fingers=4,
                   replica_fingers=1, bias_cap_side=20.0, bias_resistor_length=270.0, couple_side=20.0,
                   couple_count=2, load_length=60.0, drain_cap_side=27.0, drain_cap_count=3, filter_length=135.0,
                   filter_cap_side=28.0)
@@ -504,12 +510,17 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     design = design.but(reference_length=_round(typical.passives.resistor_length(ohms), RESISTOR_STEP))
 
     # START-UP SENSE
-    references = {name: avc.bias(context, design).reference for name, context in contexts.items()}
-    ratio = budgets["startup_sense_ratio"]
-    sense = max(math.ceil(ratio * chain[name] / references[name]) for name in contexts)
-    design = design.but(sense_fingers=sense)
+    gates = {name: avc.bias(context, design).nodes["ng"] for name, context in contexts.items()}
+    sense_options = {}
+    for length in SENSE_LENGTHS:
+        sinks = {name: float(context.nfet.curve("id", length, [gates[name]], SENSE_DRAIN)[0]) * avc.FINGER
+                 for name, context in contexts.items()}
+        fingers = max(math.ceil(budgets["startup_sense_ratio"] * chain[name] / sinks[name]) for name in contexts)
+        sense_options[length] = (fingers, sinks)
+    sense_length = min(SENSE_LENGTHS, key=lambda length: (sense_options[length][0], -length))
+    design = design.but(sense_fingers=sense_options[sense_length][0], sense_length=sense_length)
     report(f"size: mirror {diode}:{output} at L {mirror_length:g} um, Rref {design.reference_length:g} um, "
-           f"start-up sense {sense} fingers")
+           f"start-up sense {design.sense_fingers} x 1/{sense_length:g} um")
 
     # COUPLING AND BIAS NETWORK
     count, side, gate, wanted = coupling(typical, design, budgets)
@@ -536,7 +547,7 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     report(f"size: RL {first_load:g} um re-centred to {design.load_length:g} um on the full prediction")
 
     notes = dict(chain=chain, target=target, ranked=ranked, unit_scores=unit_scores, m1=m1,
-                 reference_current=reference_current, mirror_notes=mirror_notes, references=references,
+                 reference_current=reference_current, mirror_notes=mirror_notes, sense_options=sense_options,
                  gate=gate, wanted=wanted, options=options, least_length=least_length,
                  filter=(filter_ratio, filter_settling, filter_rejected, ripple_corner, settling_corner), first_load=first_load)
     return design, figures, notes, contexts
@@ -565,10 +576,14 @@ def choose_mirror(contexts, unit_length, diode, output, reference_current, m1):
         ohms = avc.reference_resistance(typical, design, reference_current)[0]
         design = design.but(reference_length=typical.passives.resistor_length(ohms))
         worst = 0.0
-        for context in contexts.values():
-            state = avc.bias(context, design)
-            ideal = state.reference * output / diode
-            worst = max(worst, abs(state.replica / ideal - 1))
+        try:
+            for context in contexts.values():
+                state = avc.bias(context, design)
+                ideal = state.reference * output / diode
+                worst = max(worst, abs(state.replica / ideal - 1))
+        except ModelError:
+            notes[length] = (math.inf, math.inf)
+            continue
         vsg = typical.vdd - avc.bias(typical, design).nodes["pg"]
         gm_id = float(typical.pfet.curve("gm", length, [vsg], vsg)[0] / typical.pfet.curve("id", length, [vsg], vsg)[0])
         notes[length] = (worst, gm_id)
@@ -711,7 +726,8 @@ def decision_records(design, figures, notes, contexts, specification):
         f"ratio {design.output_fingers}:{design.mirror_fingers}, L {design.mirror_length:g} um, "
         f"gm/ID {mirror_notes[design.mirror_length][1]:.1f} /V",
         f"the ratio comes closest to the replica current over the reference target with at most "
-        f"{MIRROR_MOST_FINGERS} fingers; L is the shortest whose output differs from its diode by at most "
+        f"{MIRROR_MOST_FINGERS} fingers on the diode, since each finger is a device that the benches evaluate "
+        f"on the extracted netlist; L is the shortest whose output differs from its diode by at most "
         f"{MIRROR_ERROR * 100:g} % at every corner with gm/ID at most {MIRROR_GM_ID:g} /V",
         [f"L {length:g} um: output error {error * 100:.1f} %, gm/ID {gm_id:.1f} /V"
          for length, (error, gm_id) in sorted(mirror_notes.items()) if length != design.mirror_length],
@@ -720,17 +736,22 @@ def decision_records(design, figures, notes, contexts, specification):
 
     # START-UP
     chain = notes["chain"]
-    ratio_worst = min(design.sense_fingers * notes["references"][name] / chain[name] for name in chain)
+    sense_options = notes["sense_options"]
+    sinks = sense_options[design.sense_length][1]
+    ratio_worst = min(design.sense_fingers * sinks[name] / chain[name] for name in chain)
     records.append(Record(
         "xleak1 to xleak4, xsense, xkick",
-        f"4 x pfet 1/{design.leak_length:g} um in series, {design.sense_fingers} x 1/{design.unit_length:g} um, "
+        f"4 x pfet 1/{design.leak_length:g} um in series, {design.sense_fingers} x 1/{design.sense_length:g} um, "
         f"1/{design.kick_length:g} um",
         f"pull-up {min(chain.values()) * 1e9:.0f} nA to {max(chain.values()) * 1e9:.0f} nA",
         f"the pull-up is the weakest that the tables hold (L {LEAK_LENGTH:g} um, their longest); the sense device "
-        f"is the fewest unit fingers that sink {budgets['startup_sense_ratio']:g} times the pull-up at every corner; "
-        f"the kick device is off while the reference runs and is not sized by a figure",
-        [f"{design.sense_fingers - 1} sense fingers: below {budgets['startup_sense_ratio']:g} times the pull-up "
-         f"at one corner at least"],
+        f"has the fewest fingers that sink {budgets['startup_sense_ratio']:g} times the pull-up at every corner "
+        f"with its drain at {SENSE_DRAIN:g} V; the kick device is off while the reference runs and is not sized "
+        f"by a figure",
+        [f"sense L {length:g} um: {fingers} fingers" for length, (fingers, _) in sorted(sense_options.items())
+         if length != design.sense_length]
+        + [f"{design.sense_fingers - 1} sense fingers: below {budgets['startup_sense_ratio']:g} times the pull-up "
+           f"at one corner at least"],
         {"worst sense ratio": f"{ratio_worst:.2f}"}))
     return records
 
@@ -809,8 +830,8 @@ def records_rst(records, figures, sweep, source):
     for record in records:
         title = f"{record.devices}"
         lines += [title, "-" * len(title), "", f"{record.size}.", "", f"* Chosen: {record.choice}.",
-                  f"* Set by: {record.set_by}."]
-        lines += [f"* Rejected: {line}." for line in record.rejected]
+                  f"* Set by: {record.set_by.rstrip('.')}."]
+        lines += [f"* Rejected: {line.rstrip('.')}." for line in record.rejected]
         lines += [f"* Predicted {key}: {value}." for key, value in record.predicted.items()]
         lines.append("")
     lines += ["Predicted figures", "-----------------", ""]

@@ -54,7 +54,7 @@ def corner():
 @pytest.fixture(scope="module")
 def design():
     return avc.Design(unit_length=1.0, reference_ratio=8, reference_length=1e6, mirror_length=8.0, mirror_fingers=5,
-                      output_fingers=2, leak_length=20.0, sense_fingers=4, kick_length=1.0, m1_length=LENGTH,
+                      output_fingers=2, leak_length=20.0, sense_fingers=4, sense_length=1.0, kick_length=1.0, m1_length=LENGTH,
                       m1_fingers=FINGERS, replica_fingers=1, bias_cap_side=100.0, bias_resistor_length=1e7,
                       couple_side=100.0, couple_count=1, load_length=LOAD_OHMS, drain_cap_side=1.0,
                       drain_cap_count=1, filter_length=1.0, filter_cap_side=1e-4)

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -71,9 +72,8 @@ def test_limits_of_another_kit(project, capsys):
 
 def test_garbled_netlist_leaves_no_layout(project, capsys):
     netlist = project / "netlists" / "detector.spice"
-    text = netlist.read_text()
-    assert "w=1 l=2 m=4" in text
-    netlist.write_text(text.replace("w=1 l=2 m=4", "w=1 l=2q m=4"))
+    line = next(line for line in netlist.read_text().splitlines() if line.startswith("xm1 "))
+    netlist.write_text(netlist.read_text().replace(line, re.sub(r" l=(\S+)", r" l=\1q", line)))
     fails_cleanly(project, capsys, ["layout", "detector"], ["detector.spice"])
 
 

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "detector_netlist"
 
 # Every length, side and count differs from every other, so that two swapped fields show
 DISTINCT = Design(unit_length=1.1, reference_ratio=7, reference_length=123.4, mirror_length=8.5,
-                  mirror_fingers=6, output_fingers=3, leak_length=19.5, sense_fingers=9, kick_length=1.3,
+                  mirror_fingers=6, output_fingers=3, leak_length=19.5, sense_fingers=9, sense_length=0.9, kick_length=1.3,
                   m1_length=2.2, m1_fingers=5, replica_fingers=2, bias_cap_side=16.1, bias_resistor_length=371.5,
                   couple_side=24.7, couple_count=4, load_length=58.3, drain_cap_side=22.9, drain_cap_count=8,
                   filter_length=401.2, filter_cap_side=18.2)

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,7 +30,8 @@ def test_patch_applies_to_the_current_tree(patch, tmp_path):
 def test_a_stale_patch_is_refused(tmp_path):
     shutil.copytree(ROOT / "netlists", tmp_path / "netlists")
     netlist = tmp_path / "netlists" / "detector.spice"
-    netlist.write_text(netlist.read_text().replace("w=1 l=2 m=4", "w=1 l=2.1 m=4"))
+    line = next(line for line in netlist.read_text().splitlines() if line.startswith("xm1 "))
+    netlist.write_text(netlist.read_text().replace(line, re.sub(r" l=(\S+)", " l=9.9", line)))
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(PATCHES[0])], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode != 0
