@@ -1,9 +1,10 @@
 CI
 ==
 
-``.ci/run`` sets up the Python environment, runs the tests with the
-README's command, signs off the device primitives' test cells (drc, lvs
-and pex), draws the detector's layout from its netlist, runs
+``.ci/run`` sets up the Python environment, builds the tables, runs the
+tests with the README's command, sizes the detector and checks the tool's
+predictions against ngspice, signs off the device primitives' test cells
+(drc, lvs and pex), draws the detector's layout from its netlist, runs
 ``signoff run signoff/detector.toml`` whole, and prints the pending list.
 It prints each step's time. It fails when any step fails, and the
 sign-off step fails on SIGNOFF FAIL or ERROR.

@@ -39,7 +39,7 @@ First review of the plan
        36 to 45 mV/dB and avc_min_v fell below 0.15 V at all fifteen
        corners. tests/test_prediction.py predicts the faulty copy from its
        netlist: avc_min_v below 0.6 V and the gain more than 1.5 times the
-       sized design's at tt_room (0.065 V and 46.7 mV/dB).
+       sized design's at tt_room (0.066 V and 44.7 mV/dB).
    * - R3
      - The 1/2 that the planted patch drops is not on the prediction path.
      - degrades a check

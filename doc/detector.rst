@@ -38,12 +38,12 @@ through a capacitor. Behind the mux it sits at half the supply.
 Amplitude-to-voltage converter
 ------------------------------
 
-M1 (nfet_01v8_lvt, four fingers of 1/2 um) has its gate coupled to ``in``
+M1 (nfet_01v8_lvt, four fingers of 1/2.4 um) has its gate coupled to ``in``
 through Cc and biased at Vb through Rb. Vb is the gate voltage of a
 diode-connected replica, one finger of the same size, fed by the bias
 block. M1's idle current is therefore four times the replica current and
 tracks it over process and temperature. M1 idles in weak inversion, at a
-gm/ID of 25 /V at tt_room, so it conducts for about half of each period
+gm/ID of 24 /V at tt_room, so it conducts for about half of each period
 at 200 mV and rectifies the tone. Its mean current flows through the load
 RL and lowers the drain voltage as the amplitude grows.
 
@@ -55,26 +55,26 @@ that the tables cannot predict.
 ==========  ==============  ======================  ==================================
 Instance    Device          Size                    Role
 ==========  ==============  ======================  ==================================
-xm1         nfet_01v8_lvt   1/2 um, m=4             square-law rectifier M1
-xreplica    nfet_01v8_lvt   1/2 um                  sets Vb, a quarter of M1
-xcbias      cap_mim_m3_1    17.4 x 17.4 um          Cb, 0.62 pF, holds Vb against the tone
-xrbias      res_xhigh_po    0.35 x 330 um           Rb, 2.43 Mohm
-xcouple     cap_mim_m3_1    24.2 x 24.2 um, m=2     Cc, 2.37 pF
-xload       res_xhigh_po    0.35 x 59.6 um          RL, 439 kohm
+xm1         nfet_01v8_lvt   1/2.4 um, m=4           square-law rectifier M1
+xreplica    nfet_01v8_lvt   1/2.4 um                sets Vb, a quarter of M1
+xcbias      cap_mim_m3_1    16.7 x 16.7 um          Cb, 0.57 pF, holds Vb against the tone
+xrbias      res_xhigh_po    0.35 x 350 um           Rb, 2.58 Mohm
+xcouple     cap_mim_m3_1    25.5 x 25.5 um, m=2     Cc, 2.63 pF
+xload       res_xhigh_po    0.35 x 55.1 um          RL, 406 kohm
 xcdrain     cap_mim_m3_1    22.3 x 22.3 um, m=2     drain capacitor, 2.02 pF
-xrfilter    res_xhigh_po    0.35 x 396.3 um         first RC section, 2.92 Mohm
+xrfilter    res_xhigh_po    0.35 x 410.9 um         first RC section, 3.03 Mohm
 xcfilter    cap_mim_m3_1    18.6 x 18.6 um          first RC section, 0.70 pF
-xrout       res_xhigh_po    0.35 x 396.3 um         second RC section, 2.92 Mohm
+xrout       res_xhigh_po    0.35 x 410.9 um         second RC section, 3.03 Mohm
 xcout       cap_mim_m3_1    18.6 x 18.6 um          second RC section, 0.70 pF
 ==========  ==============  ======================  ==================================
 
 The values are at tt_room, from the tool's passives run. The tool chose
 M1's length, idle gm/ID and width together, as the candidate with the
 largest smallest margin of conversion_gain and avc_headroom over the
-fifteen corners (7.0 percent in its screen), and then re-centred RL on the
+fifteen corners (6.9 percent in its screen), and then re-centred RL on the
 full prediction so that the worst gain (ff_hot) and the worst headroom
 (ss_cold) have equal margins. Cc keeps the tone loss at M1's gate within
-3 percent with 40 fF of wiring. Rb keeps the high-pass corner at 37 kHz
+3 percent with 40 fF of wiring. Rb keeps the high-pass corner at 31 kHz
 at most, and Cb keeps the tone that leaks to the replica within 20 mV at
 1 MHz and 200 mV.
 
@@ -83,7 +83,7 @@ reaches Vb through Rb, the replica rectifies it and Vb falls. In a
 schematic run of the first cut (RL of 57.4 um) at tt_room, removing Cb cut
 the conversion gain from 19.3 mV/dB to 9.3 mV/dB. The tone that still
 leaks is rectified by the replica at the low end of the band, which is
-why the output at 200 mV is 11 mV to 24 mV higher at 1 MHz than at
+why the output at 200 mV is 6 mV to 24 mV higher at 1 MHz than at
 10 MHz (flatness_200m in `Results`_).
 
 Why the load is a resistor
@@ -147,17 +147,17 @@ Output filter
 ~~~~~~~~~~~~~
 
 The drain capacitor and two RC sections form a three-pole ladder. Its
-time constants at tt_room are 0.65 us, 0.95 us and 6.07 us (the tool's
-ladder model), and 0.84 us, 1.23 us and 7.86 us at ss_cold. The slowest
-sets the settling, which the tool predicts at 29.7 us to 1 percent at
-tt_room and 38.5 us at ss_room and ss_cold, against the budget of 40 us. The tool
-chose the filter with the least area that keeps the ripple within 2.5 mV
-at tt_room and within 4 mV (80 percent of the ripple row) at ff_cold,
-the worst corner, and the settling within 40 us at tt_room and at the
-corner of the slowest passives. Resistors cost far less area than MIM
-capacitors per unit of time constant, so the sections use long resistors
-and small capacitors: 3.4 pF of filter capacitance against 7.7 pF in the
-first cut.
+time constants at tt_room are 0.64 us, 0.94 us and 6.21 us (the tool's
+ladder model), and 0.83 us, 1.21 us and 8.04 us at ss_cold. The slowest
+sets the settling, which the tool predicts at 30.3 us to 1 percent at
+tt_room and 39.2 us at ss_room and ss_cold, against the budget of 40 us.
+The tool chose the filter with the least area that keeps the ripple
+within 2.5 mV at tt_room and within 4 mV (80 percent of the ripple row)
+at ff_cold, the worst corner, and the settling within 40 us at tt_room
+and at the corner of the slowest passives. Resistors cost far less area
+than MIM capacitors per unit of time constant, so the sections use long
+resistors and small capacitors: 3.4 pF of filter capacitance against
+7.7 pF in the first cut.
 
 The ripple at avc_out goes as 1/(Rf^2 * Cd * Cf^2), since RL cancels once
 the poles lie well below 1 MHz. It is highest at ff_cold, where the
@@ -174,42 +174,45 @@ of the wide side's source. In weak inversion the current would be
 
     Iref = Ut * ln(8) / Rref
 
-which is 44 nA with Rref = 1220 kohm (res_xhigh_po, 0.35 x 165.4 um). The
+which is 45 nA with Rref = 1183 kohm (res_xhigh_po, 0.35 x 160.4 um). The
 unit device runs at a gm/ID of 24 /V, in weak inversion near its edge,
-which raises the current, and the tool predicts 58.7 nA at tt_room. The
+which raises the current, and the tool predicts 59.6 nA at tt_room. The
 current is roughly proportional to absolute temperature and inversely
-proportional to the sheet resistance. A third pfet, three fingers against
-eight in the mirror, sources about 3/8 of Iref into the replica.
+proportional to the sheet resistance. A third pfet, one finger against
+two in the mirror, sources about half of Iref into the replica.
 
 ================  ==============  ==================  ==============================
 Instance          Device          Size                Role
 ================  ==============  ==================  ==============================
 xdiode            nfet_01v8_lvt   1/1 um              beta multiplier, unit side
 xwide             nfet_01v8_lvt   1/1 um, m=8         beta multiplier, wide side
-xreference        res_xhigh_po    0.35 x 165.4 um     Rref
-xmirror, xreturn  pfet_01v8_lvt   1/8 um, m=8         mirror
-xoutput           pfet_01v8_lvt   1/8 um, m=3         replica current
+xreference        res_xhigh_po    0.35 x 160.4 um     Rref
+xmirror, xreturn  pfet_01v8_lvt   1/8 um, m=2         mirror
+xoutput           pfet_01v8_lvt   1/8 um              replica current
 xleak1 to xleak4  pfet_01v8_lvt   1/20 um each        start-up pull-up, in series
-xsense            nfet_01v8_lvt   1/1 um, m=10        start-up sense
+xsense            nfet_01v8_lvt   1/1 um, m=12        start-up sense
 xkick             nfet_01v8_lvt   1/1 um              start-up device
 ================  ==============  ==================  ==============================
 
 The tool chose the unit length of 1 um for the best screened margin of
-the AVC rows (6.8 percent, against 4.9 percent at 2 um and 4.7 percent at
-4 um), and set Iref so that the reference and the start-up take half of
-their budget at ff_hot. The mirror's length of 8 um is the shortest whose
-output differs from its diode by at most 5 percent at every corner, since
-the output pfet's drain sits 0.4 V lower than the diode's.
+the AVC rows, and set Iref so that the reference and the start-up take
+half of their budget at ff_hot. The mirror has at most five fingers on its
+diode, since each finger is a device that the benches evaluate on the
+extracted netlist. Its length of 8 um is the shortest whose output differs
+from its diode by at most 5 percent at every corner, since the output
+pfet's drain sits about 0.4 V lower than the diode's.
 
 The reference has a second stable state with no current. The four long
 pfets in series pull the node ``start`` up with 103 nA (sf_cold) to
 235 nA (fs_hot), as the tool predicts from the tables. While the reference
 is off, ``start`` turns on xkick, which pulls the pfet gates down and
-starts the current. Once the reference runs, xsense mirrors ten units of
-the reference and sinks at least 2.09 times the pull-up at every corner,
-so ``start`` sits near ground and xkick is off. The pull-up is the weakest
-that the tables hold (20 um, their longest length), and the sense device
-has the fewest fingers that sink twice the pull-up.
+starts the current. Once the reference runs, xsense mirrors twelve units
+of the reference and sinks at least 2.14 times the pull-up at every
+corner, so ``start`` sits near ground and xkick is off. The pull-up is the
+weakest that the tables hold (20 um, their longest length), and the sense
+device has the fewest fingers that sink twice the pull-up. A shorter
+sense device would need more fingers, since the kit's nfet_01v8_lvt
+carries less current per finger at 0.51 um and 0.71 um at this bias.
 
 The amplitude bench ramps the supply from 0 V with uic, so the reference
 must start in every run. In a schematic run of the first cut without
@@ -222,18 +225,18 @@ Supply budget
 The branch currents are stated at ff_hot, where the reference current is
 highest. The table gives the tool's prediction and the current measured in
 the prediction check on the schematic at ff_hot (``quill-sizer check
-detector`` at commit bd8826b).
+detector`` at commit 9687156).
 
 =========================  ==============  ==========  ==========
 Branch                     Budget, ff_hot  Predicted   Measured
 =========================  ==============  ==========  ==========
-reference and start-up     0.8 uA          0.393 uA    0.394 uA
-replica for Vb             0.4 uA          0.032 uA    0.032 uA
-AVC at 200 mV              1.5 uA          1.065 uA    1.068 uA
+reference and start-up     0.8 uA          0.395 uA    0.395 uA
+replica for Vb             0.4 uA          0.043 uA    0.043 uA
+AVC at 200 mV              1.5 uA          1.179 uA    1.180 uA
 =========================  ==============  ==========  ==========
 
 The AVC branch is larger at ff_cold, where M1's mobility is highest: the
-tool predicts 1.38 uA there, and the sign-off run's supply current at
+tool predicts 1.49 uA there, and the sign-off run's supply current at
 200 mV is largest at ff_cold too.
 
 Prediction check
@@ -242,25 +245,25 @@ Prediction check
 ``quill-sizer check detector`` runs one ngspice deck on the committed
 netlist at tt_room, ss_cold and ff_hot, and prints the tool's prediction
 beside the measured figure. The tolerances are in the block file. Every
-figure is within its tolerance. The largest errors are 4.1 mV on
-avc_min_v at ss_cold, 8.8 percent on flatness_200m, and 4.6 percent on the
-ripple (``quill-sizer check detector`` at commit bd8826b).
+figure is within its tolerance. The largest errors are 4.0 mV on
+avc_min_v at ss_cold, 8.6 percent on flatness_200m, and 4.7 percent on the
+ripple (``quill-sizer check detector`` at commit 9687156).
 
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
 Figure             tt_room                 ss_cold                 ff_hot                  Tolerance
 -----------------  ----------------------  ----------------------  ----------------------  ---------
 \                  Predicted   Measured    Predicted   Measured    Predicted   Measured
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
-cg_mv_per_db       20.63       20.51       26.52       26.29       16.77       16.71       5 %
-avc_min_v          0.7303      0.7320      0.6233      0.6274      0.7966      0.7968      20 mV
-out_idle_v         1.150       1.150       1.161       1.161       1.140       1.140       20 mV
-drop_20m_mv        2.777       2.720       3.026       2.920       2.485       2.440       25 %
-drop_50m_mv        17.36       17.67       18.91       19.34       15.53       15.70       25 %
-flatness_mv        2.058       2.190       1.650       1.720       2.740       2.940       25 %
-flatness_200m_mv   17.63       19.11       16.30       17.88       21.19       22.93       25 %
-ripple_mv          1.584       1.521       0.938       0.897       3.028       2.920       20 %
-settling_us        29.70       30.82       38.45       39.71       22.25       23.28       15 %
-i_avc_ua           1.059       1.058       1.133       1.129       1.065       1.068       10 %
+cg_mv_per_db       20.32       20.20       26.06       25.85       16.66       16.58       5 %
+avc_min_v          0.7269      0.7289      0.6248      0.6288      0.7878      0.7886      20 mV
+out_idle_v         1.141       1.140       1.153       1.153       1.129       1.129       20 mV
+drop_20m_mv        3.037       2.950       3.322       3.200       2.714       2.650       25 %
+drop_50m_mv        18.98       19.12       20.76       21.06       16.96       16.97       25 %
+flatness_mv        2.007       2.140       1.644       1.700       2.615       2.800       25 %
+flatness_200m_mv   15.74       17.16       14.78       16.16       18.62       20.28       25 %
+ripple_mv          1.592       1.527       0.934       0.893       3.090       2.975       20 %
+settling_us        30.30       31.39       39.25       40.40       22.70       23.79       15 %
+i_avc_ua           1.155       1.153       1.223       1.219       1.179       1.180       10 %
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
 
 The check also prints the outputs at 20 mV, 50 mV and 200 mV and the
@@ -268,25 +271,27 @@ reference, start-up and replica currents, all within 1 percent or 5 mV.
 The small-amplitude drops are predicted as (1/2) * I'' * rL * Va^2 *
 <cos^2>, with <cos^2> = 1/2 from the sympy derivation, and agree within
 4 percent. The planted fault drop_half_average sets <cos^2> to 1, and the
-check then reads +105 percent on drop_20m_mv at tt_room.
+check then reads about +105 percent on drop_20m_mv at tt_room.
 
 Two things the check found are worth knowing.
 
 * At a 20 ns step a 10 MHz period has five points, and the trapezoidal
-  rule folds M1's higher harmonics into its mean current. In the first
-  trial of the check, on a netlist with M1 at four fingers of 1/2.96 um,
-  the output at 200 mV and 10 MHz read 6 mV high against a 5 ns step. So
-  the check runs its 10 MHz tones in a second transient at 5 ns. The
-  amplitude bench keeps its 20 ns step: on the sized netlist its output at
-  200 mV and 10 MHz reads 1.3 mV high at tt_room and 0.2 mV high at
-  ss_cold against a 5 ns step (schematic runs of the bench, not a sign-off
-  run).
+  rule then reads M1's mean current at 10 MHz low. On the sized netlist
+  the amplitude bench's output at 200 mV and 10 MHz reads 4.7 mV high at
+  tt_room and 3.7 mV high at ss_cold against a 5 ns step, and 0.6 mV high
+  at a 10 ns step (schematic runs of the bench at commit 9687156, not
+  sign-off runs). So the check runs its 10 MHz tones in a second
+  transient at 5 ns. The bench keeps its 20 ns step for now, since a finer
+  one costs bench time, and avc_headroom's margin of 41 mV at ss_cold
+  covers the error. The pending list holds it.
 * The prediction of the wider-M1 fault's netlist collapses the output at
-  200 mV to 0.065 V at tt_room and raises the gain to 46.7 mV/dB, which
-  tests/test_prediction.py holds. The check itself fails on that netlist
-  (10 of 32 figures outside at tt_room and ff_hot), since with M1 in
-  triode the drain ripple modulates its current and the quasi-static mean
-  no longer holds.
+  200 mV to 0.066 V at tt_room and raises the gain to 44.7 mV/dB, which
+  tests/test_prediction.py holds. ngspice gives 0.072 V and 39.0 mV/dB.
+  The check fails on that netlist (12 of 32 figures outside at tt_room
+  and ff_hot, among them the gain by 15 to 20 percent and the output at
+  200 mV and 2 MHz by 0.11 V to 0.14 V), since with M1 in triode the
+  drain ripple modulates its current and the quasi-static mean no longer
+  holds (``quill-sizer check`` on a patched copy at commit 9687156).
 
 Hand check
 ~~~~~~~~~~
@@ -313,50 +318,55 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/detector.toml`` at commit
-c55f3c4, on the netlist that Magic extracted from the generated layout
-(12311 um2). The run ended SIGNOFF OPEN, with the three peak detector rows
-open and both planted faults caught. From this commit avc_min is the
-lowest output at 200 mV over 1 MHz, 2 MHz and 10 MHz, which the locked
-avc_headroom row reads. It is lowest at 10 MHz at all fifteen corners,
-5 mV to 12 mV below the output at 2 MHz that the earlier runs read.
-
-After the first extraction, at commit faa13f9, the conversion gain at
-ff_hot was 15.6 mV/dB against 16.35 mV/dB on the schematic. We put this
-down to about 40 fF of extracted wiring capacitance at M1's gate, which
-divides the tone down. We then lengthened RL from 57.4 um to 59.8 um.
+9687156, on the netlist that Magic extracted from the generated layout
+(10560 um2). The run ended SIGNOFF OPEN, with the three peak detector rows
+open and all three planted faults caught. avc_min is the lowest output at
+200 mV over 1 MHz, 2 MHz and 10 MHz, which the locked avc_headroom row
+reads.
 
 ==========  ========  ========  ========  ========  ========  ========  ========
 Corner      cg        avc_min   flatness  ripple    idd idle  idd       flatness
                                                               200 mV    200 mV
             (mV/dB)   (V)       (mV)      (mV)      (uA)      (uA)      (mV)
 ==========  ========  ========  ========  ========  ========  ========  ========
-tt_room     19.24     0.734     1.57      1.16      0.430     1.310     14.32
-tt_cold     24.21     0.643     2.02      1.36      0.373     1.480     17.74
-tt_hot      16.55     0.780     1.33      1.06      0.488     1.245     10.83
-ss_room     19.23     0.738     1.25      0.67      0.353     1.117     12.04
-ss_cold     24.16     0.648     1.59      0.78      0.300     1.261     13.89
-ss_hot      16.55     0.784     1.10      0.61      0.405     1.063     8.96
-ff_room     18.84     0.739     2.25      2.36      0.530     1.544     18.17
-ff_cold     23.72     0.646     3.01      2.79      0.467     1.743     25.47
-ff_hot      16.23     0.784     1.94      2.15      0.596     1.470     13.97
-sf_room     19.19     0.737     1.57      1.16      0.401     1.279     13.01
-sf_cold     24.09     0.644     2.01      1.35      0.341     1.442     19.46
-sf_hot      16.51     0.783     1.38      1.06      0.461     1.216     9.95
-fs_room     19.29     0.732     1.53      1.16      0.460     1.342     13.92
-fs_cold     24.29     0.641     2.02      1.36      0.405     1.516     16.93
-fs_hot      16.67     0.775     1.32      1.07      0.519     1.282     11.71
+tt_room     19.72     0.740     1.68      1.48      0.471     1.451     11.44
+tt_cold     24.45     0.652     2.12      1.69      0.404     1.618     18.35
+tt_hot      16.93     0.786     1.53      1.37      0.535     1.376     8.98
+ss_room     20.32     0.730     1.36      0.91      0.388     1.264     9.28
+ss_cold     25.13     0.641     1.69      1.04      0.323     1.407     14.31
+ss_hot      17.41     0.780     1.16      0.85      0.447     1.198     6.14
+ff_room     18.81     0.755     2.39      2.88      0.574     1.674     15.95
+ff_cold     23.36     0.670     3.04      3.33      0.503     1.868     24.41
+ff_hot      16.21     0.798     2.08      2.64      0.645     1.592     12.89
+sf_room     19.64     0.743     1.68      1.48      0.413     1.388     10.51
+sf_cold     24.28     0.658     2.10      1.68      0.337     1.542     16.21
+sf_hot      16.89     0.789     1.41      1.37      0.481     1.319     8.34
+fs_room     19.79     0.736     1.84      1.48      0.532     1.514     13.06
+fs_cold     24.57     0.648     2.13      1.70      0.474     1.694     18.50
+fs_hot      17.01     0.784     1.52      1.37      0.591     1.436     9.02
 limit       >= 15     >= 0.6    <= 10     <= 5      <= 5      <= 5      none
 ==========  ========  ========  ========  ========  ========  ========  ========
 
 The same run held the two mismatch rows over 40 samples at tt_room. The
-lowest conversion gain was 15.75 mV/dB (sample 30) and the lowest avc_min
-0.637 V (sample 39), against 15 mV/dB and 0.6 V. On the schematic the same
-40 samples reach 0.551 V (``signoff sim signoff/detector.toml amplitude
---schematic --corner tt_room`` on the tree of commit c55f3c4), so the margin after extraction is thin and rests on the
-sample draw.
+lowest conversion gain was 16.30 mV/dB (sample 19) and the lowest avc_min
+0.660 V (sample 29), against 15 mV/dB and 0.6 V.
 
-The amplitude bench ran in 9.9 s at tt_room on the extracted netlist with
-one ngspice thread, of which 0.2 s was the model load.
+The tool's sizing run predicted the worst corners with 40 fF of wiring at
+M1's gate: 16.05 mV/dB at ff_hot and 0.642 V at ss_cold, against
+16.21 mV/dB and 0.641 V after extraction. The first cut, sized by hand,
+had reached 16.23 mV/dB at ff_hot, 0.641 V at fs_cold, and 15.75 mV/dB and
+0.637 V over the 40 samples, on 12311 um2 (the sign-off run at commit
+c55f3c4). The sized design keeps the corner rows and widens both mismatch
+margins, mostly because M1 and its replica have 1 um fingers at 2.4 um
+and so four times the first cut's gate area, and the layout is smaller
+since the filter uses less MIM capacitance.
+
+The amplitude bench simulates in 12.5 s at tt_room on the extracted
+netlist, and in 7.7 s on the schematic, with one ngspice thread (both runs
+of the bench's deck at commit 9687156 on an idle machine). The extracted
+netlist evaluates each of its 38 transistor fingers as a device, where the
+schematic evaluates 14 instances with multipliers. The architecture's
+bench budget is 10 s, and the bench is over it (see "CI").
 
 Planned peak detector
 ---------------------

@@ -133,7 +133,7 @@ Output against amplitude
 The predicted AVC output (V) at the gain's frequency, with the wiring budget at M1's gate.
 
 =========  =======  =======  =======
-Amplitude  tt_room  ss_cold  ff_hot 
+Amplitude  tt_room  ss_cold  ff_hot
 =========  =======  =======  =======
 0 mV       1.141    1.153    1.129
 10 mV      1.140    1.152    1.128

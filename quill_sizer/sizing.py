@@ -838,7 +838,7 @@ def records_rst(records, figures, sweep, source):
     widths = [9] + [max(len(title), 8) for _, title, _ in FIGURE_COLUMNS]
     rule = "  ".join("=" * width for width in widths)
     lines += [rule, "  ".join(title.ljust(width) for title, width in
-                             zip(["Corner"] + [title for _, title, _ in FIGURE_COLUMNS], widths)), rule]
+                             zip(["Corner"] + [title for _, title, _ in FIGURE_COLUMNS], widths)).rstrip(), rule]
     for name, values in figures.items():
         cells = [name] + [form.format(values[key]) for key, _, form in FIGURE_COLUMNS]
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
@@ -848,7 +848,8 @@ def records_rst(records, figures, sweep, source):
               "The predicted AVC output (V) at the gain's frequency, with the wiring budget at M1's gate.", ""]
     widths = [9] + [max(len(name), 7) for name in sweep]
     rule = "  ".join("=" * width for width in widths)
-    lines += [rule, "  ".join(title.ljust(width) for title, width in zip(["Amplitude"] + list(sweep), widths)), rule]
+    lines += [rule, "  ".join(title.ljust(width) for title, width in
+                             zip(["Amplitude"] + list(sweep), widths)).rstrip(), rule]
     for index, amplitude in enumerate(SWEEP_AMPLITUDES):
         cells = [f"{amplitude * 1e3:.0f} mV"] + [f"{values[index]:.3f}" for values in sweep.values()]
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
