@@ -27,9 +27,9 @@ REPLICA_SHARE = 4
 SENSE_FINGERS = 4
 KICK_LENGTH = 1.0
 
-# The start-up sense device shares the unit's gate. A shorter one sinks more per finger, and each
-# finger is a device that the benches evaluate on the extracted netlist. Its drain is taken at this
-# voltage (V), where the start node may rise while the pull-up runs.
+# The start-up sense device shares the unit's gate, and its length is the one of these that needs the
+# fewest fingers, since each finger is a device that the benches evaluate on the extracted netlist.
+# Its drain is taken at this voltage (V), where the start node may rise while the pull-up runs.
 SENSE_LENGTHS = (0.51, 0.71, 1.0)
 SENSE_DRAIN = 0.2
 
@@ -165,7 +165,6 @@ class Candidate:
     margin: float = -math.inf
     load: float = 0.0
     reason: str = ""
-    corners: dict = field(default_factory=dict)
 
 
 def _mean_currents(context, length, fingers, vb, tones, drain):
@@ -233,7 +232,6 @@ def screen(candidate, contexts, reference, specification, replica_ratio):
     candidate.load = load
     candidate.margin = float(scores[best]) if not failed else -math.inf
     candidate.reason = failed[0] if failed else ""
-    candidate.corners = spans
     return candidate
 
 
@@ -480,9 +478,9 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     def search(unit_length):
         reference = reference_curves(contexts, unit_length, 8.0, 5, jobs)
         target = _reference_target(reference, contexts, chain[current_corner], budgets, current_corner)
-        return reference, target, search_m1(contexts, reference, specification, target, report, jobs)
+        return reference, search_m1(contexts, reference, specification, target, report, jobs)
 
-    reference, target, ranked = search(2.0)
+    reference, ranked = search(2.0)
     unit_scores = {}
     for unit_length in UNIT_LENGTHS:
         trial = reference if unit_length == 2.0 else reference_curves(contexts, unit_length, 8.0, 5, jobs)
@@ -492,7 +490,7 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
         unit_scores[unit_length] = screened.margin
     unit_length = max(unit_scores, key=lambda length: (unit_scores[length], -length))
     if unit_length != 2.0:
-        reference, target, ranked = search(unit_length)
+        reference, ranked = search(unit_length)
     m1 = ranked[0]
     report(f"size: M1 {REPLICA_SHARE * m1.units} x 1/{m1.length:g} um at gm/ID {m1.gm_id:g}, "
            f"unit length {unit_length:g} um, screened margin {m1.margin * 100:.1f} %")
@@ -546,7 +544,7 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     figures = predict_all(contexts, design, specification, wiring, jobs)
     report(f"size: RL {first_load:g} um re-centred to {design.load_length:g} um on the full prediction")
 
-    notes = dict(chain=chain, target=target, ranked=ranked, unit_scores=unit_scores, m1=m1,
+    notes = dict(chain=chain, ranked=ranked, unit_scores=unit_scores, m1=m1,
                  reference_current=reference_current, mirror_notes=mirror_notes, sense_options=sense_options,
                  gate=gate, wanted=wanted, options=options, least_length=least_length,
                  filter=(filter_ratio, filter_settling, filter_rejected, ripple_corner, settling_corner), first_load=first_load)
