@@ -49,7 +49,7 @@ RL and lowers the drain voltage as the amplitude grows.
 
 Every device is drawn as fingers of the tables' width, 1 um, since the
 tables hold one finger and a finger of another width does not scale (see
-"gm/ID lookup tables"). The first cut, sized by hand, used 0.5 um fingers
+"Lookup tables"). The first cut, sized by hand, used 0.5 um fingers
 that the tables cannot predict.
 
 ==========  ==============  ======================  ==================================
