@@ -65,6 +65,7 @@ Cd 2 x 22.3 um, two sections of res_xhigh_po 0.35 x 410.9 um and cap_mim_m3_1 18
 * Set by: the least area whose ripple is within 2.5 mV at tt_room and within 80 % of the ripple row at ff_cold, the worst corner, and whose settling to 1 % is within 40 us at tt_room and at ss_room, the corner of the slowest passives.
 * Rejected: 0 pairs of Cd and Cf could not reach the ripple with Rf up to 2000 um.
 * Rejected: 74 pairs settled too slowly at the Rf that met the ripple.
+* Predicted time constants, tt_room: 0.64, 0.94, 6.21 us.
 * Predicted ripple, ff_cold: 4.00 mV.
 * Predicted settling, ss_room: 39.2 us.
 

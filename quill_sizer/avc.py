@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq
@@ -51,9 +51,6 @@ class Design:
     drain_cap_count: int
     filter_length: float
     filter_cap_side: float
-
-    def as_dict(self):
-        return {field.name: getattr(self, field.name) for field in fields(self)}
 
     def but(self, **changes):
         return replace(self, **changes)
@@ -134,6 +131,7 @@ def reference_current(corner, design, resistance):
     """The beta multiplier's current for a reference resistance."""
     def residual(logarithm):
         return math.log(reference_resistance(corner, design, math.exp(logarithm))[0]) - math.log(resistance)
+
     # The range of currents that the tables can solve the beta multiplier at
     low, high = 5e-9, 2e-6
     while True:
@@ -319,13 +317,6 @@ def time_constants(corner, design):
     conductance, capacitance = ladder(corner, design)
     rates = np.linalg.eigvals(np.linalg.solve(capacitance, conductance))
     return sorted((1 / rates.real).tolist())
-
-
-def transfer(corner, design, frequency):
-    """Output voltage per ampere drawn from the drain."""
-    conductance, capacitance = ladder(corner, design)
-    response = np.linalg.solve(conductance + 2j * math.pi * frequency * capacitance, np.array([1.0, 0.0, 0.0]))
-    return response[2]
 
 
 def ripple(corner, design, point, harmonics=4):

@@ -692,7 +692,9 @@ def decision_records(design, figures, notes, contexts, specification):
         f"and at {settling_corner}, the corner of the slowest passives",
         [f"{filter_rejected['ripple']} pairs of Cd and Cf could not reach the ripple with Rf up to 2000 um",
          f"{filter_rejected['settling']} pairs settled too slowly at the Rf that met the ripple"],
-        {"ripple, " + ripple_corner: f"{figures[ripple_corner]['ripple_mv']:.2f} mV",
+        {"time constants, tt_room": ", ".join(f"{value * 1e6:.2f}" for value in avc.time_constants(typical, design))
+         + " us",
+         "ripple, " + ripple_corner: f"{figures[ripple_corner]['ripple_mv']:.2f} mV",
          "settling, " + settling_corner: f"{figures[settling_corner]['settling_us']:.1f} us"}))
 
     # REFERENCE
