@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quill_sizer import avc, passives, tables
+from quill_sizer import avc, ngspice, passives, tables
 from quill_sizer.avc import FINGER, Corner, Design, ModelError
 from quill_sizer.lookup import Lookup
 
@@ -96,7 +96,7 @@ def corner_context(specification, pdk, table_folder, folder, name):
     corner = specification.corners[name]
     path = tables.table_path(table_folder, name)
     table = tables.load(path)
-    if not tables.is_current(path, tables.record(corner, pdk, tables.GRID, table.record["ngspice"])):
+    if table.record != tables.record(corner, pdk, tables.GRID, ngspice.version()):
         raise SizingError(f"the table {path} is stale: run quill-sizer tables")
     measured = passives.measure(corner, pdk, Path(folder) / name)
     return Corner(name, corner.vdd, Lookup(table, avc.NFET), Lookup(table, avc.PFET), measured)
@@ -475,15 +475,22 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     report(f"size: start-up stack {min(chain.values()) * 1e9:.0f} nA to {max(chain.values()) * 1e9:.0f} nA")
 
     # REFERENCE TARGET AND M1
+    curves = {}
+
+    def curve(unit_length):
+        if unit_length not in curves:
+            curves[unit_length] = reference_curves(contexts, unit_length, 8.0, 5, jobs)
+        return curves[unit_length]
+
     def search(unit_length):
-        reference = reference_curves(contexts, unit_length, 8.0, 5, jobs)
+        reference = curve(unit_length)
         target = _reference_target(reference, contexts, chain[current_corner], budgets, current_corner)
         return reference, search_m1(contexts, reference, specification, target, report, jobs)
 
     reference, ranked = search(2.0)
     unit_scores = {}
     for unit_length in UNIT_LENGTHS:
-        trial = reference if unit_length == 2.0 else reference_curves(contexts, unit_length, 8.0, 5, jobs)
+        trial = curve(unit_length)
         best = ranked[0]
         candidate = Candidate(best.length, best.gm_id, best.units, best.replica_current, mirror=best.mirror)
         screened = screen(candidate, contexts, trial, specification, best.mirror[1] / best.mirror[0])

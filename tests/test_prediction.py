@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from quill_sizer import avc, detector_netlist, sizing, specification, tables
+from quill_sizer import avc, detector_netlist, ngspice, sizing, specification, tables
 from quill_sizer import block as blocks
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,3 +49,12 @@ def test_wider_m1_is_predicted_to_raise_the_gain(typical, tmp_path):
     clean = avc.predict(context, detector_netlist.read(ROOT / "netlists" / "detector.spice"), conditions)[0]
     faulty = avc.predict(context, faulty_design(tmp_path), conditions)[0]
     assert faulty["cg_mv_per_db"] > 1.5 * clean["cg_mv_per_db"]
+
+
+# STALE TABLES
+def test_a_table_of_another_ngspice_is_refused(typical, tmp_path, monkeypatch):
+    _, _, spec = typical
+    block = blocks.load("detector", ROOT)
+    monkeypatch.setattr(ngspice, "version", lambda: "ngspice-0")
+    with pytest.raises(sizing.SizingError, match="stale"):
+        sizing.corner_context(spec, block.pdk, ROOT / "build" / "tables", tmp_path, "tt_room")
