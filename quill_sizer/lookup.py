@@ -203,10 +203,8 @@ class Lookup:
         """gm/ID against VGS on a fine grid, from the interpolated current and transconductance."""
         axis = self.axes["vgs"]
         fine_vgs = np.linspace(axis[0], axis[-1], (len(axis) - 1) * FINE_STEPS + 1)
-        start, weights = _stencil(axis, fine_vgs, True)
-        rows = start[:, None] + np.arange(weights.shape[1])
-        current = _contract(self._vgs_column("id", length, vds, vsb)[rows], weights, True)
-        gm = _contract(self._vgs_column("gm", length, vds, vsb)[rows], weights, True)
+        current = self.curve("id", length, fine_vgs, vds, vsb)
+        gm = self.curve("gm", length, fine_vgs, vds, vsb)
         with np.errstate(divide="ignore", invalid="ignore"):
             ratio = np.where((current > 0) & (gm > 0), gm / current, 0.0)
         return fine_vgs, ratio
