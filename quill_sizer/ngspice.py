@@ -40,10 +40,13 @@ def version():
     return f"ngspice-{match.group(1)}"
 
 
-def run(deck, folder, name="deck.sp"):
-    """Run one deck in its own folder with one thread, and return the log."""
+def run(deck, folder, name="deck.sp", outputs=()):
+    """Run one deck in its own folder with one thread, and return the log. Each file named in outputs
+    must be written by the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     (folder / name).write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     log = folder / (Path(name).stem + ".log")
@@ -63,6 +66,9 @@ def run(deck, folder, name="deck.sp"):
     if failure:
         line = text[failure.start():].splitlines()[0].strip()
         raise SpiceError(f"ngspice reported '{line}' on {folder / name}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise SpiceError(f"ngspice wrote no {missing[0]} on {folder / name}")
     return text
 
 

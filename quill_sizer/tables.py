@@ -335,7 +335,7 @@ def build(corner, pdk, folder, grid=GRID, version=None):
     run.mkdir(parents=True)
     (run / "header.sp").write_text(corner_files.header(corner, pdk))
     try:
-        ngspice.run(sweep_deck(corner, grid), run, "sweep.sp")
+        ngspice.run(sweep_deck(corner, grid), run, "sweep.sp", outputs=["sweep.raw"])
         arrays = read_sweep(run / "sweep.raw", grid)
     except ngspice.SpiceError as error:
         raise TableError(f"{corner.name}: {error}") from None

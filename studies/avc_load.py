@@ -65,10 +65,8 @@ def deck(header, size, load):
 def simulate(job):
     header, size, load, corner = job
     with tempfile.TemporaryDirectory() as folder:
-        ngspice.run(deck(header, size, load), folder, "run.sp")
+        ngspice.run(deck(header, size, load), folder, "run.sp", outputs=["sweep.out"])
         output = Path(folder, "sweep.out")
-        if not output.exists():
-            raise RuntimeError(f"ngspice wrote no sweep at {corner}")
         rows = {}
         for line in output.read_text().splitlines():
             values = [float(word) for word in line.split()]

@@ -47,7 +47,7 @@ def single_run(item):
     folder = FOLDER / "single" / corner.name / f"{name}_{index}_{position}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(corners.header(corner, pdk))
-    ngspice.run(tables.sweep_deck(corner, grid), folder, "sweep.sp")
+    ngspice.run(tables.sweep_deck(corner, grid), folder, "sweep.sp", outputs=["sweep.raw"])
     tables.read_sweep(folder / "sweep.raw", grid)
     (folder / "sweep.raw").unlink()
 

@@ -45,6 +45,23 @@ def test_the_log_is_kept(tmp_path):
     assert "divider.raw" in (tmp_path / "deck.log").read_text()
 
 
+def test_a_named_output_that_is_not_written_fails(tmp_path):
+    with pytest.raises(ngspice.SpiceError, match="wrote no other.raw"):
+        ngspice.run(DIVIDER, tmp_path, outputs=["other.raw"])
+
+
+def test_an_output_left_from_an_earlier_run_does_not_count(tmp_path):
+    ngspice.run(DIVIDER, tmp_path, outputs=["divider.raw"])
+    deck = DIVIDER.replace("write divider.raw\n", "")
+    with pytest.raises(ngspice.SpiceError, match="wrote no divider.raw"):
+        ngspice.run(deck, tmp_path, outputs=["divider.raw"])
+
+
+def test_a_non_zero_exit_fails(tmp_path):
+    with pytest.raises(ngspice.SpiceError, match="exited with"):
+        ngspice.run(DIVIDER.replace(".control", ".control\nquit 3"), tmp_path)
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SpiceError, match="not installed"):
