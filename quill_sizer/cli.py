@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import importlib.util
 import shutil
 import sys
 import tempfile
@@ -16,6 +17,8 @@ def derive(arguments):
 
 def layout(arguments):
     block = blocks.load(arguments.block)
+    if importlib.util.find_spec(f"quill_sizer.layout.{block.top}") is None:
+        raise blocks.BlockError(f"no layout generator quill_sizer/layout/{block.top}.py for top cell '{block.top}'")
     generator = importlib.import_module(f"quill_sizer.layout.{block.top}")
     gds = Path(arguments.output or f"build/gds/{block.top}.gds")
 

@@ -70,6 +70,10 @@ def test_limits_of_another_kit(project, capsys):
     fails_cleanly(project, capsys, ["layout", "detector"], ["limits file's kit 'nokit'"])
 
 
+def test_top_without_layout_generator(project, capsys):
+    fails_cleanly(project, capsys, ["layout", "no_generator"], ["no layout generator", "'amplifier'"])
+
+
 def test_garbled_netlist_leaves_no_layout(project, capsys):
     netlist = project / "netlists" / "detector.spice"
     line = next(line for line in netlist.read_text().splitlines() if line.startswith("xm1 "))

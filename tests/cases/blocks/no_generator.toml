@@ -1,0 +1,4 @@
+kit = "sky130"
+top = "amplifier"
+netlist = "netlists/detector.spice"
+limits = "signoff/detector.limits.toml"
