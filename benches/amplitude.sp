@@ -1,6 +1,6 @@
 * Amplitude bench: power-up from 0 V, then seven settled tones
 
-.param t1=90u t2=130u t3=200u t4=240u t5=310u t6=340u t7=380u
+.param t1=90u t2=115u t3=175u t4=200u t5=270u t6=302u t7=329u
 .csparam t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6} t7={t7}
 
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -11,7 +11,10 @@ xdut vdd 0 in avc_out detector
 bin in 0 v = v(vdd)/2 + (time < t1 ? 0 : time < t2 ? 0.02*sin(2*pi*2e6*(time-t1)) : time < t3 ? 0.1*sin(2*pi*1e6*(time-t2)) : time < t4 ? 0.1*sin(2*pi*1e7*(time-t3)) : time < t5 ? 0.2*sin(2*pi*1e6*(time-t4)) : time < t6 ? 0.2*sin(2*pi*2e6*(time-t5)) : 0.2*sin(2*pi*1e7*(time-t6)))
 
 .control
-tran 20n $&t7 0 20n uic
+* The step is 4.62 points of the 10 MHz period and shares no short cycle with
+* it. A step that divides the period samples the same phases in every cycle,
+* and 20 ns read the output at 200 mV and 10 MHz 4.7 mV high.
+tran 21.65n $&t7 0 21.65n uic
 
 * Means over the last 5 us of each tone, ripple over its last 2 us
 let window = 5u
