@@ -191,3 +191,118 @@ The tables take 93 times the floor's wall time, since the sweep and not
 the model load is their cost. They take 0.17 of the wall time of one run
 per length and body bias, where each of 6375 processes loads the models
 again.
+
+Mismatch coefficients
+---------------------
+
+``quill-sizer tables detector`` also measures the kit's mismatch
+coefficients of nfet_01v8_lvt and pfet_01v8_lvt into
+``build/tables/mismatch.toml``, at tt_room, the corner of the sign-off's
+mismatch samples. They are measured when tt_room is among the corners
+built, and again only when the file's record no longer matches: the kit,
+the hash over its model files, the corner, the ngspice version, the seed,
+the pair count, the decks, the areas and the bias. A missing, garbled or
+stale file is an error, never a zero.
+
+The kit draws one threshold shift for each instance of a fet subcircuit,
+``sw_mm_vth0 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) /
+sqrt(l * w * mult)`` added to delvto, with l and w in um. The constant
+sw_mm_vth0 is 5.456 mV um for the nfet and 10.89 mV um for the pfet in
+models_global.spice. It is the constant of one device: the file's own note
+says that two devices differ by the constant times sqrt(2 / area). Nothing
+else is drawn for these devices, since the lines that would vary the oxide
+and the mobility are commented out. Small runs in
+``build/mismatch-study/`` showed three things, which tests/test_mismatch.py
+holds:
+
+* Each instance of a deck draws its own shift, in the order of the
+  netlist. The same seed draws the same numbers again. Over 400 instances
+  of one deck, neighbouring draws correlated by 0.02.
+* m does not divide the draw. An instance of m = 4 shifts its four fingers
+  together by the draw of one finger, while the kit's own mult = 4 halves
+  it. After extraction each finger is a device of its own with its own
+  draw, so a device of m fingers has sqrt(m) less sigma than its schematic
+  instance of m shows in a mismatch run.
+* The operating point's vth follows the drawn delvto. Pair by pair, the
+  vth difference differed from the drawn difference by at most 0.074 mV.
+
+The header is the corner's with ``MC_MM_SWITCH=1`` and ``.option seed=N``,
+written by ``corners.header(corner, pdk, mismatch=True, seed=N)`` as the
+sign-off's samples have it. 200 pairs of each device at 1/1 um and 4/4 um
+are spread over eight decks of seeds 1 to 8, 200 instances to a deck.
+ngspice copies the kit's forty-odd model bins into every instance, so a
+deck's parse time grows faster than its instance count beyond a few
+hundred. Two decks of the same seed would also repeat the same draws at
+both areas. Each device sits at a gate voltage of 0.9 V and a drain voltage
+of 0.6 V, as magnitudes for the pfet, and the gate is stepped by 10 mV to
+either side. VT is BSIM4's vth at the operating point. The current
+factor is the drain current corrected for the pair's VT difference with
+the pair's mean gm/ID, where gm is the slope of the terminal current::
+
+    delta beta / beta = ln(I1 / I2) + (gm/ID1 + gm/ID2) / 2 * delta VT
+
+The coefficients are those of a pair: sigma(delta VT) = A_VT / sqrt(W L)
+and sigma(delta beta / beta) = A_beta / sqrt(W L), with A_VT in mV um,
+A_beta in percent um and W and L in um. The fit pools the variance of
+both areas' differences, each scaled by sqrt(W L). The kit's A_VT is
+sqrt(2) times sw_mm_vth0. The figures below are from ``quill-sizer tables
+detector --jobs 2`` in the working tree after commit d1cfee0, with
+ngspice-45, seed 1 and 200 pairs of each device at each area.
+
+===============  ======  =====  ===========  ==========  ==========  ===========
+Device           W/L     Pairs  sigma of     A_VT        Kit's A_VT  A_beta
+                 (um)           dVT (mV)     (mV um)     (mV um)     (% um)
+===============  ======  =====  ===========  ==========  ==========  ===========
+nfet_01v8_lvt    1/1     200    8.20         8.20        7.72        0.107
+nfet_01v8_lvt    4/4     200    1.935        7.74        7.72        0.197
+nfet_01v8_lvt    fit     400                 7.98        7.72        0.159
+pfet_01v8_lvt    1/1     200    15.49        15.49       15.40       1.97
+pfet_01v8_lvt    4/4     200    3.80         15.18       15.40       2.12
+pfet_01v8_lvt    fit     400                 15.33       15.40       2.05
+===============  ======  =====  ===========  ==========  ==========  ===========
+
+The threshold follows the Pelgrom law: sigma falls with area to the power
+-0.52 for the nfet and -0.51 for the pfet, against -0.5. The pair
+coefficients are sqrt(2) times the 5.5 and 10.9 mV um that one might
+expect from the kit's constants, since those are the constants of one
+device. Each measured figure lies within 1.3 sampling errors of 200
+pairs (5 percent) of the kit's formula. The largest gap, the nfet at
+1/1 um, is 6.3 percent above it, and the kit's own draws in those pairs
+gave 8.22 mV, so the gap lies in the draws and not in the extraction.
+
+A_beta is not a mismatch of its own. The kit draws no current factor, but
+its threshold shift is not quite a shift of the gate voltage, since BSIM4
+also uses Vth apart from VGS - Vth, as in the field (Vgsteff + 2 Vth) /
+TOXE of its mobility (mobmod 0). So delta beta / beta follows delta VT,
+with a correlation of -0.9998 or stronger for the nfet and +0.99999 or
+stronger for the pfet. The slope is -0.13 /V and -0.26 /V for the nfet at
+1/1 um and 4/4 um, and +1.27 /V and +1.39 /V for the pfet, whose fitted
+mobility rises with the field at this bias (UA + 2 UB E is negative in
+its bins there, and positive in the nfet's). Shifting the threshold without a
+draw, through the kit's sw_vth0 parameter, and comparing with a gate
+shift of the same size gave the same four slopes to 0.003 /V. What is
+left beside the slope is 0.002 percent um for the nfet and 0.007 percent
+um for the pfet. Since the slope changes with the size, A_beta of the
+nfet does not follow the Pelgrom law (its sigma falls with area to the
+power -0.28). The drain current of one device therefore varies by its
+sigma of VT times the magnitude of gm/ID less the slope, and not by the
+two added in quadrature. Real silicon has a current-factor mismatch of
+its own, which this kit does not model.
+
+``mismatch.read(folder)`` gives each device's ``Coefficients``: a_vt_mv_um,
+a_beta_percent_um and the correlation of the two, and with ``pdk=`` it
+also fails on a stale file. ``mismatch.device_sigma(coefficients,
+width_um, length_um, fingers)`` gives the sigma of one device, the pair's
+figure over sqrt(2) and over sqrt(W L m): its VT in V, its current factor
+as a fraction and their correlation. ``Sigma.current(gm_id)`` gives the
+relative sigma of its drain current. With ``separate_fingers=False`` it
+gives the sigma of a schematic instance of m fingers, that of one finger.
+For M1, four fingers of 1/2.4 um, this is 1.82 mV as extracted and
+3.64 mV as a schematic instance of m = 4.
+
+In the same working tree, ``quill-sizer tables detector --jobs 2``, held
+to two cores of a shared 8-core machine by ``taskset``, measured the
+coefficients in 5.6 s to 7.8 s of wall time over four runs (11 s to 15 s
+of ngspice CPU, as the machine's load varied), each time to the same
+file, and found a current file in 0.06 s. The time goes to parsing, 7 ms
+to 9 ms for each of the 1600 instances, so it scales with the pair count.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from quill_sizer import avc, check, detector_netlist, passives, sizing, specification, symbolic, tables
 from quill_sizer import block as blocks
-from quill_sizer import corners, ngspice
+from quill_sizer import corners, mismatch, ngspice
 
 
 def derive(arguments):
@@ -42,6 +42,10 @@ def build_tables(arguments):
     folder = Path(arguments.folder)
     tables.build_all([table[name] for name in names], block.pdk, folder, jobs=arguments.jobs,
                      report=lambda line: print(line, flush=True))
+    # The mismatch coefficients are measured at the corner of the sign-off's mismatch samples
+    if mismatch.ROOM.name in names:
+        mismatch.ensure(block.pdk, folder, table[mismatch.ROOM.name], jobs=arguments.jobs,
+                        report=lambda line: print(line, flush=True))
     if arguments.mat:
         for name in names:
             for path in tables.export_mat(tables.load(tables.table_path(folder, name)), folder / "mat"):
@@ -57,11 +61,13 @@ def size(arguments):
                                                    jobs=_jobs(arguments), report=lambda line: print(line, flush=True))
     records = sizing.decision_records(design, figures, notes, contexts, spec)
     sweep = sizing.amplitude_sweep(contexts, design, spec, spec.budgets["gate_wiring_ff"] * 1e-15)
-    printed = "\n".join([sizing.records_text(records), sizing.figures_text(figures), "", sizing.sweep_text(sweep)])
+    printed = "\n".join([sizing.records_text(records), sizing.figures_text(figures), "",
+                         sizing.mismatch_text(notes, spec), "", sizing.sweep_text(sweep)])
     outputs = {
         folder / f"{block.top}.spice": detector_netlist.text(design, source),
         folder / f"{block.top}.records.txt": printed + "\n",
-        folder / f"{block.top}_sizing.rst": sizing.records_rst(records, figures, sweep, source),
+        folder / f"{block.top}_sizing.rst": sizing.records_rst(records, figures, sweep, source,
+                                                               sizing.mismatch_rst(notes, spec)),
     }
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -76,6 +82,8 @@ def size(arguments):
 def check_predictions(arguments):
     block = blocks.load(arguments.block)
     spec = specification.read(block)
+    if arguments.samples:
+        return check_sigma(arguments, block, spec)
     names = arguments.corner or spec.conditions["check_corners"]
     unknown = [name for name in names if name not in spec.corners]
     if unknown:
@@ -107,6 +115,28 @@ def check_predictions(arguments):
     return 0
 
 
+def check_sigma(arguments, block, spec):
+    design = detector_netlist.read(block.netlist)
+    samples = check.read_samples(arguments.samples, spec.sampled)
+    coefficients = mismatch.read(arguments.tables, block.pdk)
+    context = sizing.corner_context(spec, block.pdk, arguments.tables, Path(arguments.folder) / "passives",
+                                    sizing.TYPICAL)
+    spread = sizing.predict_spread(context, design, spec, coefficients, spec.budgets["gate_wiring_ff"] * 1e-15,
+                                   _jobs(arguments))
+    results = check.compare_sigma(sizing.TYPICAL, spread.sigma, samples, spec.sampled, spec.sigma_tolerances)
+    print(check.table(results, []))
+    failures = [f"{result.figure} at {result.corner} is outside its tolerance" for result in results
+                if not result.passed]
+    for failure in failures:
+        print(f"check: {failure}")
+    if failures:
+        print(f"check: FAIL, {len(failures)} of {len(results)} sigma figures")
+        return 1
+    count = len(next(iter(samples.values())))
+    print(f"check: PASS, {len(results)} sigma figures against {count} samples")
+    return 0
+
+
 def _jobs(arguments):
     return arguments.jobs or ngspice.cores()
 
@@ -118,7 +148,8 @@ def main(argv=None):
     command = commands.add_parser("derive", help="derive the AVC equations in sympy")
     command.set_defaults(run=derive)
 
-    command = commands.add_parser("tables", help="build the gm/ID tables at the corners of a block")
+    command = commands.add_parser("tables", help="build the gm/ID tables at the corners of a block, and the "
+                                  "mismatch coefficients at tt_room")
     command.add_argument("block")
     command.add_argument("--corner", action="append", help="one corner, repeated for more (default: all)")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
@@ -145,6 +176,8 @@ def main(argv=None):
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--folder", default="build/check")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.add_argument("--samples", help="the sign-off's values table: check the predicted sigma against its "
+                                           "mismatch samples instead")
     command.set_defaults(run=check_predictions)
 
     arguments = parser.parse_args(argv)

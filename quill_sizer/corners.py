@@ -54,11 +54,18 @@ def select(limits, name):
     return table[name]
 
 
-def header(corner, pdk):
+def header(corner, pdk, mismatch=False, seed=None):
+    """The corner's model header. With mismatch, the kit draws a threshold shift for each fet instance
+    from the given seed, as the sign-off's mismatch samples do; without, every instance is nominal."""
+    if mismatch and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise CornerError(f"a mismatch header needs a seed of 1 or more, not {seed!r}")
+    if not mismatch and seed is not None:
+        raise CornerError("a seed is only used by a mismatch header")
     models = Path(pdk) / "libs.tech" / "combined" / "continuous"
     lines = [
-        f"* {corner.name}: {corner.process}, res {corner.res}, cap {corner.cap}, {corner.temp:g} C",
-        ".param MC_MM_SWITCH=0",
+        f"* {corner.name}: {corner.process}, res {corner.res}, cap {corner.cap}, {corner.temp:g} C"
+        + (f", mismatch seed {seed}" if mismatch else ""),
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -68,6 +75,8 @@ def header(corner, pdk):
         f".include {models / f'parameters_cap_{corner.cap}.spice'}",
     ]
     lines += [f".include {models / f'{name}.spice'}" for name in MODEL_FILES]
+    if mismatch:
+        lines.append(f".option seed={seed}")
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     missing = [line.split()[1] for line in lines if line.startswith(".include") and not Path(line.split()[1]).is_file()]
     if missing:

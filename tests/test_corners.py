@@ -56,6 +56,35 @@ def test_every_locked_corner_has_a_header(pdk):
         assert all(path.is_file() for path in corners.files(corner, pdk))
 
 
+# MISMATCH HEADER
+def test_the_default_header_draws_no_mismatch(pdk):
+    corner = corners.read(LIMITS)["tt_room"]
+    header = corners.header(corner, pdk)
+    assert header == corners.header(corner, pdk, mismatch=False)
+    assert ".param MC_MM_SWITCH=0" in header.splitlines()
+    assert "seed" not in header
+
+
+def test_a_mismatch_header_is_the_sign_offs(pdk):
+    corner = corners.read(LIMITS)["tt_room"]
+    nominal = corners.header(corner, pdk).splitlines()
+    drawn = corners.header(corner, pdk, mismatch=True, seed=7).splitlines()
+    assert ".param MC_MM_SWITCH=1" in drawn and ".param MC_MM_SWITCH=0" not in drawn
+    # The seed follows the model files and comes before the temperature, as in the sign-off's samples
+    seed = drawn.index(".option seed=7")
+    assert drawn[seed - 1].startswith(".include") and drawn[seed + 1] == ".temp 27"
+    assert [line for line in drawn if line.startswith(".include")] == \
+        [line for line in nominal if line.startswith(".include")]
+    assert corners.files(corner, pdk) == [Path(line.split()[1]) for line in drawn if line.startswith(".include")]
+
+
+@pytest.mark.parametrize("mismatch, seed", [(True, None), (True, 0), (True, "1"), (True, True), (False, 3)])
+def test_a_mismatch_header_needs_a_seed_and_only_it(pdk, mismatch, seed):
+    corner = corners.read(LIMITS)["tt_room"]
+    with pytest.raises(corners.CornerError, match="seed"):
+        corners.header(corner, pdk, mismatch=mismatch, seed=seed)
+
+
 # SECOND SIMULATION
 def resistance(header, folder):
     output = ngspice.run("* sheet\n" + header + "vr a 0 1\nxr a 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=69\n"

@@ -25,8 +25,9 @@ make test     # the tests
 ```
 
 `make` creates a Python environment in `.venv`, builds the lookup tables
-into `build/tables/`, sizes the detector into `build/sizing/`, checks the
-tool's predictions against ngspice, draws the detector's layout into
+and the kit's mismatch coefficients into `build/tables/`, sizes the
+detector into `build/sizing/`, checks the tool's predictions against
+ngspice, draws the detector's layout into
 `build/gds/`, and runs `signoff run signoff/detector.toml`. `make bench-tables` times the
 table build against the model-load floor and against one ngspice run per
 length and body bias (see `doc/tables.rst`).
