@@ -9,10 +9,10 @@ capacitance at M1's gate.
 xm1, xreplica
 -------------
 
-4 x 1/2.4 um and 1 x 1/2.4 um.
+4 x 1/2.4 um and 2 x 1/2.4 um.
 
 * Chosen: gm/ID 24 /V at idle (tt_room, table), L 2.4 um, W 4 um.
-* Set by: gm/ID, L and W together give the largest smallest margin of conversion_gain and avc_headroom over the 15 corners, screened from the tables (140 candidates), within the budgets of the output at 20 mV (0.05 V below vdd), at 200 mV (0.7 V) and the AVC current at ff_hot (1.5 uA). The replica is one quarter of M1.
+* Set by: gm/ID, L and W together give the largest smallest margin of conversion_gain and avc_headroom over the 15 corners, screened from the tables (140 candidates), within the budgets of the output at 20 mV (0.05 V below vdd), at 200 mV (0.7 V) and the AVC current at ff_hot (1.5 uA). The replica carries M1's current density, with 2 times fewer fingers. Mismatch then enlarged it from 1 finger with the mirror's output, the move that promised the most margin per um2 of gate.
 * Rejected: gm/ID 25 /V at L 2 um: screened margin 6.8 %.
 * Rejected: gm/ID 24 /V at L 2 um: screened margin 6.8 %.
 * Rejected: 48 candidates: the output at 20 mV at tt_room is too close to vdd.
@@ -23,18 +23,19 @@ xm1, xreplica
 * Rejected: 8 fingers of M1: the AVC current at ff_hot exceeds its budget.
 * Predicted idle gm/ID (table, with Vb): 24.0 /V.
 * Predicted Vb at tt_room: 0.404 V.
-* Predicted worst gain: conversion_gain 16.05 at ff_hot (+7.0 %).
-* Predicted worst headroom: avc_headroom 0.6416 at ss_cold (+6.9 %).
+* Predicted worst gain: conversion_gain 15.95 at ff_hot (+6.3 %).
+* Predicted worst headroom: avc_headroom 0.6444 at ss_cold (+7.4 %).
+* Predicted mismatch, M1 and replica: 18.8 mV of 29.1 mV on the output at 200 mV and 0.71 of 1.09 mV/dB on the gain (tt_room).
 
 xload
 -----
 
-res_xhigh_po 0.35 x 55.1 um.
+res_xhigh_po 0.35 x 54.8 um.
 
-* Chosen: RL 406 kohm at tt_room.
-* Set by: RL equalises the worst gain and the worst headroom margin: first from the screen, then re-centred on the full prediction at every corner (54.8 um before).
+* Chosen: RL 404 kohm at tt_room.
+* Set by: RL equalises the worst gain and the worst headroom margin: first from the screen, then re-centred on the full prediction at every corner (55 um before).
 * Rejected: a longer RL raises the gain and lowers the headroom, which is then the worse margin.
-* Predicted AVC current at 200 mV, ff_hot: 1.143 uA (budget 1.5 uA).
+* Predicted AVC current at 200 mV, ff_hot: 1.142 uA (budget 1.5 uA).
 
 xcouple
 -------
@@ -48,26 +49,26 @@ xcouple
 xrbias, xcbias
 --------------
 
-res_xhigh_po 0.35 x 350 um, cap_mim_m3_1 16.7 um square.
+res_xhigh_po 0.35 x 370 um, cap_mim_m3_1 15.2 um square.
 
-* Chosen: Rb 2.58 Mohm, Cb 0.57 pF.
+* Chosen: Rb 2.73 Mohm, Cb 0.47 pF.
 * Set by: Rb of at least 109 um keeps the high-pass corner within 100 kHz at every corner, and Cb keeps the tone at the replica within 20 mV (200 mV at 1 MHz, tt_room). Of the pairs that do both, the least area wins.
-* Rejected: Rb 330 um with Cb 17.3 um: 656 um2 against 654 um2.
-* Rejected: Rb 310 um with Cb 17.9 um: 659 um2 against 654 um2.
-* Predicted high-pass corner, highest: 31 kHz.
+* Rejected: Rb 350 um with Cb 15.8 um: 622 um2 against 622 um2.
+* Rejected: Rb 330 um with Cb 16.4 um: 623 um2 against 622 um2.
+* Predicted high-pass corner, highest: 30 kHz.
 
 xcdrain, xrfilter, xcfilter, xrout, xcout
 -----------------------------------------
 
-Cd 2 x 22.3 um, two sections of res_xhigh_po 0.35 x 410.9 um and cap_mim_m3_1 18.6 um.
+Cd 2 x 22.3 um, two sections of res_xhigh_po 0.35 x 412.5 um and cap_mim_m3_1 18.6 um.
 
-* Chosen: Cd 2.02 pF, Rf 3.03 Mohm, Cf 0.70 pF.
+* Chosen: Cd 2.02 pF, Rf 3.04 Mohm, Cf 0.70 pF.
 * Set by: the least area whose ripple is within 2.5 mV at tt_room and within 80 % of the ripple row at ff_cold, the worst corner, and whose settling to 1 % is within 40 us at tt_room and at ss_room, the corner of the slowest passives.
 * Rejected: 0 pairs of Cd and Cf could not reach the ripple with Rf up to 2000 um.
-* Rejected: 74 pairs settled too slowly at the Rf that met the ripple.
-* Predicted time constants, tt_room: 0.64, 0.94, 6.21 us.
+* Rejected: 77 pairs settled too slowly at the Rf that met the ripple.
+* Predicted time constants, tt_room: 0.64, 0.94, 6.22 us.
 * Predicted ripple, ff_cold: 4.00 mV.
-* Predicted settling, ss_room: 39.2 us.
+* Predicted settling, ss_room: 39.4 us.
 
 xdiode, xwide, xreference
 -------------------------
@@ -80,18 +81,20 @@ xdiode, xwide, xreference
 * Rejected: unit length 4 um: screened margin 4.7 %.
 * Rejected: K = 8 is kept from the first cut: a smaller K raises the share of the pair's threshold mismatch in Iref.
 * Predicted reference and start-up, ff_hot: 0.395 uA.
+* Predicted mismatch, unit and wide device: 17.1 mV of 29.1 mV on the output at 200 mV and 0.65 of 1.09 mV/dB on the gain (tt_room).
 
 xmirror, xreturn, xoutput
 -------------------------
 
-2 x 1/8 um (diode and return), 1 x 1/8 um (output).
+2 x 1/8 um (diode and return), 2 x 1/8 um (output).
 
-* Chosen: ratio 1:2, L 8 um, gm/ID 13.1 /V.
-* Set by: the ratio comes closest to the replica current over the reference target with at most 5 fingers on the diode, since each finger is a device that the benches evaluate on the extracted netlist; L is the shortest whose output differs from its diode by at most 5 % at every corner with gm/ID at most 17 /V.
+* Chosen: ratio 2:2, L 8 um, gm/ID 13.1 /V.
+* Set by: the ratio comes closest to the replica current over the reference target with at most 5 fingers on the diode, since each finger is a device that the benches evaluate on the extracted netlist; L is the shortest whose output differs from its diode by at most 5 % at every corner with gm/ID at most 17 /V. The output grew from 1 to 2 fingers with the replica.
 * Rejected: L 2 um: output error 13.8 %, gm/ID 16.8 /V.
 * Rejected: L 4 um: output error 5.7 %, gm/ID 15.2 /V.
 * Rejected: L 12 um: output error 1.0 %, gm/ID 11.8 /V.
-* Predicted replica current, ff_hot: 0.0430 uA (budget 0.4 uA).
+* Predicted replica current, ff_hot: 0.0859 uA (budget 0.4 uA).
+* Predicted mismatch, diode, return and output: 14.1 mV of 29.1 mV on the output at 200 mV and 0.53 of 1.09 mV/dB on the gain (tt_room).
 
 xleak1 to xleak4, xsense, xkick
 -------------------------------
@@ -111,22 +114,46 @@ Predicted figures
 =========  ==========  ===========  =============  =============  ===========  =============  ========
 Corner     cg (mV/dB)  avc_min (V)  out 20 mV (V)  flatness (mV)  ripple (mV)  settling (us)  AVC (uA)
 =========  ==========  ===========  =============  =============  ===========  =============  ========
-tt_room    19.64       0.741        1.138          1.92           1.54         30.3           1.121
-tt_cold    24.36       0.655        1.148          2.47           1.85         30.3           1.328
-tt_hot     16.85       0.788        1.128          1.57           1.37         30.3           1.007
-ss_room    20.34       0.730        1.139          1.23           0.75         39.2           1.000
-ss_cold    25.24       0.642        1.150          1.57           0.91         39.2           1.188
-ss_hot     17.40       0.780        1.130          1.00           0.66         39.2           0.895
-ff_room    18.62       0.757        1.136          3.03           3.35         22.7           1.264
-ff_cold    23.08       0.676        1.146          3.93           4.00         22.7           1.493
-ff_hot     16.05       0.800        1.126          2.49           2.99         22.7           1.143
-sf_room    19.57       0.743        1.138          1.92           1.54         30.3           1.115
-sf_cold    24.21       0.659        1.149          2.46           1.84         30.3           1.318
-sf_hot     16.81       0.789        1.129          1.56           1.36         30.3           1.003
-fs_room    19.70       0.739        1.137          1.92           1.55         30.3           1.125
-fs_cold    24.47       0.652        1.147          2.48           1.86         30.3           1.335
-fs_hot     16.91       0.786        1.127          1.57           1.38         30.3           1.012
+tt_room    19.51       0.743        1.138          1.83           1.53         30.4           1.120
+tt_cold    24.20       0.658        1.148          2.42           1.84         30.4           1.326
+tt_hot     16.75       0.790        1.128          1.48           1.36         30.4           1.006
+ss_room    20.21       0.733        1.140          1.27           0.75         39.4           1.000
+ss_cold    25.08       0.644        1.150          1.66           0.90         39.4           1.187
+ss_hot     17.29       0.782        1.130          1.02           0.66         39.4           0.895
+ff_room    18.50       0.759        1.136          2.55           3.35         22.7           1.263
+ff_cold    22.92       0.678        1.146          3.40           4.00         22.7           1.491
+ff_hot     15.95       0.802        1.127          2.06           2.99         22.7           1.142
+sf_room    19.44       0.745        1.139          1.84           1.53         30.4           1.114
+sf_cold    24.05       0.662        1.149          2.43           1.83         30.4           1.316
+sf_hot     16.71       0.792        1.129          1.48           1.36         30.4           1.003
+fs_room    19.57       0.741        1.137          1.82           1.54         30.4           1.124
+fs_cold    24.31       0.655        1.148          2.41           1.85         30.4           1.333
+fs_hot     16.80       0.788        1.128          1.47           1.37         30.4           1.011
 =========  ==========  ===========  =============  =============  ===========  =============  ========
+
+Mismatch
+--------
+
+Sigma is predicted at tt_room from the kit's threshold coefficients, each finger drawn apart as
+in the extracted netlist. A row's margin takes its worst sample as the nominal less 2.5 sigma,
+and the matched devices are enlarged until both margins reach 10 percent.
+
+==============  ========  ==============  ================  ===============================  ============================
+Step            Gate um2  sigma cg mV/dB  sigma avc_min mV  conversion_gain_mismatch margin  avc_headroom_mismatch margin
+==============  ========  ==============  ================  ===============================  ============================
+nominal sizing  61.0      1.27            33.9              +9.7 %                           +9.3 %
+load            61.0      1.27            33.8              +9.5 %                           +9.5 %
+replica         71.4      1.09            29.1              +11.8 %                          +11.7 %
+==============  ========  ==============  ================  ===============================  ============================
+
+Each binding row at its worst corner, less three sigma predicted there:
+
+===============  ============  ======  ===========  ============  ===========
+Row              Worst corner  Figure  Sigma there  Less 3 sigma  Limit
+===============  ============  ======  ===========  ============  ===========
+conversion_gain  ff_hot        15.95   0.79         13.58         15.00 mV/dB
+avc_headroom     ss_cold       0.644   0.041        0.520         0.600 V
+===============  ============  ======  ===========  ============  ===========
 
 Output against amplitude
 ------------------------
@@ -137,10 +164,10 @@ The predicted AVC output (V) at the gain's frequency, with the wiring budget at 
 Amplitude  tt_room  ss_cold  ff_hot
 =========  =======  =======  =======
 0 mV       1.141    1.153    1.129
-10 mV      1.140    1.152    1.128
-20 mV      1.138    1.150    1.126
-50 mV      1.122    1.132    1.112
-100 mV     1.059    1.057    1.059
-150 mV     0.937    0.902    0.959
-200 mV     0.745    0.645    0.805
+10 mV      1.140    1.153    1.129
+20 mV      1.138    1.150    1.127
+50 mV      1.122    1.133    1.113
+100 mV     1.060    1.058    1.060
+150 mV     0.938    0.904    0.960
+200 mV     0.748    0.649    0.808
 =========  =======  =======  =======

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.optimize import brentq
@@ -58,12 +58,63 @@ class Design:
 
 @dataclass
 class Corner:
-    """One corner's tables and passives, with the supply."""
+    """One corner's tables and passives, with the supply, and the threshold and current-factor shifts
+    of any matched device."""
     name: str
     vdd: float
     nfet: Lookup
     pfet: Lookup
     passives: object
+    shifts: dict = field(default_factory=dict)
+
+    def device(self, role):
+        lookup = self.nfet if ROLES[role] == NFET else self.pfet
+        if role in self.shifts:
+            return Shifted(lookup, *self.shifts[role])
+        return lookup
+
+    def but(self, **shifts):
+        return replace(self, shifts=dict(self.shifts, **shifts))
+
+
+# MATCHED DEVICES
+
+ROLES = {"unit": NFET, "wide": NFET, "mirror": PFET, "return": PFET, "output": PFET, "replica": NFET, "m1": NFET}
+SCALED = ("id", "gm", "gds")
+
+
+class Shifted:
+    """A device's lookup with its threshold magnitude raised by a voltage and its current factor scaled."""
+
+    def __init__(self, lookup, threshold, factor):
+        self.lookup, self.threshold, self.factor = lookup, threshold, factor
+        self.device, self.corner = lookup.device, lookup.corner
+
+    def _gate(self, vgs):
+        axis = self.lookup.axes["vgs"]
+        return np.clip(np.asarray(vgs, dtype=float) - self.threshold, axis[0], axis[-1])
+
+    def curve(self, quantity, length, vgs, vds, vsb=0.0):
+        values = self.lookup.curve(quantity, length, self._gate(vgs), vds, vsb)
+        return values * self.factor if quantity in SCALED else values
+
+    def curve_vds(self, quantity, length, vgs, vds, vsb=0.0):
+        values = self.lookup.curve_vds(quantity, length, float(self._gate(vgs)), vds, vsb)
+        return values * self.factor if quantity in SCALED else values
+
+
+def role_area(design, role):
+    """Gate area of a matched device in um2, all its fingers together."""
+    fingers, length = {
+        "unit": (1, design.unit_length),
+        "wide": (design.reference_ratio, design.unit_length),
+        "mirror": (design.mirror_fingers, design.mirror_length),
+        "return": (design.mirror_fingers, design.mirror_length),
+        "output": (design.output_fingers, design.mirror_length),
+        "replica": (design.replica_fingers, design.m1_length),
+        "m1": (design.m1_fingers, design.m1_length),
+    }[role]
+    return FINGER * fingers * length
 
 
 # DEVICES
@@ -100,9 +151,11 @@ def cos_phases():
 def reference_resistance(corner, design, current):
     """The reference resistance at which the beta multiplier carries a current, and its node voltages.
     The wide side's source rises by the drop, which lifts its threshold through the body."""
-    nfet, pfet, vdd = corner.nfet, corner.pfet, corner.vdd
-    unit_vgs = diode_vgs(nfet, current, FINGER, design.unit_length)
-    mirror_vsg = diode_vgs(pfet, current, FINGER * design.mirror_fingers, design.mirror_length)
+    vdd = corner.vdd
+    mirror_vsg = diode_vgs(corner.device("mirror"), current, FINGER * design.mirror_fingers, design.mirror_length)
+    returned = current * mirror_gain(corner, design, "return", mirror_vsg)
+    unit_vgs = diode_vgs(corner.device("unit"), returned, FINGER, design.unit_length)
+    wide = corner.device("wide")
     per_finger = current / design.reference_ratio
 
     source = 0.05
@@ -110,7 +163,7 @@ def reference_resistance(corner, design, current):
         drain = vdd - mirror_vsg - source
         if drain <= 0:
             raise ModelError(f"{corner.name}: the wide reference device has no drain voltage at {current:.3g} A")
-        per_um = nfet.curve("id", design.unit_length, DIODE_STEPS, drain, source)
+        per_um = wide.curve("id", design.unit_length, DIODE_STEPS, drain, source)
         wide_vgs = _invert(per_um, per_finger / FINGER, DIODE_STEPS, f"wide reference device at {corner.name}")
         updated = unit_vgs - wide_vgs
         if updated <= 0:
@@ -158,19 +211,26 @@ def reference_current(corner, design, resistance):
     return current, reference_resistance(corner, design, current)[1]
 
 
+def mirror_gain(corner, design, role, vsg):
+    """Current of a pfet beside the mirror's diode, over the diode's, at equal VSG and VSD."""
+    diode = corner.device("mirror").curve("id", design.mirror_length, [vsg], vsg)[0]
+    return float(corner.device(role).curve("id", design.mirror_length, [vsg], vsg)[0] / diode)
+
+
 def mirror_output(corner, design, current, nodes, load_voltage):
     """Current of the output pfet into a node at load_voltage, against the mirror's diode."""
-    pfet, vdd = corner.pfet, corner.vdd
+    vdd = corner.vdd
     vsg = vdd - nodes["pg"]
-    diode = pfet.curve("id", design.mirror_length, [vsg], vsg)[0]
-    output = pfet.curve("id", design.mirror_length, [vsg], vdd - load_voltage)[0]
+    diode = corner.device("mirror").curve("id", design.mirror_length, [vsg], vsg)[0]
+    output = corner.device("output").curve("id", design.mirror_length, [vsg], vdd - load_voltage)[0]
     return current * design.output_fingers / design.mirror_fingers * output / diode
 
 
 def return_current(corner, design, nodes):
-    pfet, vdd = corner.pfet, corner.vdd
+    vdd = corner.vdd
     vsg = vdd - nodes["pg"]
-    return FINGER * design.mirror_fingers * pfet.curve("id", design.mirror_length, [vsg], vdd - nodes["ng"])[0]
+    return FINGER * design.mirror_fingers * corner.device("return").curve(
+        "id", design.mirror_length, [vsg], vdd - nodes["ng"])[0]
 
 
 def leak_current(corner, design):
@@ -207,18 +267,19 @@ class Bias:
 def bias(corner, design):
     resistance = corner.passives.resistor(design.reference_length)
     reference, nodes = reference_current(corner, design, resistance)
-    vb = diode_vgs(corner.nfet, reference * design.output_fingers / design.mirror_fingers,
+    replica_device = corner.device("replica")
+    vb = diode_vgs(replica_device, reference * design.output_fingers / design.mirror_fingers,
                    FINGER * design.replica_fingers, design.m1_length)
     replica = mirror_output(corner, design, reference, nodes, vb)
-    vb = diode_vgs(corner.nfet, replica, FINGER * design.replica_fingers, design.m1_length)
+    vb = diode_vgs(replica_device, replica, FINGER * design.replica_fingers, design.m1_length)
     return Bias(reference, nodes, replica, vb)
 
 
 def gate_capacitance(corner, design, vb, drain, amplitude=0.0):
     """M1's gate capacitance with overlaps, averaged over the tone at its gate."""
     gate = vb + amplitude * cos_phases()
-    parts = [corner.nfet.curve(quantity, design.m1_length, gate, drain)
-             for quantity in ("cgg", "cgso", "cgdo", "cgbo")]
+    m1 = corner.device("m1")
+    parts = [m1.curve(quantity, design.m1_length, gate, drain) for quantity in ("cgg", "cgso", "cgdo", "cgbo")]
     return FINGER * design.m1_fingers * float(np.mean(sum(parts)))
 
 
@@ -230,11 +291,12 @@ def tones(corner, design, state, amplitude, frequency, gate_wiring, gate_load):
     held = passives.capacitor(design.bias_cap_side)
     resistance = passives.resistor(design.bias_resistor_length)
     replica_width = FINGER * design.replica_fingers
+    replica_device = corner.device("replica")
     conductance = replica_width * float(
-        corner.nfet.curve("gm", design.m1_length, [state.vb], state.vb)[0]
-        + corner.nfet.curve("gds", design.m1_length, [state.vb], state.vb)[0])
+        replica_device.curve("gm", design.m1_length, [state.vb], state.vb)[0]
+        + replica_device.curve("gds", design.m1_length, [state.vb], state.vb)[0])
     replica_gate = replica_width * float(sum(
-        corner.nfet.curve(quantity, design.m1_length, [state.vb], state.vb)[0]
+        replica_device.curve(quantity, design.m1_length, [state.vb], state.vb)[0]
         for quantity in ("cgg", "cgso", "cgdo", "cgbo")))
 
     gate_node = 1j * omega * (couple + gate_load + gate_wiring) + 1 / resistance
@@ -250,9 +312,11 @@ def shifted_vb(corner, design, state, replica_tone):
         return state.vb
     swing = replica_tone * cos_phases()
     width = FINGER * design.replica_fingers
+    replica_device = corner.device("replica")
 
     def residual(vb):
-        return width * float(np.mean(corner.nfet.curve("id", design.m1_length, vb + swing, state.vb))) - state.replica
+        return width * float(np.mean(replica_device.curve("id", design.m1_length, vb + swing, state.vb))) \
+            - state.replica
 
     return brentq(residual, state.vb - 0.3, state.vb + 0.05, xtol=1e-6)
 
@@ -260,7 +324,7 @@ def shifted_vb(corner, design, state, replica_tone):
 def m1_current(corner, design, gate_dc, gate_tone, drain):
     """M1's current over one period of the tone, at each phase."""
     gate = gate_dc + gate_tone * cos_phases()
-    return FINGER * design.m1_fingers * corner.nfet.curve("id", design.m1_length, gate, drain)
+    return FINGER * design.m1_fingers * corner.device("m1").curve("id", design.m1_length, gate, drain)
 
 
 @dataclass
@@ -355,7 +419,7 @@ def settling(corner, design, fraction, horizon=400e-6, step=0.05e-6):
 
 def curvature(corner, design, gate_dc, drain, step=0.01):
     """I'' of M1 at its bias, by central differences of the table's gm."""
-    gm = corner.nfet.curve("gm", design.m1_length, [gate_dc - step, gate_dc + step], drain)
+    gm = corner.device("m1").curve("gm", design.m1_length, [gate_dc - step, gate_dc + step], drain)
     return FINGER * design.m1_fingers * float(gm[1] - gm[0]) / (2 * step)
 
 
@@ -407,3 +471,64 @@ def predict(corner, design, conditions, gate_wiring=0.0):
     figures["i_replica_ua"] = state.replica * 1e6
     figures["i_avc_ua"] = float(np.mean(points[(high, gain_frequency)].current)) * 1e6
     return figures, {"bias": state, "idle": idle, "points": points}
+
+
+# MISMATCH SPREAD
+
+def row_figures(corner, design, conditions, gate_wiring=0.0):
+    """The figures of the two mismatch rows: the conversion gain and the lowest output at the headroom
+    amplitude over its frequencies."""
+    try:
+        state = bias(corner, design)
+        low, high = conditions["gain_amplitudes"]
+        frequency = conditions["gain_frequency"]
+        headroom = conditions["headroom_amplitude"]
+        outputs = {tone: operating(corner, design, state, headroom, tone, gate_wiring).output
+                   for tone in conditions["headroom_frequencies"]}
+        small = operating(corner, design, state, low, frequency, gate_wiring).output
+        large = outputs[frequency] if headroom == high and frequency in outputs else \
+            operating(corner, design, state, high, frequency, gate_wiring).output
+    except (TableError, ValueError) as error:
+        raise ModelError(f"{corner.name}: {error}") from None
+    return {"cg_mv_per_db": (small - large) / (20 * math.log10(high / low)) * 1e3, "avc_min_v": min(outputs.values())}
+
+
+@dataclass
+class Spread:
+    nominal: dict
+    sigma: dict
+    parts: dict
+
+
+def spread(corner, design, conditions, sigmas, gate_wiring=0.0, parts=None):
+    """Sigma of the mismatch rows' figures. Each matched device takes its one-sigma threshold shift,
+    with the current-factor shift that the kit draws in step with it, up and down, and the halved
+    difference is its part. The parts are independent and add in quadrature."""
+    nominal = row_figures(corner, design, conditions, gate_wiring)
+    if parts is None:
+        parts = {role: role_part(corner, design, conditions, sigmas[role], role, gate_wiring) for role in ROLES}
+    sigma = {name: math.sqrt(sum(part[name] ** 2 for part in parts.values())) for name in nominal}
+    return Spread(nominal, sigma, parts)
+
+
+def role_part(corner, design, conditions, device, role, gate_wiring=0.0):
+    moved = []
+    for sign in (1, -1):
+        shift = (sign * device.vt_v, 1 + sign * device.correlation * device.beta)
+        moved.append(row_figures(corner.but(**{role: shift}), design, conditions, gate_wiring))
+    return {name: (moved[0][name] - moved[1][name]) / 2 for name in moved[0]}
+
+
+def role_sigmas(design, coefficients, device_sigma):
+    """Each matched device's sigma, its fingers drawn apart as in the extracted netlist."""
+    found = {}
+    for role, device in ROLES.items():
+        fingers = round(role_area(design, role) / (FINGER * _role_length(design, role)))
+        found[role] = device_sigma(coefficients[device], FINGER, _role_length(design, role), fingers)
+    return found
+
+
+def _role_length(design, role):
+    return {"unit": design.unit_length, "wide": design.unit_length, "mirror": design.mirror_length,
+            "return": design.mirror_length, "output": design.mirror_length, "replica": design.m1_length,
+            "m1": design.m1_length}[role]

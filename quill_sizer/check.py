@@ -1,6 +1,8 @@
+import csv
 import itertools
 import math
 import re
+import statistics
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -254,3 +256,57 @@ def table(results, missing):
     for corner, figure in missing:
         lines.append(f"{corner:9} {figure:18} {'':>10} {'missing':>10}")
     return "\n".join(lines)
+
+
+# MISMATCH SAMPLES
+
+SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+
+
+def read_samples(path, rows):
+    """The sample values of each mismatch row, from the sign-off's values table, on the extracted
+    netlist. Every row must hold exactly its count of samples, numbered once each."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (FileNotFoundError, UnicodeDecodeError) as error:
+        raise CheckError(f"no readable sample table {path}: {error}") from None
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+        raise CheckError(f"{path}: the sample table has no row, where, value and netlist columns")
+
+    found = {name: {} for name in rows}
+    for number, entry in enumerate(reader, start=2):
+        if entry["row"] not in rows:
+            continue
+        match = SAMPLE.match(entry["where"] or "")
+        if not match:
+            raise CheckError(f"{path}:{number}: '{entry['where']}' is not a sample")
+        if entry["netlist"] != "layout":
+            raise CheckError(f"{path}:{number}: sample of {entry['row']} is on the {entry['netlist']}, "
+                             f"not the extracted netlist")
+        try:
+            value = float(entry["value"])
+        except (TypeError, ValueError):
+            raise CheckError(f"{path}:{number}: '{entry['value']}' is not a number") from None
+        if not math.isfinite(value):
+            raise CheckError(f"{path}:{number}: '{entry['value']}' is not a number")
+        index = int(match.group(2))
+        if index in found[entry["row"]]:
+            raise CheckError(f"{path}:{number}: sample {index} of {entry['row']} appears twice")
+        found[entry["row"]][index] = value
+
+    for name, row in rows.items():
+        if len(found[name]) != row.samples:
+            raise CheckError(f"{path}: {len(found[name])} samples of {name}, not {row.samples}")
+    return {name: [values[index] for index in sorted(values)] for name, values in found.items()}
+
+
+def compare_sigma(corner, predicted, samples, rows, tolerances):
+    """Predicted sigma of each mismatch row's figure against the sample sigma."""
+    results = []
+    for name, row in rows.items():
+        figure = row.figure.split(".")[-1]
+        measured = statistics.stdev(samples[name])
+        results.append(Result(corner, f"sigma_{figure}", predicted[figure], measured, "relative", tolerances[figure]))
+    return results

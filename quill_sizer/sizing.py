@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quill_sizer import avc, ngspice, passives, tables
+from quill_sizer import avc, mismatch, ngspice, passives, tables
 from quill_sizer.avc import FINGER, Corner, Design, ModelError
 from quill_sizer.lookup import Lookup
 
@@ -56,6 +56,13 @@ DRAIN_CAPS = np.arange(1.0, 10.01, 0.5) * 1e-12
 FILTER_CAPS = np.arange(0.5, 5.01, 0.2) * 1e-12
 
 TYPICAL = "tt_room"
+
+# Mismatch. The worst of the rows' samples is taken as the nominal less this many sigma, and each
+# mismatch row is sized for this margin at tt_room. At most this many upsizing steps are taken.
+MISMATCH_SIGMAS = 2.5
+MISMATCH_MARGIN = 0.10
+MISMATCH_STEPS = 6
+WORST_CORNER_SIGMAS = 3
 
 
 class SizingError(Exception):
@@ -445,19 +452,100 @@ def row_margins(figures, specification):
     return found
 
 
-def recentre(figures, specification):
+def recentre(figures, specification, spread=None):
     """The factor on RL that equalises the worst gain and headroom margins, with the drop and the gain
-    both taken as proportional to RL."""
+    both taken as proportional to RL. With a spread, the mismatch rows at tt_room count too, each against
+    its target margin, with the nominal of tt_room and the spread's sigma, which scales with RL too."""
     gain_row, headroom_row = specification.rows["conversion_gain"], specification.rows["avc_headroom"]
     vdd = {name: specification.corners[name].vdd for name in figures}
 
     def worst(factor):
-        return min(min(values["cg_mv_per_db"] * factor / gain_row.low - 1,
-                       (vdd[name] - factor * (vdd[name] - values["avc_min_v"])) / headroom_row.low - 1)
-                   for name, values in figures.items())
+        margin = min(min(values["cg_mv_per_db"] * factor / gain_row.low - 1,
+                         (vdd[name] - factor * (vdd[name] - values["avc_min_v"])) / headroom_row.low - 1)
+                     for name, values in figures.items())
+        if spread is not None:
+            shifted = _scaled_spread(figures[TYPICAL], spread, factor, vdd[TYPICAL])
+            margin = min(margin, min(mismatch_margins(shifted, specification).values()) - MISMATCH_MARGIN)
+        return margin
 
     factors = np.linspace(0.8, 1.25, 451)
     return float(factors[int(np.argmax([worst(factor) for factor in factors]))])
+
+
+def _scaled_spread(typical, spread, factor, vdd):
+    nominal = {"cg_mv_per_db": typical["cg_mv_per_db"] * factor,
+               "avc_min_v": vdd - factor * (vdd - typical["avc_min_v"])}
+    sigma = {name: value * factor for name, value in spread.sigma.items()}
+    return avc.Spread(nominal, sigma, spread.parts)
+
+
+# MISMATCH
+
+def mismatch_margins(spread, specification):
+    """Margin of each mismatch row at tt_room, its worst sample taken as the nominal less MISMATCH_SIGMAS
+    sigma."""
+    found = {}
+    for name, row in specification.sampled.items():
+        figure = row.figure.split(".")[-1]
+        worst = spread.nominal[figure] - MISMATCH_SIGMAS * spread.sigma[figure]
+        found[name] = worst / row.low - 1 if math.isfinite(row.low) else 1 - worst / row.high
+    return found
+
+
+def predict_spread(context, design, specification, coefficients, wiring, jobs=1):
+    conditions = dict(specification.conditions, tones=specification.tones())
+    sigmas = avc.role_sigmas(design, coefficients, mismatch.device_sigma)
+    _SHARED.update(spread_context=context, design=design, conditions=conditions, sigmas=sigmas, wiring=wiring)
+    parts = dict(zip(avc.ROLES, _parallel(_role_part, list(avc.ROLES), jobs)))
+    return avc.spread(context, design, conditions, sigmas, wiring, parts)
+
+
+def _role_part(role):
+    return avc.role_part(_SHARED["spread_context"], _SHARED["design"], _SHARED["conditions"],
+                         _SHARED["sigmas"][role], role, _SHARED["wiring"])
+
+
+# Groups of matched devices that the mismatch stage may enlarge, with the roles whose parts each moves
+GROUPS = {"reference pair": ("unit", "wide"), "mirror": ("mirror", "return", "output"),
+          "replica": ("replica", "output")}
+
+
+def upsizing_moves(design):
+    """The next larger size of each group of matched devices, where one is allowed. The replica grows by
+    doubling its fingers with the mirror's output, so that it keeps M1's current density; the output
+    stays no wider than the diode."""
+    moves = {}
+    longer = [length for length in UNIT_LENGTHS if length > design.unit_length]
+    if longer:
+        moves["reference pair"] = design.but(unit_length=longer[0])
+    longer = [length for length in MIRROR_LENGTHS if length > design.mirror_length]
+    if longer:
+        moves["mirror"] = design.but(mirror_length=longer[0])
+    if 2 * design.replica_fingers <= design.m1_fingers and 2 * design.output_fingers <= design.mirror_fingers:
+        moves["replica"] = design.but(replica_fingers=2 * design.replica_fingers,
+                                      output_fingers=2 * design.output_fingers)
+    return moves
+
+
+def gate_area(design):
+    return sum(avc.role_area(design, role) for role in avc.ROLES)
+
+
+def scaled_spread(spread, design, moved):
+    """The spread that a move promises: each part scaled by the inverse root of its device's area."""
+    parts = {}
+    for role, part in spread.parts.items():
+        scale = math.sqrt(avc.role_area(design, role) / avc.role_area(moved, role))
+        parts[role] = {name: value * scale for name, value in part.items()}
+    sigma = {name: math.sqrt(sum(part[name] ** 2 for part in parts.values())) for name in spread.nominal}
+    return avc.Spread(spread.nominal, sigma, parts)
+
+
+def expected_gain(spread, design, moved, specification):
+    """The rise of the smaller mismatch margin that a move promises, per um2 of gate added."""
+    before = min(mismatch_margins(spread, specification).values())
+    after = min(mismatch_margins(scaled_spread(spread, design, moved), specification).values())
+    return (after - before) / max(gate_area(moved) - gate_area(design), 1e-3)
 
 
 # SIZING
@@ -467,7 +555,6 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     typical = contexts[TYPICAL]
     budgets, conditions = specification.budgets, specification.conditions
     current_corner = conditions["current_corner"]
-    records = {}
 
     # START-UP STACK
     stack = _placeholder().but(leak_length=LEAK_LENGTH)
@@ -511,6 +598,25 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
         output_fingers=output, leak_length=LEAK_LENGTH, m1_length=m1.length,
         m1_fingers=REPLICA_SHARE * m1.units, replica_fingers=m1.units,
         load_length=_round(typical.passives.resistor_length(m1.load), RESISTOR_STEP))
+    report(f"size: mirror {diode}:{output} at L {mirror_length:g} um")
+    design, figures, notes = complete(contexts, design, reference_current, chain, specification, jobs, report)
+
+    # MISMATCH
+    coefficients = mismatch.read(table_folder, pdk)
+    design, figures, notes, spread, steps = size_for_mismatch(contexts, design, figures, notes, reference_current,
+                                                              chain, specification, coefficients, jobs, report)
+    corner_spreads = worst_corner_spreads(contexts, design, figures, specification, coefficients, jobs)
+
+    notes.update(chain=chain, ranked=ranked, unit_scores=unit_scores, m1=m1, reference_current=reference_current,
+                 mirror_notes=mirror_notes, spread=spread, steps=steps, corner_spreads=corner_spreads)
+    return design, figures, notes, contexts
+
+
+def complete(contexts, design, reference_current, chain, specification, jobs, report, spread=None):
+    """Everything after M1, the unit and the mirror are set: Rref, the start-up sense, Cc, the bias
+    network, the filter and RL re-centred on the full prediction."""
+    typical = contexts[TYPICAL]
+    budgets = specification.budgets
     ohms = avc.reference_resistance(typical, design, reference_current)[0]
     design = design.but(reference_length=_round(typical.passives.resistor_length(ohms), RESISTOR_STEP))
 
@@ -524,8 +630,7 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
         sense_options[length] = (fingers, sinks)
     sense_length = min(SENSE_LENGTHS, key=lambda length: (sense_options[length][0], -length))
     design = design.but(sense_fingers=sense_options[sense_length][0], sense_length=sense_length)
-    report(f"size: mirror {diode}:{output} at L {mirror_length:g} um, Rref {design.reference_length:g} um, "
-           f"start-up sense {design.sense_fingers} x 1/{sense_length:g} um")
+    report(f"size: Rref {design.reference_length:g} um, start-up sense {design.sense_fingers} x 1/{sense_length:g} um")
 
     # COUPLING AND BIAS NETWORK
     count, side, gate, wanted = coupling(typical, design, budgets)
@@ -544,18 +649,102 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
 
     # RL RE-CENTRED ON THE FULL PREDICTION
     figures = predict_all(contexts, design, specification, wiring, jobs)
-    factor = recentre(figures, specification)
+    factor = recentre(figures, specification, spread)
     first_load = design.load_length
     design = design.but(load_length=_round(typical.passives.resistor_length(
         typical.passives.resistor(design.load_length) * factor), RESISTOR_STEP))
     figures = predict_all(contexts, design, specification, wiring, jobs)
     report(f"size: RL {first_load:g} um re-centred to {design.load_length:g} um on the full prediction")
 
-    notes = dict(chain=chain, ranked=ranked, unit_scores=unit_scores, m1=m1,
-                 reference_current=reference_current, mirror_notes=mirror_notes, sense_options=sense_options,
-                 gate=gate, wanted=wanted, options=options, least_length=least_length,
-                 filter=(filter_ratio, filter_settling, filter_rejected, ripple_corner, settling_corner), first_load=first_load)
-    return design, figures, notes, contexts
+    notes = dict(sense_options=sense_options, gate=gate, wanted=wanted, options=options, least_length=least_length,
+                 filter=(filter_ratio, filter_settling, filter_rejected, ripple_corner, settling_corner),
+                 first_load=first_load)
+    return design, figures, notes
+
+
+def size_for_mismatch(contexts, design, figures, notes, reference_current, chain, specification, coefficients,
+                      jobs, report):
+    """Enlarge the matched devices until both mismatch rows reach their target margin at tt_room. Each
+    step takes the move that promises the most margin per um2 of gate, completes the design again with
+    RL re-centred on the corners and the mismatch rows together, and keeps it only if every corner row
+    is still met and the supply budgets hold."""
+    wiring = specification.budgets["gate_wiring_ff"] * 1e-15
+    typical = contexts[TYPICAL]
+    spread = predict_spread(typical, design, specification, coefficients, wiring, jobs)
+    steps = [("nominal sizing", design, spread, figures)]
+    report(_spread_line("size: mismatch", spread, specification))
+
+    # RL alone first, since it costs no area
+    if min(mismatch_margins(spread, specification).values()) < MISMATCH_MARGIN:
+        trial, trial_figures, trial_notes = complete(contexts, design, reference_current, chain, specification,
+                                                     jobs, lambda line: None, spread)
+        if not _corner_problem(trial_figures, specification):
+            design, figures, notes = trial, trial_figures, trial_notes
+            spread = predict_spread(typical, design, specification, coefficients, wiring, jobs)
+            steps.append(("load", design, spread, figures))
+            report(_spread_line("size: mismatch after 'load'", spread, specification))
+
+    refused = set()
+    for _ in range(MISMATCH_STEPS):
+        if min(mismatch_margins(spread, specification).values()) >= MISMATCH_MARGIN:
+            break
+        moves = {group: moved for group, moved in upsizing_moves(design).items() if group not in refused}
+        if not moves:
+            break
+        group = max(moves, key=lambda name: expected_gain(spread, design, moves[name], specification))
+        try:
+            trial, trial_figures, trial_notes = complete(contexts, moves[group], reference_current, chain,
+                                                         specification, jobs, lambda line: None,
+                                                         scaled_spread(spread, design, moves[group]))
+        except (SizingError, ModelError) as error:
+            report(f"size: mismatch move '{group}' refused: {error}")
+            refused.add(group)
+            continue
+        problem = _corner_problem(trial_figures, specification)
+        if problem:
+            report(f"size: mismatch move '{group}' refused: {problem}")
+            refused.add(group)
+            continue
+        design, figures, notes = trial, trial_figures, trial_notes
+        spread = predict_spread(typical, design, specification, coefficients, wiring, jobs)
+        steps.append((group, design, spread, figures))
+        report(_spread_line(f"size: mismatch after '{group}'", spread, specification))
+    return design, figures, notes, spread, steps
+
+
+def _corner_problem(figures, specification):
+    margins = row_margins(figures, specification)
+    for name, (margin, corner, value) in margins.items():
+        if margin < 0:
+            return f"{name} {value:.4g} at {corner}"
+    budgets, current_corner = specification.budgets, specification.conditions["current_corner"]
+    at = figures[current_corner]
+    for figure, budget in (("i_avc_ua", "avc_ua"), ("i_replica_ua", "replica_ua")):
+        if at[figure] > budgets[budget]:
+            return f"{figure} {at[figure]:.3f} uA at {current_corner} exceeds its budget of {budgets[budget]:g} uA"
+    if at["i_reference_ua"] + at["i_startup_ua"] > budgets["reference_ua"]:
+        return f"the reference and start-up exceed {budgets['reference_ua']:g} uA at {current_corner}"
+    return ""
+
+
+def _spread_line(prefix, spread, specification):
+    margins = mismatch_margins(spread, specification)
+    return (f"{prefix}: sigma {spread.sigma['cg_mv_per_db']:.2f} mV/dB and {spread.sigma['avc_min_v'] * 1e3:.1f} mV "
+            f"at tt_room, margins " + ", ".join(f"{name} {value * 100:+.1f} %" for name, value in margins.items()))
+
+
+def worst_corner_spreads(contexts, design, figures, specification, coefficients, jobs):
+    """Each binding row of the mismatch rows at its worst corner, less WORST_CORNER_SIGMAS sigma there."""
+    wiring = specification.budgets["gate_wiring_ff"] * 1e-15
+    margins = row_margins(figures, specification)
+    found = {}
+    for name, row in specification.sampled.items():
+        plain = name.removesuffix("_mismatch")
+        _, corner, value = margins[plain]
+        spread = predict_spread(contexts[corner], design, specification, coefficients, wiring, jobs)
+        figure = row.figure.split(".")[-1]
+        found[plain] = (corner, value, spread.sigma[figure], value - WORST_CORNER_SIGMAS * spread.sigma[figure])
+    return found
 
 
 def _reference_target(reference, contexts, chain_current, budgets, corner_name):
@@ -607,6 +796,8 @@ def decision_records(design, figures, notes, contexts, specification):
     budgets, conditions = specification.budgets, specification.conditions
     margins = row_margins(figures, specification)
     m1 = notes["m1"]
+    spread = notes["spread"]
+    nominal = notes["steps"][0][1]
     current_corner = conditions["current_corner"]
     state = avc.bias(typical, design)
     idle_gm_id = float(typical.nfet.curve("gm", design.m1_length, [state.vb], typical.vdd - 0.05)[0]
@@ -639,10 +830,14 @@ def decision_records(design, figures, notes, contexts, specification):
         "gm/ID, L and W together give the largest smallest margin of conversion_gain and avc_headroom over the "
         f"{len(contexts)} corners, screened from the tables ({len(notes['ranked'])} candidates), within the budgets "
         f"of the output at 20 mV ({budgets['top_gap_v']:g} V below vdd), at 200 mV ({budgets['typical_output_200m_v']:g} V) "
-        f"and the AVC current at {current_corner} ({budgets['avc_ua']:g} uA). The replica is one quarter of M1.",
+        f"and the AVC current at {current_corner} ({budgets['avc_ua']:g} uA). The replica carries M1's current "
+        f"density, with {design.m1_fingers // design.replica_fingers} times fewer fingers."
+        + _mismatch_text(notes["steps"], "replica", f"{nominal.replica_fingers} finger"
+                         + ("s" if nominal.replica_fingers > 1 else "") + " with the mirror's output"),
         rejected,
         {"idle gm/ID (table, with Vb)": f"{idle_gm_id:.1f} /V", "Vb at tt_room": f"{state.vb:.3f} V",
-         "worst gain": margin_text("conversion_gain"), "worst headroom": margin_text("avc_headroom")}))
+         "worst gain": margin_text("conversion_gain"), "worst headroom": margin_text("avc_headroom"),
+         "mismatch, M1 and replica": _part_text(spread, ("m1", "replica"))}))
 
     # LOAD
     load = passives_tt.resistor(design.load_length)
@@ -716,13 +911,15 @@ def decision_records(design, figures, notes, contexts, specification):
         f"Rref {passives_tt.resistor(design.reference_length) / 1e3:.0f} kohm",
         f"the unit length gives the best screened margin with the chosen M1; Iref puts the reference and "
         f"start-up at half their {current_corner} budget ({budgets['reference_ua']:g} uA); Rref solved from the "
-        f"tables with the wide side's body effect",
+        f"tables with the wide side's body effect."
+        + _mismatch_text(notes["steps"], "reference pair", f"a unit length of {nominal.unit_length:g} um"),
         [f"unit length {length:g} um: screened margin {score * 100:.1f} %"
          for length, score in sorted(unit_scores.items()) if length != design.unit_length]
         + [f"K = {REFERENCE_RATIO} is kept from the first cut: a smaller K raises the share of the pair's "
            f"threshold mismatch in Iref"],
         {"reference and start-up, " + current_corner:
-         f"{figures[current_corner]['i_reference_ua'] + figures[current_corner]['i_startup_ua']:.3f} uA"}))
+         f"{figures[current_corner]['i_reference_ua'] + figures[current_corner]['i_startup_ua']:.3f} uA",
+         "mismatch, unit and wide device": _part_text(spread, ("unit", "wide"))}))
 
     # MIRROR
     mirror_notes = notes["mirror_notes"]
@@ -735,11 +932,15 @@ def decision_records(design, figures, notes, contexts, specification):
         f"the ratio comes closest to the replica current over the reference target with at most "
         f"{MIRROR_MOST_FINGERS} fingers on the diode, since each finger is a device that the benches evaluate "
         f"on the extracted netlist; L is the shortest whose output differs from its diode by at most "
-        f"{MIRROR_ERROR * 100:g} % at every corner with gm/ID at most {MIRROR_GM_ID:g} /V",
+        f"{MIRROR_ERROR * 100:g} % at every corner with gm/ID at most {MIRROR_GM_ID:g} /V."
+        + _mismatch_text(notes["steps"], "mirror", f"L {nominal.mirror_length:g} um")
+        + (f" The output grew from {nominal.output_fingers} to {design.output_fingers} fingers with the replica."
+           if design.output_fingers != nominal.output_fingers else ""),
         [f"L {length:g} um: output error {error * 100:.1f} %, gm/ID {gm_id:.1f} /V"
          for length, (error, gm_id) in sorted(mirror_notes.items()) if length != design.mirror_length],
         {"replica current, " + current_corner: f"{figures[current_corner]['i_replica_ua']:.4f} uA "
-         f"(budget {budgets['replica_ua']:g} uA)"}))
+         f"(budget {budgets['replica_ua']:g} uA)",
+         "mismatch, diode, return and output": _part_text(spread, ("mirror", "return", "output"))}))
 
     # START-UP
     chain = notes["chain"]
@@ -763,6 +964,22 @@ def decision_records(design, figures, notes, contexts, specification):
     return records
 
 
+def _part_text(spread, roles):
+    """The part of each mismatch row's sigma that some matched devices carry, together."""
+    cg = math.sqrt(sum(spread.parts[role]["cg_mv_per_db"] ** 2 for role in roles))
+    floor = math.sqrt(sum(spread.parts[role]["avc_min_v"] ** 2 for role in roles))
+    return (f"{floor * 1e3:.1f} mV of {spread.sigma['avc_min_v'] * 1e3:.1f} mV on the output at 200 mV and "
+            f"{cg:.2f} of {spread.sigma['cg_mv_per_db']:.2f} mV/dB on the gain (tt_room)")
+
+
+def _mismatch_text(steps, group, before):
+    """What the mismatch stage did to a group of matched devices."""
+    taken = [name for name, *_ in steps[1:]]
+    if group in taken:
+        return f" Mismatch then enlarged it from {before}, the move that promised the most margin per um2 of gate."
+    return ""
+
+
 def _outcome(ranked, length, gm_id, units):
     for candidate in ranked:
         if candidate.length == length and candidate.gm_id == gm_id and candidate.units == units:
@@ -783,6 +1000,61 @@ def records_text(records):
         lines += [f"  predicts {key}: {value}" for key, value in record.predicted.items()]
         lines.append("")
     return "\n".join(lines)
+
+
+# MISMATCH SUMMARY
+
+def mismatch_table(notes, specification):
+    """Rows of the mismatch stage's steps and of each row's worst corner less three sigma."""
+    steps = []
+    for name, design, spread, _ in notes["steps"]:
+        margins = mismatch_margins(spread, specification)
+        steps.append([name, f"{gate_area(design):.1f}", f"{spread.sigma['cg_mv_per_db']:.2f}",
+                      f"{spread.sigma['avc_min_v'] * 1e3:.1f}"]
+                     + [f"{margins[row] * 100:+.1f} %" for row in specification.sampled])
+    corners = []
+    for row, (corner, value, sigma, less) in notes["corner_spreads"].items():
+        unit = "mV/dB" if row == "conversion_gain" else "V"
+        form = "{:.2f}" if row == "conversion_gain" else "{:.3f}"
+        limit = specification.rows[row].low
+        corners.append([row, corner, form.format(value), form.format(sigma), form.format(less),
+                        f"{form.format(limit)} {unit}"])
+    step_titles = ["Step", "Gate um2", "sigma cg mV/dB", "sigma avc_min mV"] + \
+        [f"{row} margin" for row in specification.sampled]
+    corner_titles = ["Row", "Worst corner", "Figure", "Sigma there", "Less 3 sigma", "Limit"]
+    return (step_titles, steps), (corner_titles, corners)
+
+
+def _plain_table(titles, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(titles, *rows)]
+    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(titles, widths)).rstrip()]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines
+
+
+def _rst_table(titles, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(titles, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(titles, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def mismatch_text(notes, specification):
+    (step_titles, steps), (corner_titles, corners) = mismatch_table(notes, specification)
+    return "\n".join(_plain_table(step_titles, steps) + [""] + _plain_table(corner_titles, corners))
+
+
+def mismatch_rst(notes, specification):
+    (step_titles, steps), (corner_titles, corners) = mismatch_table(notes, specification)
+    return ["Mismatch", "--------", "",
+            "Sigma is predicted at tt_room from the kit's threshold coefficients, each finger drawn apart as",
+            "in the extracted netlist. A row's margin takes its worst sample as the nominal less "
+            f"{MISMATCH_SIGMAS:g} sigma,",
+            f"and the matched devices are enlarged until both margins reach {MISMATCH_MARGIN * 100:.0f} percent.",
+            ""] + _rst_table(step_titles, steps) + [
+            "", "Each binding row at its worst corner, less three sigma predicted there:", ""] + \
+        _rst_table(corner_titles, corners) + [""]
 
 
 # AVC OUTPUT AGAINST AMPLITUDE
@@ -823,7 +1095,7 @@ def figures_text(figures):
     return "\n".join(lines)
 
 
-def records_rst(records, figures, sweep, source):
+def records_rst(records, figures, sweep, source, mismatch_lines=()):
     lines = [
         "Detector sizing",
         "===============",
@@ -851,6 +1123,7 @@ def records_rst(records, figures, sweep, source):
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
     lines += [rule, ""]
 
+    lines += list(mismatch_lines)
     lines += ["Output against amplitude", "------------------------", "",
               "The predicted AVC output (V) at the gain's frequency, with the wiring budget at M1's gate.", ""]
     widths = [9] + [max(len(name), 7) for name in sweep]

@@ -1,11 +1,12 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from quill_sizer import corners as corner_files
 
 ROWS = ("conversion_gain", "avc_headroom", "ripple", "frequency_flatness", "supply_current")
+SAMPLED_ROWS = ("conversion_gain_mismatch", "avc_headroom_mismatch")
 
 CONDITIONS = {
     "gain_amplitudes_mv": list,
@@ -66,6 +67,7 @@ class Row:
     figure: str
     low: float
     high: float
+    samples: int = 0
 
 
 @dataclass
@@ -75,6 +77,8 @@ class Specification:
     conditions: dict
     budgets: dict
     tolerances: dict
+    sampled: dict = field(default_factory=dict)
+    sigma_tolerances: dict = field(default_factory=dict)
 
     def tones(self):
         """Every (amplitude, frequency) at which the AVC is predicted, in volts and hertz."""
@@ -159,6 +163,8 @@ def _tolerances(path, data):
         raise SpecificationError(f"{path}: missing table 'tolerances'")
     tolerances = {}
     for kind, entries in data["tolerances"].items():
+        if kind == "sigma":
+            continue
         if kind not in ("absolute", "relative"):
             raise SpecificationError(f"{path}: unknown key 'tolerances.{kind}'")
         if not isinstance(entries, dict):
@@ -173,21 +179,43 @@ def _tolerances(path, data):
     return tolerances
 
 
+def _sigma_tolerances(path, data, sampled):
+    """Relative tolerances of the predicted sigma of each mismatch row's figure against its samples."""
+    entries = data["tolerances"].get("sigma")
+    if not isinstance(entries, dict):
+        raise SpecificationError(f"{path}: missing table 'tolerances.sigma'")
+    figures = [row.figure.split(".")[-1] for row in sampled.values()]
+    tolerances = {}
+    for figure, value in entries.items():
+        if figure not in figures:
+            raise SpecificationError(f"{path}: key 'tolerances.sigma' names '{figure}', which no mismatch row reads")
+        number = _number(path, f"tolerances.sigma.{figure}", value)
+        if number <= 0:
+            raise SpecificationError(f"{path}: key 'tolerances.sigma.{figure}' must be positive")
+        tolerances[figure] = number
+    missing = [figure for figure in figures if figure not in tolerances]
+    if missing:
+        raise SpecificationError(f"{path}: key 'tolerances.sigma' has no tolerance for '{missing[0]}'")
+    return tolerances
+
+
 def _rows(limits):
     try:
         data = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SpecificationError(f"{limits}: {error}") from None
-    rows = {}
+    rows, sampled = {}, {}
     for entry in data.get("spec", []):
         name = entry.get("name")
+        low, high = entry.get("min", -math.inf), entry.get("max", math.inf)
         if name in ROWS and "samples" not in entry:
-            low, high = entry.get("min", -math.inf), entry.get("max", math.inf)
             rows[name] = Row(name, entry.get("figure", ""), float(low), float(high))
-    missing = [name for name in ROWS if name not in rows]
+        elif name in SAMPLED_ROWS and isinstance(entry.get("samples"), int) and entry["samples"] > 0:
+            sampled[name] = Row(name, entry.get("figure", ""), float(low), float(high), entry["samples"])
+    missing = [name for name in ROWS + SAMPLED_ROWS if name not in rows and name not in sampled]
     if missing:
         raise SpecificationError(f"{limits}: no row '{missing[0]}'")
-    return rows
+    return rows, sampled
 
 
 def read(block, root="."):
@@ -213,4 +241,6 @@ def read(block, root="."):
     missing = [figure for figure in expected if figure not in tolerances]
     if missing:
         raise SpecificationError(f"{path}: key 'tolerances' has no tolerance for '{missing[0]}'")
-    return Specification(_rows(block.limits), corner_table, conditions, budgets, tolerances)
+    rows, sampled = _rows(block.limits)
+    sigma_tolerances = _sigma_tolerances(path, data, sampled)
+    return Specification(rows, corner_table, conditions, budgets, tolerances, sampled, sigma_tolerances)

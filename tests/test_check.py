@@ -250,3 +250,104 @@ def test_headroom_takes_the_lowest_output_wherever_it_lies(deck, tmp_path, lowes
     lines += picking + [".endc", ".end", ""]
     found = check.parse(ngspice.run("\n".join(lines), tmp_path, "lowest.sp"), ["avc_min_v"])
     assert found == {"avc_min_v": 0.7}
+
+
+# MISMATCH SAMPLES
+# The sample table is the sign-off's spec/values.csv of `signoff sim signoff/detector.toml amplitude
+# --corner tt_room` on the extracted netlist of the resized AVC.
+VALUES = ROOT / "tests" / "fixtures" / "signoff_values.csv"
+
+
+@pytest.fixture
+def sampled():
+    return specification.read(block.load("detector", ROOT), ROOT).sampled
+
+
+def values_with(tmp_path, edit):
+    lines = VALUES.read_text().splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def test_samples_of_both_mismatch_rows_are_read(sampled):
+    samples = check.read_samples(VALUES, sampled)
+    assert {name: len(values) for name, values in samples.items()} == {
+        "conversion_gain_mismatch": 40, "avc_headroom_mismatch": 40}
+    assert min(samples["avc_headroom_mismatch"]) == pytest.approx(0.692081)
+
+
+def test_a_missing_sample_table_fails(tmp_path, sampled):
+    with pytest.raises(check.CheckError, match="no readable sample table"):
+        check.read_samples(tmp_path / "values.csv", sampled)
+
+
+def test_a_missing_sample_fails(tmp_path, sampled):
+    path = values_with(tmp_path, lambda lines: [line for line in lines
+                                                if not line.startswith("avc_headroom_mismatch,tt_room sample 7,")])
+    with pytest.raises(check.CheckError, match="39 samples of avc_headroom_mismatch, not 40"):
+        check.read_samples(path, sampled)
+
+
+def test_a_table_without_the_mismatch_rows_fails(tmp_path, sampled):
+    path = values_with(tmp_path, lambda lines: [line for line in lines if "_mismatch," not in line])
+    with pytest.raises(check.CheckError, match="0 samples of"):
+        check.read_samples(path, sampled)
+
+
+def test_a_sample_counted_twice_fails(tmp_path, sampled):
+    path = values_with(tmp_path, lambda lines: lines + [next(line for line in lines
+                                                            if line.startswith("conversion_gain_mismatch,"))])
+    with pytest.raises(check.CheckError, match="appears twice"):
+        check.read_samples(path, sampled)
+
+
+@pytest.mark.parametrize("value", ["nan", "", "0.7 V"])
+def test_a_garbled_sample_value_fails(tmp_path, sampled, value):
+    def garble(lines):
+        index = next(number for number, line in enumerate(lines) if line.startswith("avc_headroom_mismatch,"))
+        fields = lines[index].split(",")
+        fields[2] = value
+        return lines[:index] + [",".join(fields)] + lines[index + 1:]
+    with pytest.raises(check.CheckError, match="is not a number"):
+        check.read_samples(values_with(tmp_path, garble), sampled)
+
+
+def test_samples_on_the_schematic_are_refused(tmp_path, sampled):
+    path = values_with(tmp_path, lambda lines: [line.replace(",layout", ",schematic") for line in lines])
+    with pytest.raises(check.CheckError, match="not the extracted netlist"):
+        check.read_samples(path, sampled)
+
+
+def test_a_table_without_its_columns_fails(tmp_path, sampled):
+    path = values_with(tmp_path, lambda lines: ["name,corner,figure"] + lines[1:])
+    with pytest.raises(check.CheckError, match="no row, where, value and netlist columns"):
+        check.read_samples(path, sampled)
+
+
+# Sample sigma of avc_min_v in the fixture, by the n - 1 formula
+def fixture_sigma(sampled, name):
+    values = check.read_samples(VALUES, sampled)[name]
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def test_sample_sigma_is_the_n_minus_one_deviation(sampled):
+    samples = check.read_samples(VALUES, sampled)
+    tolerances = {"cg_mv_per_db": 0.4, "avc_min_v": 0.4}
+    predicted = {"cg_mv_per_db": 1.0, "avc_min_v": 0.025}
+    results = {result.figure: result for result in
+               check.compare_sigma("tt_room", predicted, samples, sampled, tolerances)}
+    assert results["sigma_avc_min_v"].measured == pytest.approx(fixture_sigma(sampled, "avc_headroom_mismatch"))
+    assert results["sigma_avc_min_v"].measured == pytest.approx(0.02506, rel=2e-3)
+
+
+@pytest.mark.parametrize("factor, passed", [(1.39, True), (1.41, False), (0.61, True), (0.59, False),
+                                            (2.0, False), (0.5, False)])
+def test_predicted_sigma_passes_inside_and_fails_just_past(sampled, factor, passed):
+    samples = check.read_samples(VALUES, sampled)
+    measured = fixture_sigma(sampled, "conversion_gain_mismatch")
+    results = check.compare_sigma("tt_room", {"cg_mv_per_db": factor * measured, "avc_min_v": 0.025}, samples,
+                                  sampled, {"cg_mv_per_db": 0.4, "avc_min_v": 0.4})
+    gain = next(result for result in results if result.figure == "sigma_cg_mv_per_db")
+    assert gain.passed is passed

@@ -111,7 +111,8 @@ def test_a_wider_m1_keeps_the_replicas_finger_width(tmp_path):
     devices = wide.units[("avc", "xm1")]
     assert {device.params["w"] for device in devices} == {1.0}
     assert sum(device.params["fingers"] for device in devices) == 16
-    assert [device.params["fingers"] for device in wide.units[("avc", "xreplica")]] == [1]
+    replica = next(line for line in NETLIST.read_text().splitlines() if line.startswith("xreplica "))
+    assert [device.params["fingers"] for device in wide.units[("avc", "xreplica")]] == [int(replica.split("m=")[1])]
 
 
 def test_a_removed_instance_is_absent(tmp_path, result):

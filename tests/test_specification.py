@@ -70,14 +70,21 @@ BAD_BLOCKS = {
                                 "key 'tolerances.absolute.out_idle_v' must be positive"),
     "negative_absolute_tolerance": (r"^out_idle_v = .*$", "out_idle_v = -0.02",
                                     "key 'tolerances.absolute.out_idle_v' must be positive"),
-    "zero_relative_tolerance": (r"^cg_mv_per_db = .*$", "cg_mv_per_db = 0",
+    "zero_relative_tolerance": (r"^cg_mv_per_db = 0\.05$", "cg_mv_per_db = 0",
                                 "key 'tolerances.relative.cg_mv_per_db' must be positive"),
-    "string_tolerance": (r"^cg_mv_per_db = .*$", 'cg_mv_per_db = "5 %"',
+    "string_tolerance": (r"^cg_mv_per_db = 0\.05$", 'cg_mv_per_db = "5 %"',
                          "key 'tolerances.relative.cg_mv_per_db' must be a number"),
     "unknown_tolerance_kind": (r"^\[tolerances\.relative\]$", "[tolerances.percent]",
                                "unknown key 'tolerances.percent'"),
     "check_corner_not_in_limits": (r"^check_corners = .*$", 'check_corners = ["tt_room", "tt_warm"]',
                                    "corner 'tt_warm' is not in"),
+    "missing_sigma_table": (r"^\[tolerances\.sigma\]\n(?:(?!\[).*\n)*", "", "missing table 'tolerances.sigma'"),
+    "missing_sigma_tolerance": (r"^avc_min_v = 0\.4\n", "",
+                                "key 'tolerances.sigma' has no tolerance for 'avc_min_v'"),
+    "zero_sigma_tolerance": (r"^cg_mv_per_db = 0\.4$", "cg_mv_per_db = 0",
+                             "key 'tolerances.sigma.cg_mv_per_db' must be positive"),
+    "sigma_of_a_figure_no_row_samples": (r"^(\[tolerances\.sigma\])$", r"\1\nripple_mv = 0.4",
+                                         "names 'ripple_mv', which no mismatch row reads"),
     "current_corner_not_in_limits": (r"^current_corner = .*$", 'current_corner = "ff_warm"',
                                      "corner 'ff_warm' is not in"),
 }
@@ -110,6 +117,27 @@ def test_limits_file_without_the_ripple_row(project, pattern, replacement):
     edit(project / "signoff" / "detector.limits.toml", pattern, replacement)
     with pytest.raises(specification.SpecificationError, match="no row 'ripple'"):
         read()
+
+
+BAD_SAMPLED_LIMITS = {
+    "no_gain_mismatch_row": (r'^\[\[spec\]\]\nname = "conversion_gain_mismatch"\n(?:(?!\[).*\n)*', ""),
+    "gain_mismatch_row_without_samples": (r'^(name = "conversion_gain_mismatch"\n(?:(?!samples).*\n)*)samples = 40\n',
+                                          r"\1"),
+}
+
+
+@pytest.mark.parametrize("pattern, replacement", BAD_SAMPLED_LIMITS.values(), ids=BAD_SAMPLED_LIMITS)
+def test_limits_file_without_the_gain_mismatch_row(project, pattern, replacement):
+    edit(project / "signoff" / "detector.limits.toml", pattern, replacement)
+    with pytest.raises(specification.SpecificationError, match="no row 'conversion_gain_mismatch'"):
+        read()
+
+
+def test_mismatch_rows_are_read_with_their_samples():
+    spec = specification.read(block.load("detector", ROOT), ROOT)
+    assert {name: row.samples for name, row in spec.sampled.items()} == {
+        "conversion_gain_mismatch": 40, "avc_headroom_mismatch": 40}
+    assert set(spec.sigma_tolerances) == {"cg_mv_per_db", "avc_min_v"}
 
 
 # COMMAND LINE
