@@ -1,8 +1,8 @@
 PYTHON := .venv/bin/python
 
-.PHONY: all setup tables size check detector layout primitives test bench-tables clean
+.PHONY: all setup tables size check detector sigma layout primitives test bench-tables clean
 
-all: setup tables size check detector
+all: setup tables size check detector sigma
 
 setup: .venv/bin/quill-sizer
 
@@ -30,6 +30,10 @@ primitives: setup
 
 detector: size layout
 	signoff run signoff/detector.toml
+
+# Reads the mismatch samples of the last sign-off run
+sigma: tables
+	$(PYTHON) -m quill_sizer.cli check detector --samples build/signoff/detector/spec/values.csv
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -308,11 +308,29 @@ within 2 percent, and the small-amplitude drop with
 (1/2) * beta * rL * Va^2 * (1/2) within 2 percent at 20 mV and 50 mV. A
 factor of 2 in either breaks the test.
 
-The first cut was sized by hand from the same derivation (commit c55f3c4
-and earlier). Its hand calculation came within 25 percent of its sign-off
-figures, mostly because the weak-inversion formula put the reference
-current at 62 nA against 83 nA in the operating point. The tool replaces
-both with table currents.
+The first cut was sized by hand from the same derivation (commit 46010a6
+and earlier), with the square law fitted to two ngspice DC sweeps at
+tt_room and the reference current from Ut * ln 8 / Rref. The bench
+figures are those of its sign-off run at tt_room, on the extracted layout.
+
+=====================  ============  ============  ======
+Figure                 Hand          Bench         Error
+=====================  ============  ============  ======
+cg_mv_per_db           17.4 mV/dB    19.24 mV/dB   -10 %
+avc_min_v              0.808 V       0.741 V       +9 %
+idd_ua, idle           0.32 uA       0.430 uA      -26 %
+idd_ua, 200 mV         1.11 uA       1.310 uA      -15 %
+=====================  ============  ============  ======
+
+The idle current is the largest miss. The weak-inversion formula put the
+reference at 62 nA against 83 nA in the operating point, and the hand
+calculation took M1's idle current as four times the replica's. In an
+ngspice operating point of the first cut at tt_room, on the schematic, M1
+carries 4.83 times the replica current, because its drain sits at 1.13 V
+while the replica's drain, on its gate, sits at 0.43 V, and the short
+0.5/1.48 um devices conduct more at the higher drain voltage. The tool
+replaces both steps with table currents at each device's own drain
+voltage.
 
 Results
 -------

@@ -131,3 +131,40 @@ def test_settling_that_never_ends_fails(corner, design):
     slow = design.but(load_length=1e9)
     with pytest.raises(avc.ModelError, match="does not settle"):
         avc.settling(corner, slow, 0.01)
+
+
+# MISMATCH OF M1
+# A threshold shift dv of M1 with the square law moves the output at 200 mV by
+# RL * beta * Vov * dv, since the tone's mean term does not depend on the threshold.
+def test_a_threshold_shift_of_m1_moves_the_output_by_hand(corner, design, state):
+    shift = 0.005
+    moved = avc.operating(corner.but(m1=(shift, 1.0)), design, state, 0.2, 2e6).output
+    plain = avc.operating(corner, design, state, 0.2, 2e6).output
+    by_hand = LOAD_OHMS * beta() * OVERDRIVE * shift
+    assert moved - plain == pytest.approx(by_hand - LOAD_OHMS * beta() / 2 * shift ** 2, rel=0.03)
+
+
+# A current factor 1 + f of M1 scales the drop from vdd by the same factor
+def test_a_current_factor_of_m1_scales_the_drop(corner, design, state):
+    moved = avc.operating(corner.but(m1=(0.0, 1.1)), design, state, 0.2, 2e6).output
+    plain = avc.operating(corner, design, state, 0.2, 2e6).output
+    assert VDD - moved == pytest.approx(1.1 * (VDD - plain), rel=1e-3)
+
+
+def test_a_shift_of_one_role_leaves_the_others_alone(corner):
+    shifted = corner.but(m1=(0.01, 1.0))
+    assert shifted.device("replica") is corner.nfet
+    assert shifted.device("m1").threshold == 0.01
+    assert corner.shifts == {}
+
+
+def test_role_sigma_divides_by_the_root_of_all_fingers(design):
+    class Coefficient:
+        a_vt_mv_um, a_beta_percent_um, correlation = 8.0, 0.0, 0.0
+
+    def device_sigma(coefficients, width, length, fingers):
+        return coefficients.a_vt_mv_um * 1e-3 / math.sqrt(2 * width * length * fingers)
+
+    sigmas = avc.role_sigmas(design, {"nfet_01v8_lvt": Coefficient, "pfet_01v8_lvt": Coefficient}, device_sigma)
+    assert sigmas["m1"] == pytest.approx(8e-3 / math.sqrt(2 * LENGTH * FINGERS))
+    assert sigmas["replica"] == pytest.approx(8e-3 / math.sqrt(2 * LENGTH))

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from test_cli import fails_cleanly, project  # noqa: F401
+
 from quill_sizer import block, check, ngspice, specification
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -351,3 +353,7 @@ def test_predicted_sigma_passes_inside_and_fails_just_past(sampled, factor, pass
                                   sampled, {"cg_mv_per_db": 0.4, "avc_min_v": 0.4})
     gain = next(result for result in results if result.figure == "sigma_cg_mv_per_db")
     assert gain.passed is passed
+
+
+def test_check_of_a_missing_sample_table_fails_cleanly(project, capsys):
+    fails_cleanly(project, capsys, ["check", "detector", "--samples", "absent.csv"], ["no readable sample table"])
