@@ -11,10 +11,11 @@ xdut vdd 0 in avc_out detector
 bin in 0 v = v(vdd)/2 + (time < t1 ? 0 : time < t2 ? 0.02*sin(2*pi*2e6*(time-t1)) : time < t3 ? 0.1*sin(2*pi*1e6*(time-t2)) : time < t4 ? 0.1*sin(2*pi*1e7*(time-t3)) : time < t5 ? 0.2*sin(2*pi*1e6*(time-t4)) : time < t6 ? 0.2*sin(2*pi*2e6*(time-t5)) : 0.2*sin(2*pi*1e7*(time-t6)))
 
 .control
-* The step is 4.62 points of the 10 MHz period and shares no short cycle with
-* it. A step that divides the period samples the same phases in every cycle,
-* and 20 ns read the output at 200 mV and 10 MHz 4.7 mV high.
-tran 21.65n $&t7 0 21.65n uic
+* The step is 5.24 points of the 10 MHz period and shares no short cycle with
+* it. A step that divides the period samples the same phases in every cycle:
+* 20 ns read the output at 200 mV and 10 MHz 4.7 mV high, and 21.65 ns, too
+* few points, read it 2.1 mV high at ss_cold.
+tran 19.1n $&t7 0 19.1n uic
 
 * Means over the last 5 us of each tone, ripple over its last 2 us
 let window = 5u
