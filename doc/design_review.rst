@@ -57,8 +57,10 @@ First review of the plan
      - The amplitude bench ramps the supply from 0 V with uic.
      - The fault startup_removed must fail spec:conversion_gain. In a
        schematic run of the first cut the reference stayed off at seven
-       of the fifteen corners. The crossing runs with a slow supply ramp have not been
-       run (unbuilt:review/R4).
+       of the fifteen corners. studies/crossings.py with the supply
+       ramped over 1 ms (``--ramp 1m``, schematic, commit 1fb586b) reads
+       the reference current at idle: it started at all eight crossings
+       and at ss_cold and sf_cold (39.95 nA and 46.22 nA).
    * - R5
      - The kit's ss and ff sections carry nominal passives, and a hash of
        the library file misses model changes.
@@ -185,13 +187,13 @@ the case where a simulation could decide it.
        benign ones for a resistor load. The worst are high passives with
        a fast nfet at -40 C and low passives with a slow nfet at 85 C.
      - degrades a margin
-     - Held. studies/crossings.py on the schematic at commit 9759d05
-       passes the plan's crossings at 1.14 V and 1.26 V, and misses at the
-       other two: 0.502 V at ff, high passives, -40 C and 1.14 V, and
-       14.6 mV/dB (14.9 mV/dB) at ss, low passives, 85 C and 1.14 V
-       (1.26 V). A rerun at commit ac2db01, with avc_min_v taken over 1, 2
-       and 10 MHz, gave the same figures. These lie outside the
-       specification's corners and are not mended.
+     - Held. studies/crossings.py on the resized AVC (schematic, commit
+       1fb586b) passes the plan's crossings at 1.14 V and 1.26 V, and ss,
+       low passives, 85 C now holds at 15.04 mV/dB. One miss remains:
+       0.531 V at ff, high passives, -40 C and 1.14 V. Mending it would
+       take RL down by about 12 percent and the gain at ff_hot below its
+       row, so it lies outside the specification's corners and is not
+       mended.
      - Listed as unbuilt:study/crossings.
    * - C3
      - avc_out at 20 mV sits 44 mV to 55 mV below vdd at -40 C by hand,
@@ -274,10 +276,13 @@ project took over the changed lock at commit c55f3c4.
      - The locked rows conversion_gain_mismatch and avc_headroom_mismatch
        hold 40 samples at tt_room. The tool predicts sigma and sizes for
        it.
-     - Both rows in ``signoff run``. At commit c55f3c4 on the extracted
-       netlist they gave 15.75 mV/dB and 0.637 V at worst. The tool's
-       sigma prediction and the study at fs_cold and ff_hot are not built
-       yet (unbuilt:review/M1).
+     - Both rows in ``signoff run``: 17.97 mV/dB and 0.692 V at worst on
+       the RC-extracted netlist at commit 1fb586b. ``quill-sizer check
+       detector --samples`` compares the predicted sigma (1.095 mV/dB,
+       29.1 mV) with the samples' (0.948 mV/dB, 25.1 mV) within 40
+       percent, after every sign-off run in CI, and tests/test_check.py
+       holds its cases. The study of 40 samples at fs_cold and ff_hot is
+       in the design note's Mismatch section.
    * - M2
      - The output at 200 mV is lowest at 10 MHz, and avc_headroom read it
        at 2 MHz.
@@ -285,8 +290,10 @@ project took over the changed lock at commit c55f3c4.
      - The amplitude bench adds the 200 mV tone at 10 MHz, avc_min_v is
        the lowest of 1, 2 and 10 MHz, and the 1 MHz to 10 MHz difference
        at 200 mV is our stretch row flatness_200m.
-     - avc_headroom at all fifteen corners. At commit c55f3c4 the output
-       was lowest at 10 MHz at every corner, 0.641 V at worst (fs_cold).
+     - avc_headroom at all fifteen corners. At commit 1fb586b the output
+       was lowest at 10 MHz at every corner, 0.647 V at worst (ss_cold).
+       The bench's 19.1 ns step reads the 10 MHz output within 0.1 mV of
+       a 2.5 ns step at four corners.
    * - F1
      - A single charging pfet leaks 252 pA into the hold at fs_hot.
      - blocks sign-off
@@ -306,7 +313,13 @@ project took over the changed lock at commit c55f3c4.
      - degrades a margin
      - M1, the replica, the reference pair and the mirror are sized
        together, with Cc and RL.
-     - Not built yet (unbuilt:review/F3).
+     - The tool's mismatch stage weighs the reference pair, the mirror
+       and the replica by the margin they promise per um2 of gate, after
+       M1 is screened at the corners, and completes Cc, the filter and RL
+       after each move. It doubled the replica and the mirror's output.
+       conversion_gain, avc_headroom and their mismatch rows after RC
+       extraction at commit 1fb586b: 16.10 mV/dB, 0.647 V, 17.97 mV/dB
+       and 0.692 V at worst.
    * - F4
      - The offset budget counted only the input pair, where the pfet
        mirror dominates.

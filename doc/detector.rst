@@ -40,8 +40,8 @@ Amplitude-to-voltage converter
 
 M1 (nfet_01v8_lvt, four fingers of 1/2.4 um) has its gate coupled to ``in``
 through Cc and biased at Vb through Rb. Vb is the gate voltage of a
-diode-connected replica, one finger of the same size, fed by the bias
-block. M1's idle current is therefore four times the replica current and
+diode-connected replica, two fingers of the same size, fed by the bias
+block. M1's idle current is therefore about twice the replica current and
 tracks it over process and temperature. M1 idles in weak inversion, at a
 gm/ID of 24 /V at tt_room, so it conducts for about half of each period
 at 200 mV and rectifies the tone. Its mean current flows through the load
@@ -56,15 +56,15 @@ that the tables cannot predict.
 Instance    Device          Size                    Role
 ==========  ==============  ======================  ==================================
 xm1         nfet_01v8_lvt   1/2.4 um, m=4           square-law rectifier M1
-xreplica    nfet_01v8_lvt   1/2.4 um                sets Vb, a quarter of M1
-xcbias      cap_mim_m3_1    16.7 x 16.7 um          Cb, 0.57 pF, holds Vb against the tone
-xrbias      res_xhigh_po    0.35 x 350 um           Rb, 2.58 Mohm
+xreplica    nfet_01v8_lvt   1/2.4 um, m=2           sets Vb, half of M1
+xcbias      cap_mim_m3_1    15.2 x 15.2 um          Cb, 0.47 pF, holds Vb against the tone
+xrbias      res_xhigh_po    0.35 x 370 um           Rb, 2.73 Mohm
 xcouple     cap_mim_m3_1    25.5 x 25.5 um, m=2     Cc, 2.63 pF
-xload       res_xhigh_po    0.35 x 55.1 um          RL, 406 kohm
+xload       res_xhigh_po    0.35 x 54.8 um          RL, 404 kohm
 xcdrain     cap_mim_m3_1    22.3 x 22.3 um, m=2     drain capacitor, 2.02 pF
-xrfilter    res_xhigh_po    0.35 x 410.9 um         first RC section, 3.03 Mohm
+xrfilter    res_xhigh_po    0.35 x 412.5 um         first RC section, 3.04 Mohm
 xcfilter    cap_mim_m3_1    18.6 x 18.6 um          first RC section, 0.70 pF
-xrout       res_xhigh_po    0.35 x 410.9 um         second RC section, 3.03 Mohm
+xrout       res_xhigh_po    0.35 x 412.5 um         second RC section, 3.04 Mohm
 xcout       cap_mim_m3_1    18.6 x 18.6 um          second RC section, 0.70 pF
 ==========  ==============  ======================  ==================================
 
@@ -73,8 +73,10 @@ M1's length, idle gm/ID and width together, as the candidate with the
 largest smallest margin of conversion_gain and avc_headroom over the
 fifteen corners (6.9 percent in its screen), and then re-centred RL on the
 full prediction so that the worst gain (ff_hot) and the worst headroom
-(ss_cold) have equal margins. Cc keeps the tone loss at M1's gate within
-3 percent with 40 fF of wiring. Rb keeps the high-pass corner at 31 kHz
+(ss_cold) have nearly equal margins. The replica then doubled for
+mismatch (see `Mismatch`_), and RL was re-centred once more with the
+mismatch rows counted. Cc keeps the tone loss at M1's gate within
+3 percent with 40 fF of wiring. Rb keeps the high-pass corner at 30 kHz
 at most, and Cb keeps the tone that leaks to the replica within 20 mV at
 1 MHz and 200 mV.
 
@@ -178,8 +180,8 @@ which is 45 nA with Rref = 1183 kohm (res_xhigh_po, 0.35 x 160.4 um). The
 unit device runs at a gm/ID of 24 /V, in weak inversion near its edge,
 which raises the current, and the tool predicts 59.6 nA at tt_room. The
 current is roughly proportional to absolute temperature and inversely
-proportional to the sheet resistance. A third pfet, one finger against
-two in the mirror, sources about half of Iref into the replica.
+proportional to the sheet resistance. A third pfet, as wide as the
+mirror's diode, sources Iref into the replica.
 
 ================  ==============  ==================  ==============================
 Instance          Device          Size                Role
@@ -188,7 +190,7 @@ xdiode            nfet_01v8_lvt   1/1 um              beta multiplier, unit side
 xwide             nfet_01v8_lvt   1/1 um, m=8         beta multiplier, wide side
 xreference        res_xhigh_po    0.35 x 160.4 um     Rref
 xmirror, xreturn  pfet_01v8_lvt   1/8 um, m=2         mirror
-xoutput           pfet_01v8_lvt   1/8 um              replica current
+xoutput           pfet_01v8_lvt   1/8 um, m=2         replica current
 xleak1 to xleak4  pfet_01v8_lvt   1/20 um each        start-up pull-up, in series
 xsense            nfet_01v8_lvt   1/1 um, m=12        start-up sense
 xkick             nfet_01v8_lvt   1/1 um              start-up device
@@ -225,19 +227,76 @@ Supply budget
 The branch currents are stated at ff_hot, where the reference current is
 highest. The table gives the tool's prediction and the current measured in
 the prediction check on the schematic at ff_hot (``quill-sizer check
-detector`` at commit 9687156).
+detector`` at commit 1fb586b).
 
 =========================  ==============  ==========  ==========
 Branch                     Budget, ff_hot  Predicted   Measured
 =========================  ==============  ==========  ==========
 reference and start-up     0.8 uA          0.395 uA    0.395 uA
-replica for Vb             0.4 uA          0.043 uA    0.043 uA
-AVC at 200 mV              1.5 uA          1.179 uA    1.180 uA
+replica for Vb             0.4 uA          0.086 uA    0.086 uA
+AVC at 200 mV              1.5 uA          1.178 uA    1.179 uA
 =========================  ==============  ==========  ==========
 
 The AVC branch is larger at ff_cold, where M1's mobility is highest: the
 tool predicts 1.49 uA there, and the sign-off run's supply current at
 200 mV is largest at ff_cold too.
+
+Mismatch
+--------
+
+The kit draws a threshold shift for each transistor finger, so each
+matched device spreads the output at 200 mV and the conversion gain. The
+two mismatch rows hold them over 40 samples at tt_room. The tool predicts
+each device's part from the kit's coefficients (see "The sizing tool",
+section Mismatch) and sizes for a 10 percent margin with the worst sample
+taken as the nominal less 2.5 sigma. On the nominal sizing it predicted
+33.9 mV and 1.27 mV/dB at tt_room, margins of 9.3 and 9.7 percent. The
+unit device of the reference and the replica carried the largest parts
+(16 mV and 22 mV). Re-centring RL alone only evened the two margins at
+9.5 percent, and doubling the replica with the mirror's output promised
+the most margin per um2 of gate,
+so the tool took it: 29.1 mV and 1.09 mV/dB, margins of 11.7 and 11.8
+percent, for 10 um2 more gate. The decision records give every step.
+
+The sign-off run at commit 1fb586b measured the 40 samples on the
+extracted netlist. Both rows keep more than their target margin.
+
+========================  ============  ============  ===========  ===========
+Row                       Predicted     Measured      Worst of 40  Limit
+                          sigma         sigma
+========================  ============  ============  ===========  ===========
+conversion_gain_mismatch  1.095 mV/dB   0.948 mV/dB   17.97 mV/dB  15 mV/dB
+avc_headroom_mismatch     29.1 mV       25.1 mV       0.692 V      0.6 V
+========================  ============  ============  ===========  ===========
+
+The prediction is 16 percent high on both figures, inside the check's
+40 percent (``quill-sizer check detector --samples`` on that run's values,
+which CI repeats after every sign-off run). The worst samples are 19.8 and
+15.3 percent above their limits.
+
+The tool also reports each binding row at its worst corner less three
+sigma predicted there, our goal beyond the specification: 13.58 mV/dB at
+ff_hot and 0.520 V at ss_cold, so neither reaches its limit at three
+sigma. A study of 40 samples at fs_cold and ff_hot on the extracted netlist
+(``signoff sim signoff/detector.toml amplitude --corner fs_cold --samples
+40``, and the same at ff_hot, at commit 1fb586b, outside CI) shows what
+the mismatch rows would see at those corners.
+
+=======  ===================  ===========  ===========  =============
+Corner   Figure               Predicted    Measured     Worst of 40
+                              sigma        sigma
+=======  ===================  ===========  ===========  =============
+fs_cold  conversion gain      1.53 mV/dB   1.33 mV/dB   22.06 mV/dB
+fs_cold  output at 200 mV     37.9 mV      32.8 mV      0.589 V
+ff_hot   conversion gain      0.79 mV/dB   0.68 mV/dB   14.94 mV/dB
+ff_hot   output at 200 mV     22.8 mV      19.5 mV      0.760 V
+=======  ===================  ===========  ===========  =============
+
+One sample of 40 misses at each of these corners, the output at 200 mV at
+fs_cold by 11 mV and the gain at ff_hot by 0.06 mV/dB. The specification
+holds mismatch at tt_room only, so neither is a failed row, but a part
+made at these corners would show it. The prediction is 14 to 17 percent
+high at both corners too.
 
 Prediction check
 ----------------
@@ -245,25 +304,26 @@ Prediction check
 ``quill-sizer check detector`` runs one ngspice deck on the committed
 netlist at tt_room, ss_cold and ff_hot, and prints the tool's prediction
 beside the measured figure. The tolerances are in the block file. Every
-figure is within its tolerance. The largest errors are 4.0 mV on
-avc_min_v at ss_cold, 8.6 percent on flatness_200m, and 4.7 percent on the
-ripple (``quill-sizer check detector`` at commit 9687156).
+figure is within its tolerance. The largest errors are 4.1 mV on
+avc_min_v at ss_cold, 11.1 percent on flatness_200m at ff_hot, and
+4.8 percent on the ripple (``quill-sizer check detector`` at commit
+1fb586b).
 
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
 Figure             tt_room                 ss_cold                 ff_hot                  Tolerance
 -----------------  ----------------------  ----------------------  ----------------------  ---------
 \                  Predicted   Measured    Predicted   Measured    Predicted   Measured
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
-cg_mv_per_db       20.32       20.20       26.06       25.85       16.66       16.58       5 %
-avc_min_v          0.7269      0.7289      0.6248      0.6288      0.7878      0.7886      20 mV
-out_idle_v         1.141       1.140       1.153       1.153       1.129       1.129       20 mV
-drop_20m_mv        3.037       2.950       3.322       3.200       2.714       2.650       25 %
-drop_50m_mv        18.98       19.12       20.76       21.06       16.96       16.97       25 %
-flatness_mv        2.007       2.140       1.644       1.700       2.615       2.800       25 %
-flatness_200m_mv   15.74       17.16       14.78       16.16       18.62       20.28       25 %
-ripple_mv          1.592       1.527       0.934       0.893       3.090       2.975       20 %
-settling_us        30.30       31.39       39.25       40.40       22.70       23.79       15 %
-i_avc_ua           1.155       1.153       1.223       1.219       1.179       1.180       10 %
+cg_mv_per_db       20.19       20.06       25.90       25.68       16.56       16.47       5 %
+avc_min_v          0.7293      0.7315      0.6277      0.6318      0.7899      0.7909      20 mV
+out_idle_v         1.141       1.141       1.153       1.153       1.129       1.129       20 mV
+drop_20m_mv        3.021       2.940       3.304       3.180       2.700       2.640       25 %
+drop_50m_mv        18.88       19.01       20.65       20.94       16.88       16.88       25 %
+flatness_mv        1.919       2.070       1.735       1.800       2.162       2.380       25 %
+flatness_200m_mv   15.24       16.85       15.80       17.37       15.60       17.55       25 %
+ripple_mv          1.582       1.515       0.926       0.883       3.089       2.969       20 %
+settling_us        30.40       31.34       39.35       40.35       22.75       23.79       15 %
+i_avc_ua           1.153       1.152       1.222       1.218       1.178       1.179       10 %
 =================  ==========  ==========  ==========  ==========  ==========  ==========  =========
 
 The check also prints the outputs at 20 mV, 50 mV and 200 mV and the
@@ -273,25 +333,13 @@ The small-amplitude drops are predicted as (1/2) * I'' * rL * Va^2 *
 4 percent. The planted fault drop_half_average sets <cos^2> to 1, and the
 check then reads about +105 percent on drop_20m_mv at tt_room.
 
-Two things the check found are worth knowing.
-
-* At a 20 ns step a 10 MHz period has five points, and the trapezoidal
-  rule then reads M1's mean current at 10 MHz low. On the sized netlist
-  the amplitude bench's output at 200 mV and 10 MHz reads 4.7 mV high at
-  tt_room and 3.7 mV high at ss_cold against a 5 ns step, and 0.6 mV high
-  at a 10 ns step (schematic runs of the bench at commit 9687156, not
-  sign-off runs). So the check runs its 10 MHz tones in a second
-  transient at 5 ns. The bench keeps its 20 ns step for now, since a finer
-  one costs bench time, and avc_headroom's margin of 41 mV at ss_cold
-  covers the error. The pending list holds it.
-* The prediction of the wider-M1 fault's netlist collapses the output at
-  200 mV to 0.066 V at tt_room and raises the gain to 44.7 mV/dB, which
-  tests/test_prediction.py holds. ngspice gives 0.072 V and 39.0 mV/dB.
-  The check fails on that netlist (12 of 32 figures outside at tt_room
-  and ff_hot, among them the gain by 15 to 20 percent and the output at
-  200 mV and 2 MHz by 0.11 V to 0.14 V), since with M1 in triode the
-  drain ripple modulates its current and the quasi-static mean no longer
-  holds (``quill-sizer check`` on a patched copy at commit 9687156).
+The check runs its 10 MHz tones in a second transient at 5 ns. The
+prediction of the wider-M1 fault's netlist collapses the output at
+200 mV and raises the gain, which tests/test_prediction.py holds. On that
+netlist the check fails, since with M1 in triode the drain ripple
+modulates its current and the quasi-static mean no longer holds
+(``quill-sizer check`` on a patched copy at commit 9687156, 12 of 32
+figures outside at tt_room and ff_hot).
 
 Hand check
 ~~~~~~~~~~
@@ -336,8 +384,9 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/detector.toml`` at commit
-9687156, on the netlist that Magic extracted from the generated layout
-(10560 um2). The run ended SIGNOFF OPEN, with the three peak detector rows
+1fb586b, on the netlist that Magic extracted with its wiring resistance
+and capacitance (``parasitics = "rc"``) from the generated layout
+(10529 um2). The run ended SIGNOFF OPEN, with the three peak detector rows
 open and all three planted faults caught. avc_min is the lowest output at
 200 mV over 1 MHz, 2 MHz and 10 MHz, which the locked avc_headroom row
 reads.
@@ -347,44 +396,104 @@ Corner      cg        avc_min   flatness  ripple    idd idle  idd       flatness
                                                               200 mV    200 mV
             (mV/dB)   (V)       (mV)      (mV)      (uA)      (uA)      (mV)
 ==========  ========  ========  ========  ========  ========  ========  ========
-tt_room     19.72     0.740     1.68      1.48      0.471     1.451     11.44
-tt_cold     24.45     0.652     2.12      1.69      0.404     1.618     18.35
-tt_hot      16.93     0.786     1.53      1.37      0.535     1.376     8.98
-ss_room     20.32     0.730     1.36      0.91      0.388     1.264     9.28
-ss_cold     25.13     0.641     1.69      1.04      0.323     1.407     14.31
-ss_hot      17.41     0.780     1.16      0.85      0.447     1.198     6.14
-ff_room     18.81     0.755     2.39      2.88      0.574     1.674     15.95
-ff_cold     23.36     0.670     3.04      3.33      0.503     1.868     24.41
-ff_hot      16.21     0.798     2.08      2.64      0.645     1.592     12.89
-sf_room     19.64     0.743     1.68      1.48      0.413     1.388     10.51
-sf_cold     24.28     0.658     2.10      1.68      0.337     1.542     16.21
-sf_hot      16.89     0.789     1.41      1.37      0.481     1.319     8.34
-fs_room     19.79     0.736     1.84      1.48      0.532     1.514     13.06
-fs_cold     24.57     0.648     2.13      1.70      0.474     1.694     18.50
-fs_hot      17.01     0.784     1.52      1.37      0.591     1.436     9.02
+tt_room     19.60     0.743     1.88      1.44      0.501     1.478     10.78
+tt_cold     24.29     0.658     2.33      1.63      0.428     1.638     14.94
+tt_hot      16.83     0.789     1.60      1.33      0.570     1.410     8.55
+ss_room     20.20     0.733     1.57      0.86      0.412     1.288     8.53
+ss_cold     24.99     0.647     1.92      0.97      0.342     1.425     11.78
+ss_hot      17.32     0.782     1.35      0.81      0.476     1.227     6.81
+ff_room     18.68     0.758     2.39      2.85      0.611     1.708     14.39
+ff_cold     23.20     0.677     3.07      3.29      0.532     1.894     20.04
+ff_hot      16.10     0.801     2.00      2.62      0.688     1.633     11.35
+sf_room     19.52     0.745     1.87      1.44      0.442     1.415     10.85
+sf_cold     24.12     0.662     2.32      1.62      0.360     1.562     15.01
+sf_hot      16.79     0.791     1.60      1.33      0.515     1.353     8.60
+fs_room     19.67     0.741     1.88      1.44      0.562     1.543     10.72
+fs_cold     24.41     0.655     2.34      1.64      0.498     1.715     14.86
+fs_hot      16.91     0.787     1.61      1.34      0.627     1.471     8.51
 limit       >= 15     >= 0.6    <= 10     <= 5      <= 5      <= 5      none
 ==========  ========  ========  ========  ========  ========  ========  ========
 
 The same run held the two mismatch rows over 40 samples at tt_room. The
-lowest conversion gain was 16.30 mV/dB (sample 19) and the lowest avc_min
-0.660 V (sample 29), against 15 mV/dB and 0.6 V.
+lowest conversion gain was 17.97 mV/dB (sample 13) and the lowest avc_min
+0.692 V (sample 10), against 15 mV/dB and 0.6 V (see `Mismatch`_).
 
 The tool's sizing run predicted the worst corners with 40 fF of wiring at
-M1's gate: 16.05 mV/dB at ff_hot and 0.642 V at ss_cold, against
-16.21 mV/dB and 0.641 V after extraction. The first cut, sized by hand,
-had reached 16.23 mV/dB at ff_hot, 0.641 V at fs_cold, and 15.75 mV/dB and
-0.637 V over the 40 samples, on 12311 um2 (the sign-off run at commit
-c55f3c4). The sized design keeps the corner rows and widens both mismatch
-margins, mostly because M1 and its replica have 1 um fingers at 2.4 um
-and so four times the first cut's gate area, and the layout is smaller
-since the filter uses less MIM capacitance.
+M1's gate: 15.95 mV/dB at ff_hot and 0.644 V at ss_cold, against
+16.10 mV/dB and 0.647 V after RC extraction. Before this issue the
+detector was extracted with capacitance only. At commit 9687156 that
+extraction gave 16.21 mV/dB at ff_hot, 0.641 V at ss_cold, and 16.30 mV/dB
+and 0.660 V over the 40 samples. The resized replica and mirror output
+kept the corner rows and widened both mismatch margins, from 8.7 and
+10.0 percent to 19.8 and 15.3 percent.
 
-The amplitude bench simulates in 12.5 s at tt_room on the extracted
-netlist, and in 7.7 s on the schematic, with one ngspice thread (both runs
-of the bench's deck at commit 9687156 on an idle machine). The extracted
-netlist evaluates each of its 38 transistor fingers as a device, where the
-schematic evaluates 14 instances with multipliers. The architecture's
-bench budget is 10 s, and the bench is over it (see "CI").
+Amplitude bench
+~~~~~~~~~~~~~~~
+
+The bench ramps the supply from 0 V with uic, waits 90 us for the
+reference, the bias network and the filter to settle, and then steps
+through the seven tones, each held until the output has settled to within
+about 0.3 mV at ss_cold, the slowest corner. Each figure is the mean over
+the last 5 us of its tone. The transient steps at 19.1 ns, 5.24 points of
+the 10 MHz period. A step that divides the period samples the same
+phases in every cycle and biases the rectified mean: the former 20 ns
+step read the output at 200 mV and 10 MHz 4.7 mV high at tt_room, and
+21.65 ns read it 2.1 mV high at ss_cold. At 19.1 ns the output at 200 mV
+and 10 MHz is within 0.1 mV of a 2.5 ns step at tt_room, ss_cold, ff_hot
+and fs_cold, the gain within 0.005 mV/dB and the ripple within 1 percent
+(schematic runs of the bench at commit 1fb586b). Against the former
+schedule of 380 us at a 5 ns step, the bench read both flatness figures
+up to 0.31 mV higher, the output at 200 mV within 0.26 mV and the gain
+within 0.02 mV/dB at tt_room, ss_cold and ff_hot (schematic runs at the
+same commit).
+
+The sign-off solves the extracted netlist with KLU (``options = "klu"``
+in signoff/detector.toml), which halved the matrix factor time of the
+extracted netlist's 441 equations in our runs. The figures did not change.
+The bench's time at tt_room on the RC-extracted netlist is given in "CI".
+
+Crossings
+~~~~~~~~~
+
+studies/crossings.py runs the bench at four crossings of process,
+passives and temperature that the locked corners do not pair, at both
+ends of the supply, and reads the reference current at idle so that a
+reference that stays off is named. With ``--ramp 1m`` the supply ramps
+over 1 ms and the locked ss_cold and sf_cold, where the start-up is
+weakest, are added. These runs are on the schematic
+(``python studies/crossings.py --workers 2``, with and without
+``--ramp 1m``, at commit 1fb586b).
+
+============  ======  ========  ========  ========  ========  ========  =========
+Case          Supply  idd       cg        avc_min   flatness  ripple    Reference
+                      200 mV
+\             (V)     (uA)      (mV/dB)   (V)       (mV)      (mV)      (nA)
+============  ======  ========  ========  ========  ========  ========  =========
+ss_low_-40C   1.14    1.640     21.35     0.654     3.88      3.57      53.96
+ss_low_-40C   1.26    1.753     21.99     0.758     3.98      3.69      55.85
+ff_high_+85C  1.14    1.354     18.99     0.684     1.64      0.71      62.25
+ff_high_+85C  1.26    1.452     19.41     0.792     1.69      0.73      63.45
+ff_high_-40C  1.14    1.595     27.52     0.531     2.39      0.98      41.52
+ff_high_-40C  1.26    1.727     28.32     0.631     2.48      1.02      42.75
+ss_low_+85C   1.14    1.442     15.04     0.766     2.47      2.71      81.42
+ss_low_+85C   1.26    1.528     15.37     0.876     2.52      2.78      83.18
+============  ======  ========  ========  ========  ========  ========  =========
+
+The 1 ms ramp gave the same figures at every crossing to within 0.002 uA
+and 0.01 in the others, and the reference started in every run. At the
+locked ss_cold and sf_cold with the 1 ms ramp it started at 39.95 nA and
+46.22 nA, and every row was met (0.631 V and 0.647 V at 200 mV).
+
+One crossing misses: at ff, high passives, -40 C and 1.14 V the output at
+200 mV falls to 0.531 V against the 0.6 V floor. At 200 mV M1 conducts
+above threshold for most of each period, so its mean current goes with
+its beta and not with the reference, and the drop goes with RL times
+beta. The fast nfet at -40 C and the high sheet resistance raise both,
+and the low supply takes 60 mV more. Raising this output by 70 mV would
+take about 12 percent off RL, which would take the conversion gain at
+ff_hot from 16.10 mV/dB to about 14.2 mV/dB, below its row. The crossing
+lies outside the specification's corners, so it is not mended, and the
+pending list holds it.
 
 Planned peak detector
 ---------------------

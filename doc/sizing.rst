@@ -107,6 +107,17 @@ rejected alternatives for the decision record.
 #. The whole design is predicted at the fifteen corners, RL is re-centred
    so that the worst gain and the worst headroom margins are equal, and
    the design is predicted again for the records.
+#. The mismatch stage predicts the sigma of the two mismatch rows at
+   tt_room (see `Mismatch`_) and enlarges the matched devices until both
+   rows reach their target margin. It first re-centres RL with the
+   mismatch rows counted, which costs no area. Then each step takes the
+   move that promises the most margin per um2 of gate: the next unit
+   length of the reference pair, the next mirror length, or twice the
+   replica's fingers with twice the mirror's output, so that the replica
+   keeps M1's current density. After each move the design is completed
+   again from Rref to the filter, and RL is re-centred on the corners and
+   the mismatch rows together. A move that misses a corner row or a
+   supply budget is refused, and the stage stops after six steps.
 
 Sizes are rounded to 0.01 um for transistor lengths and to 0.1 um for
 resistor lengths and MIM sides. The sized netlist goes to
@@ -114,6 +125,35 @@ build/sizing/detector.spice with the records, and ``--update`` copies it to
 netlists/detector.spice and the records to doc/detector_sizing.rst. Both
 are committed, and signoff's ``[[rebuilt]]`` compares them with the ones
 that CI builds.
+
+Mismatch
+--------
+
+The kit draws a threshold shift for each finger, and its current factor
+moves with the threshold (see "Lookup tables", section Mismatch
+coefficients). The tool gives each of the seven matched devices (M1, the
+replica, the unit and wide reference devices, and the mirror's diode,
+return and output pfets) its one-sigma shift, with the area of all its
+fingers, since each finger is a device of its own after extraction. It
+predicts the conversion gain and the lowest output at 200 mV with the
+shift up and down, and takes half the difference as that device's part.
+The parts are independent and add in quadrature. A shift is applied in
+the tables by moving the device's gate voltage and scaling its current,
+so the model stays the one that predicts the corners.
+
+A row's margin takes its worst sample as the nominal at tt_room less
+2.5 sigma, which 40 samples pass below with a chance of about one in five,
+and the target is 10 percent. The tool also reports each binding row at
+its worst corner less three sigma predicted there, which is our goal and
+not a requirement.
+
+``quill-sizer check detector --samples build/signoff/detector/spec/values.csv``
+compares the predicted sigma with the sigma of the sign-off's 40 samples
+at tt_room on the extracted netlist. The tolerance is 40 percent. The
+sigma of 40 samples scatters by about 11 percent, and a factor of 2 in
+either direction breaks the tolerance. A missing or short sample set, a
+repeated or garbled sample and samples of the schematic all fail the
+check.
 
 Prediction check
 ----------------

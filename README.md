@@ -28,7 +28,8 @@ make test     # the tests
 and the kit's mismatch coefficients into `build/tables/`, sizes the
 detector into `build/sizing/`, checks the tool's predictions against
 ngspice, draws the detector's layout into
-`build/gds/`, and runs `signoff run signoff/detector.toml`. `make bench-tables` times the
+`build/gds/`, runs `signoff run signoff/detector.toml`, and checks the
+predicted mismatch sigma against the sign-off's samples. `make bench-tables` times the
 table build against the model-load floor and against one ngspice run per
 length and body bias (see `doc/tables.rst`).
 
@@ -63,5 +64,7 @@ quill-sizer tables detector    # build the gm/ID tables at the detector's corner
 quill-sizer tables detector --corner tt_room --mat   # one corner, with the starter kit's .mat files
 quill-sizer size detector      # size the AVC and bias, write build/sizing/ (--update: netlists/ and doc/)
 quill-sizer check detector     # predicted against simulated figures at tt_room, ss_cold and ff_hot
+quill-sizer check detector --samples build/signoff/detector/spec/values.csv
+                               # predicted sigma against the sign-off's 40 mismatch samples
 quill-sizer layout detector    # draw build/gds/detector.gds from the netlist
 ```
