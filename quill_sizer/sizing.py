@@ -709,6 +709,8 @@ def size_for_mismatch(contexts, design, figures, notes, reference_current, chain
         spread = predict_spread(typical, design, specification, coefficients, wiring, jobs)
         steps.append((group, design, spread, figures))
         report(_spread_line(f"size: mismatch after '{group}'", spread, specification))
+    if min(mismatch_margins(spread, specification).values()) < MISMATCH_MARGIN:
+        report(f"size: the mismatch rows stay below their {MISMATCH_MARGIN * 100:.0f} % target margin")
     return design, figures, notes, spread, steps
 
 
