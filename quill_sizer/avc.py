@@ -103,9 +103,9 @@ class Shifted:
         return values * self.factor if quantity in SCALED else values
 
 
-def role_area(design, role):
-    """Gate area of a matched device in um2, all its fingers together."""
-    fingers, length = {
+def role_size(design, role):
+    """Fingers and length of a matched device."""
+    return {
         "unit": (1, design.unit_length),
         "wide": (design.reference_ratio, design.unit_length),
         "mirror": (design.mirror_fingers, design.mirror_length),
@@ -114,6 +114,11 @@ def role_area(design, role):
         "replica": (design.replica_fingers, design.m1_length),
         "m1": (design.m1_fingers, design.m1_length),
     }[role]
+
+
+def role_area(design, role):
+    """Gate area of a matched device in um2, all its fingers together."""
+    fingers, length = role_size(design, role)
     return FINGER * fingers * length
 
 
@@ -523,12 +528,6 @@ def role_sigmas(design, coefficients, device_sigma):
     """Each matched device's sigma, its fingers drawn apart as in the extracted netlist."""
     found = {}
     for role, device in ROLES.items():
-        fingers = round(role_area(design, role) / (FINGER * _role_length(design, role)))
-        found[role] = device_sigma(coefficients[device], FINGER, _role_length(design, role), fingers)
+        fingers, length = role_size(design, role)
+        found[role] = device_sigma(coefficients[device], FINGER, length, fingers)
     return found
-
-
-def _role_length(design, role):
-    return {"unit": design.unit_length, "wide": design.unit_length, "mirror": design.mirror_length,
-            "return": design.mirror_length, "output": design.mirror_length, "replica": design.m1_length,
-            "m1": design.m1_length}[role]
