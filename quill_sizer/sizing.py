@@ -505,11 +505,6 @@ def _role_part(role):
                          _SHARED["sigmas"][role], role, _SHARED["wiring"])
 
 
-# Groups of matched devices that the mismatch stage may enlarge, with the roles whose parts each moves
-GROUPS = {"reference pair": ("unit", "wide"), "mirror": ("mirror", "return", "output"),
-          "replica": ("replica", "output")}
-
-
 def upsizing_moves(design):
     """The next larger size of each group of matched devices, where one is allowed. The replica grows by
     doubling its fingers with the mirror's output, so that it keeps M1's current density; the output
