@@ -263,9 +263,9 @@ def table(results, missing):
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 
 
-def read_samples(path, rows):
-    """The sample values of each mismatch row, from the sign-off's values table, on the extracted
-    netlist. Every row must hold exactly its count of samples, numbered once each."""
+def read_samples(path, rows, corner):
+    """The sample values of each mismatch row at a corner, from the sign-off's values table, on the
+    extracted netlist. Every row must hold exactly its count of samples, numbered once each."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -282,6 +282,8 @@ def read_samples(path, rows):
         match = SAMPLE.match(entry["where"] or "")
         if not match:
             raise CheckError(f"{path}:{number}: '{entry['where']}' is not a sample")
+        if match.group(1) != corner:
+            raise CheckError(f"{path}:{number}: sample of {entry['row']} is at {match.group(1)}, not {corner}")
         if entry["netlist"] != "layout":
             raise CheckError(f"{path}:{number}: sample of {entry['row']} is on the {entry['netlist']}, "
                              f"not the extracted netlist")

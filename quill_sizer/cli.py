@@ -117,7 +117,7 @@ def check_predictions(arguments):
 
 def check_sigma(arguments, block, spec):
     design = detector_netlist.read(block.netlist)
-    samples = check.read_samples(arguments.samples, spec.sampled)
+    samples = check.read_samples(arguments.samples, spec.sampled, sizing.TYPICAL)
     coefficients = mismatch.read(arguments.tables, block.pdk)
     context = sizing.corner_context(spec, block.pdk, arguments.tables, Path(arguments.folder) / "passives",
                                     sizing.TYPICAL)

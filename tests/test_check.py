@@ -273,7 +273,7 @@ def values_with(tmp_path, edit):
 
 
 def test_samples_of_both_mismatch_rows_are_read(sampled):
-    samples = check.read_samples(VALUES, sampled)
+    samples = check.read_samples(VALUES, sampled, "tt_room")
     assert {name: len(values) for name, values in samples.items()} == {
         "conversion_gain_mismatch": 40, "avc_headroom_mismatch": 40}
     assert min(samples["avc_headroom_mismatch"]) == pytest.approx(0.692081)
@@ -281,27 +281,27 @@ def test_samples_of_both_mismatch_rows_are_read(sampled):
 
 def test_a_missing_sample_table_fails(tmp_path, sampled):
     with pytest.raises(check.CheckError, match="no readable sample table"):
-        check.read_samples(tmp_path / "values.csv", sampled)
+        check.read_samples(tmp_path / "values.csv", sampled, "tt_room")
 
 
 def test_a_missing_sample_fails(tmp_path, sampled):
     path = values_with(tmp_path, lambda lines: [line for line in lines
                                                 if not line.startswith("avc_headroom_mismatch,tt_room sample 7,")])
     with pytest.raises(check.CheckError, match="39 samples of avc_headroom_mismatch, not 40"):
-        check.read_samples(path, sampled)
+        check.read_samples(path, sampled, "tt_room")
 
 
 def test_a_table_without_the_mismatch_rows_fails(tmp_path, sampled):
     path = values_with(tmp_path, lambda lines: [line for line in lines if "_mismatch," not in line])
     with pytest.raises(check.CheckError, match="0 samples of"):
-        check.read_samples(path, sampled)
+        check.read_samples(path, sampled, "tt_room")
 
 
 def test_a_sample_counted_twice_fails(tmp_path, sampled):
     path = values_with(tmp_path, lambda lines: lines + [next(line for line in lines
                                                             if line.startswith("conversion_gain_mismatch,"))])
     with pytest.raises(check.CheckError, match="appears twice"):
-        check.read_samples(path, sampled)
+        check.read_samples(path, sampled, "tt_room")
 
 
 @pytest.mark.parametrize("value", ["nan", "", "0.7 V"])
@@ -312,30 +312,36 @@ def test_a_garbled_sample_value_fails(tmp_path, sampled, value):
         fields[2] = value
         return lines[:index] + [",".join(fields)] + lines[index + 1:]
     with pytest.raises(check.CheckError, match="is not a number"):
-        check.read_samples(values_with(tmp_path, garble), sampled)
+        check.read_samples(values_with(tmp_path, garble), sampled, "tt_room")
 
 
 def test_samples_on_the_schematic_are_refused(tmp_path, sampled):
     path = values_with(tmp_path, lambda lines: [line.replace(",layout", ",schematic") for line in lines])
     with pytest.raises(check.CheckError, match="not the extracted netlist"):
-        check.read_samples(path, sampled)
+        check.read_samples(path, sampled, "tt_room")
+
+
+def test_samples_at_another_corner_are_refused(tmp_path, sampled):
+    path = values_with(tmp_path, lambda lines: [line.replace("tt_room sample", "fs_cold sample") for line in lines])
+    with pytest.raises(check.CheckError, match="is at fs_cold, not tt_room"):
+        check.read_samples(path, sampled, "tt_room")
 
 
 def test_a_table_without_its_columns_fails(tmp_path, sampled):
     path = values_with(tmp_path, lambda lines: ["name,corner,figure"] + lines[1:])
     with pytest.raises(check.CheckError, match="no row, where, value and netlist columns"):
-        check.read_samples(path, sampled)
+        check.read_samples(path, sampled, "tt_room")
 
 
 # Sample sigma of avc_min_v in the fixture, by the n - 1 formula
 def fixture_sigma(sampled, name):
-    values = check.read_samples(VALUES, sampled)[name]
+    values = check.read_samples(VALUES, sampled, "tt_room")[name]
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def test_sample_sigma_is_the_n_minus_one_deviation(sampled):
-    samples = check.read_samples(VALUES, sampled)
+    samples = check.read_samples(VALUES, sampled, "tt_room")
     tolerances = {"cg_mv_per_db": 0.4, "avc_min_v": 0.4}
     predicted = {"cg_mv_per_db": 1.0, "avc_min_v": 0.025}
     results = {result.figure: result for result in
@@ -347,7 +353,7 @@ def test_sample_sigma_is_the_n_minus_one_deviation(sampled):
 @pytest.mark.parametrize("factor, passed", [(1.39, True), (1.41, False), (0.61, True), (0.59, False),
                                             (2.0, False), (0.5, False)])
 def test_predicted_sigma_passes_inside_and_fails_just_past(sampled, factor, passed):
-    samples = check.read_samples(VALUES, sampled)
+    samples = check.read_samples(VALUES, sampled, "tt_room")
     measured = fixture_sigma(sampled, "conversion_gain_mismatch")
     results = check.compare_sigma("tt_room", {"cg_mv_per_db": factor * measured, "avc_min_v": 0.025}, samples,
                                   sampled, {"cg_mv_per_db": 0.4, "avc_min_v": 0.4})
