@@ -109,7 +109,7 @@ all fifteen corners (M1's current averaged over sixteen phases of the tone
 and solved against the load) and scores a size by its smallest margin
 against conversion_gain, avc_headroom and the ff_hot current budgets. We
 ran it with seed 1 and 150 search steps, and made three attempts with the
-pfet load.
+pfet's gate grounded and two with it biased.
 
 =======  ===========================================  ======================
 Attempt  What was varied                              Worst corner
@@ -122,10 +122,58 @@ Attempt  What was varied                              Worst corner
          replica current
 3        150 steps of a local search from the best    6.51 mV/dB, 0.272 V
          of attempt 2                                 at 200 mV
+4        the gate from a diode-connected pfet, fed    8.18 mV/dB at ss_hot,
+         by an nfet mirror from a resistor: 60        0.350 V at 200 mV at
+         random sizes, then 150 steps of a local      sf_cold
+         search from each of the best three
+5        the gate from a replica servo, searched as   7.81 mV/dB at ss_hot,
+         attempt 4                                    0.315 V at 200 mV at
+                                                      sf_cold
 =======  ===========================================  ======================
 
-No pfet size met conversion_gain or avc_headroom at the worst corner. From
-one start the same local search met both with a res_xhigh_po load on the
+Attempts 4 and 5 bias the load's gate instead of grounding it. In attempt
+4 a res_xhigh_po resistor feeds an nfet mirror, whose output draws its
+current through a long diode-connected pfet in strong inversion, and the
+load shares that pfet's gate, so that the gate follows the pfet's
+threshold. All its devices are real. In attempt 5 an amplifier holds a
+one-finger replica of the load, which carries a copy of the reference
+current, at the drop that the same copy makes across a res_xhigh_po
+resistor, and drives the gates of the replica and of the load, which is
+fingers of the replica in parallel. The amplifier is ideal (a gain of
+1000, an output from ground to vdd and no supply current), and the rest is
+real. Attempts 1 to 3 count the ff_hot currents only in the score, and
+attempt 3 draws 1.58 uA at ff_hot, over the AVC's 1.5 uA. Attempts 4 and 5
+are sized within the block's ff_hot budgets: 1.5 uA for M1's branch,
+0.4 uA for the replica, 0.8 uA for the reference, and 0.4 uA, half the
+reserve, for the load's bias.
+
+The best sizes were these. Attempt 4: M1 at four fingers of 0.5/3.24 um,
+the load 0.42/1.41 um, the diode 0.42/18.19 um, the feed resistor
+0.35 x 752 um and the mirror 0.42/4 um into 0.42/7.48 um, with 1.14 uA in
+M1's branch and 0.23 uA of bias at ff_hot. Attempt 5: M1 at four fingers
+of 0.5/1.09 um, the load six fingers of 0.42/12.99 um, the set resistor
+0.35 x 125.7 um and both copies of the reference current from nfets of
+1/2.87 um, with 1.38 uA and 0.34 uA.
+
+Both fail at the other end of the corners from the grounded load. Sized so
+that the gain at 85 C reaches 7.8 to 8.9 mV/dB, they leave the load
+saturated at ss_cold and sf_cold, where pfet_01v8_lvt's threshold is
+highest. At sf_cold the load's gate sits at 0.18 V in attempt 4 and 0.02 V
+in attempt 5, the output at 200 mV falls to 0.35 V and 0.32 V, and the
+gain there reads 41 and 43 mV/dB. The servo's gate already reaches ground
+at sf_hot, and it matches the load to the resistor only at the replica's
+drop; away from that drop the pfet's own curve returns.
+
+Attempts 4 and 5 come from ``.venv/bin/python studies/avc_load.py
+--workers 3`` in the working tree after commit 1fb586b, which took 55
+minutes with three ngspice runs at once on a shared machine, 38 of them
+for attempts 4 and 5. The same run gave again the figures of attempts 1 to
+3 and of the resistor loads below. ``--schemes diode servo`` runs attempts
+4 and 5 alone.
+
+No pfet size, with its gate grounded or biased, met conversion_gain or
+avc_headroom at the worst corner. From one start the same local search met
+both with a res_xhigh_po load on the
 first cut, with a smallest margin of 7.6 percent (16.34 mV/dB and 0.646 V
 at the worst corners), because the load and the reference resistor are the same
 material. The reference current goes as Ut/R and the drop as the

@@ -12,7 +12,9 @@ corners of the specification. The detector's amplitude-to-voltage
 converter and its bias are built so far. The tool sizes them, writes their
 netlist and a decision record for every device, and checks its
 predictions against ngspice on that netlist. The layout is generated from
-the netlist. What is not built or not met yet is listed in
+the netlist. The AVC's load is a res_xhigh_po resistor and not the
+specification's triode pfet, which is out of reach at 1.2 V, as the
+pending list says. What is not built or not met yet is listed in
 `signoff/pending`.
 
 ## Set-up and use
