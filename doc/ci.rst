@@ -82,5 +82,6 @@ total                                                     72
 The plan is 12 minutes over the hour. It fits only if each bench
 simulates in about 10 s on the extracted netlist, the architecture's
 budget, which would bring the detector's spec and faults to about
-16 minutes together and the total to about 48. The amplitude bench is at
-about 18 s today, and the pending list holds it.
+16 minutes together and the total to about 48. The amplitude bench
+simulates in 14.8 s to 19.5 s at tt_room today, and the pending list
+holds it.
