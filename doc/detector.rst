@@ -250,7 +250,10 @@ half of their budget at ff_hot. The mirror has at most five fingers on its
 diode, since each finger is a device that the benches evaluate on the
 extracted netlist. Its length of 8 um is the shortest whose output differs
 from its diode by at most 5 percent at every corner, since the output
-pfet's drain sits about 0.4 V lower than the diode's.
+pfet's drain sits about 0.4 V lower than the diode's. The mismatch stage
+kept the unit length and the mirror's length, since doubling the replica
+with the mirror's output promised more margin per um2 of gate (see
+`Mismatch`_).
 
 The reference has a second stable state with no current. The four long
 pfets in series pull the node ``start`` up with 103 nA (sf_cold) to
