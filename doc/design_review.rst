@@ -59,7 +59,7 @@ First review of the plan
        schematic run of the first cut the reference stayed off at seven
        of the fifteen corners. studies/crossings.py with the supply
        ramped over 1 ms (``--ramp 1m``, schematic, commit 1fb586b) reads
-       the reference current at idle: it started at all eight crossings
+       the reference current at idle. It started at all eight crossings
        and at ss_cold and sf_cold (39.95 nA and 46.22 nA).
    * - R5
      - The kit's ss and ff sections carry nominal passives, and a hash of
@@ -276,8 +276,8 @@ project took over the changed lock at commit c55f3c4.
      - The locked rows conversion_gain_mismatch and avc_headroom_mismatch
        hold 40 samples at tt_room. The tool predicts sigma and sizes for
        it.
-     - Both rows in ``signoff run``: 17.97 mV/dB and 0.692 V at worst on
-       the RC-extracted netlist at commit 1fb586b. ``quill-sizer check
+     - Both rows in ``signoff run``, with 17.97 mV/dB and 0.692 V at worst
+       on the RC-extracted netlist at commit 1fb586b. ``quill-sizer check
        detector --samples`` compares the predicted sigma (1.095 mV/dB,
        29.1 mV) with the samples' (0.948 mV/dB, 25.1 mV) within 40
        percent, after every sign-off run in CI, and tests/test_check.py
@@ -318,8 +318,8 @@ project took over the changed lock at commit c55f3c4.
        M1 is screened at the corners, and completes Cc, the filter and RL
        after each move. It doubled the replica and the mirror's output.
        conversion_gain, avc_headroom and their mismatch rows after RC
-       extraction at commit 1fb586b: 16.10 mV/dB, 0.647 V, 17.97 mV/dB
-       and 0.692 V at worst.
+       extraction at commit 1fb586b, at worst 16.10 mV/dB, 0.647 V,
+       17.97 mV/dB and 0.692 V.
    * - F4
      - The offset budget counted only the input pair, where the pfet
        mirror dominates.

@@ -143,15 +143,15 @@ fingers of the replica in parallel. The amplifier is ideal (a gain of
 1000, an output from ground to vdd and no supply current), and the rest is
 real. Attempts 1 to 3 count the ff_hot currents only in the score, and
 attempt 3 draws 1.58 uA at ff_hot, over the AVC's 1.5 uA. Attempts 4 and 5
-are sized within the block's ff_hot budgets: 1.5 uA for M1's branch,
-0.4 uA for the replica, 0.8 uA for the reference, and 0.4 uA, half the
-reserve, for the load's bias.
+are sized within the block's ff_hot budgets, which are 1.5 uA for M1's
+branch, 0.4 uA for the replica, 0.8 uA for the reference, and 0.4 uA,
+half the reserve, for the load's bias.
 
-The best sizes were these. Attempt 4: M1 at four fingers of 0.5/3.24 um,
-the load 0.42/1.41 um, the diode 0.42/18.19 um, the feed resistor
+In the best size of attempt 4, M1 has four fingers of 0.5/3.24 um,
+the load is 0.42/1.41 um, the diode 0.42/18.19 um, the feed resistor
 0.35 x 752 um and the mirror 0.42/4 um into 0.42/7.48 um, with 1.14 uA in
-M1's branch and 0.23 uA of bias at ff_hot. Attempt 5: M1 at four fingers
-of 0.5/1.09 um, the load six fingers of 0.42/12.99 um, the set resistor
+M1's branch and 0.23 uA of bias at ff_hot. In that of attempt 5, M1 has
+four fingers of 0.5/1.09 um, the load is six fingers of 0.42/12.99 um, the set resistor
 0.35 x 125.7 um and both copies of the reference current from nfets of
 1/2.87 um, with 1.38 uA and 0.34 uA.
 
@@ -162,7 +162,7 @@ highest. At sf_cold the load's gate sits at 0.18 V in attempt 4 and 0.02 V
 in attempt 5, the output at 200 mV falls to 0.35 V and 0.32 V, and the
 gain there reads 41 and 43 mV/dB. The servo's gate already reaches ground
 at sf_hot, and it matches the load to the resistor only at the replica's
-drop; away from that drop the pfet's own curve returns.
+drop, and away from that drop the pfet's own curve returns.
 
 Attempts 4 and 5 come from ``.venv/bin/python studies/avc_load.py
 --workers 3`` in the working tree after commit 1fb586b, which took 55
@@ -306,8 +306,8 @@ unit device of the reference and the replica carried the largest parts
 (16 mV and 22 mV). Re-centring RL alone only evened the two margins at
 9.5 percent, and doubling the replica with the mirror's output promised
 the most margin per um2 of gate,
-so the tool took it: 29.1 mV and 1.09 mV/dB, margins of 11.7 and 11.8
-percent, for 10 um2 more gate. The decision records give every step.
+so the tool took it. That gave 29.1 mV and 1.09 mV/dB, margins of 11.7
+and 11.8 percent, for 10 um2 more gate. The decision records give every step.
 
 The sign-off run at commit 1fb586b measured the 40 samples on the
 extracted netlist. Both rows keep more than their target margin.
@@ -326,9 +326,9 @@ which CI repeats after every sign-off run). The worst samples are 19.8 and
 15.3 percent above their limits.
 
 The tool also reports each binding row at its worst corner less three
-sigma predicted there, our goal beyond the specification: 13.58 mV/dB at
-ff_hot and 0.520 V at ss_cold, so neither reaches its limit at three
-sigma. A study of 40 samples at fs_cold and ff_hot on the extracted netlist
+sigma predicted there, our goal beyond the specification. These are
+13.58 mV/dB at ff_hot and 0.520 V at ss_cold, so neither reaches its
+limit at three sigma. A study of 40 samples at fs_cold and ff_hot on the extracted netlist
 (``signoff sim signoff/detector.toml amplitude --corner fs_cold --samples
 40``, and the same at ff_hot, at commit 1fb586b, outside CI) shows what
 the mismatch rows would see at those corners.
@@ -470,7 +470,7 @@ lowest conversion gain was 17.97 mV/dB (sample 13) and the lowest avc_min
 0.692 V (sample 10), against 15 mV/dB and 0.6 V (see `Mismatch`_).
 
 The tool's sizing run predicted the worst corners with 40 fF of wiring at
-M1's gate: 15.95 mV/dB at ff_hot and 0.644 V at ss_cold, against
+M1's gate, 15.95 mV/dB at ff_hot and 0.644 V at ss_cold, against
 16.10 mV/dB and 0.647 V after RC extraction. Before this issue the
 detector was extracted with capacitance only. At commit 9687156 that
 extraction gave 16.21 mV/dB at ff_hot, 0.641 V at ss_cold, and 16.30 mV/dB
@@ -487,7 +487,7 @@ through the seven tones, each held until the output has settled to within
 about 0.3 mV at ss_cold, the slowest corner. Each figure is the mean over
 the last 5 us of its tone. The transient steps at 19.1 ns, 5.24 points of
 the 10 MHz period. A step that divides the period samples the same
-phases in every cycle and biases the rectified mean: the former 20 ns
+phases in every cycle and biases the rectified mean. The former 20 ns
 step read the output at 200 mV and 10 MHz 4.7 mV high at tt_room, and
 21.65 ns read it 2.1 mV high at ss_cold. At 19.1 ns the output at 200 mV
 and 10 MHz is within 0.1 mV of a 2.5 ns step at tt_room, ss_cold, ff_hot
@@ -535,7 +535,7 @@ and 0.01 in the others, and the reference started in every run. At the
 locked ss_cold and sf_cold with the 1 ms ramp it started at 39.95 nA and
 46.22 nA, and every row was met (0.631 V and 0.647 V at 200 mV).
 
-One crossing misses: at ff, high passives, -40 C and 1.14 V the output at
+One crossing misses. At ff, high passives, -40 C and 1.14 V the output at
 200 mV falls to 0.531 V against the 0.6 V floor. At 200 mV M1 conducts
 above threshold for most of each period, so its mean current goes with
 its beta and not with the reference, and the drop goes with RL times

@@ -111,9 +111,9 @@ rejected alternatives for the decision record.
    tt_room (see `Mismatch`_) and enlarges the matched devices until both
    rows reach their target margin. It first re-centres RL with the
    mismatch rows counted, which costs no area. Then each step takes the
-   move that promises the most margin per um2 of gate: the next unit
-   length of the reference pair, the next mirror length, or twice the
-   replica's fingers with twice the mirror's output, so that the replica
+   move that promises the most margin per um2 of gate. The moves are the
+   next unit length of the reference pair, the next mirror length, and
+   twice the replica's fingers with twice the mirror's output, so that the replica
    keeps M1's current density. After each move the design is completed
    again from Rref to the filter, and RL is re-centred on the corners and
    the mismatch rows together. A move that misses a corner row or a
