@@ -734,11 +734,15 @@ def worst_corner_spreads(contexts, design, figures, specification, coefficients,
     """Each binding row of the mismatch rows at its worst corner, less WORST_CORNER_SIGMAS sigma there."""
     wiring = specification.budgets["gate_wiring_ff"] * 1e-15
     margins = row_margins(figures, specification)
-    found = {}
+    found, spreads = {}, {}
     for name, row in specification.sampled.items():
         plain = name.removesuffix("_mismatch")
         _, corner, value = margins[plain]
-        spread = predict_spread(contexts[corner], design, specification, coefficients, wiring, jobs)
+
+        # Both rows may be worst at one corner, whose spread is then predicted once
+        if corner not in spreads:
+            spreads[corner] = predict_spread(contexts[corner], design, specification, coefficients, wiring, jobs)
+        spread = spreads[corner]
         figure = row.figure.split(".")[-1]
         found[plain] = (corner, value, spread.sigma[figure], value - WORST_CORNER_SIGMAS * spread.sigma[figure])
     return found
