@@ -300,14 +300,16 @@ matched device spreads the output at 200 mV and the conversion gain. The
 two mismatch rows hold them over 40 samples at tt_room. The tool predicts
 each device's part from the kit's coefficients (see "The sizing tool",
 section Mismatch) and sizes for a 10 percent margin with the worst sample
-taken as the nominal less 2.5 sigma. On the nominal sizing it predicted
-33.9 mV and 1.27 mV/dB at tt_room, margins of 9.3 and 9.7 percent. The
-unit device of the reference and the replica carried the largest parts
-(16 mV and 22 mV). Re-centring RL alone only evened the two margins at
-9.5 percent, and doubling the replica with the mirror's output promised
-the most margin per um2 of gate,
-so the tool took it. That gave 29.1 mV and 1.09 mV/dB, margins of 11.7
-and 11.8 percent, for 10 um2 more gate. The decision records give every step.
+taken as the nominal less 2.5 sigma. On the nominal sizing, the netlist
+of commit 9687156, it predicted 33.9 mV and 1.27 mV/dB at tt_room,
+margins of 9.3 and 9.7 percent. The unit device of the reference and the
+replica carried the largest parts of the output's sigma (16 mV and
+22 mV, the tool's prediction of that netlist). Re-centring RL alone only
+evened the two margins at 9.5 percent, and doubling the replica with the
+mirror's output promised the most margin per um2 of gate, so the tool
+took it. That gave 29.1 mV and 1.09 mV/dB, margins of 11.7 and 11.8
+percent, for 10 um2 more gate (``quill-sizer size detector`` at commit
+1fb586b, whose steps are in "Detector sizing").
 
 The sign-off run at commit 1fb586b measured the 40 samples on the
 extracted netlist. Both rows keep more than their target margin.
