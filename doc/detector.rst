@@ -412,7 +412,8 @@ factor of 2 in either breaks the test.
 The first cut was sized by hand from the same derivation (commit 46010a6
 and earlier), with the square law fitted to two ngspice DC sweeps at
 tt_room and the reference current from Ut * ln 8 / Rref. The bench
-figures are those of its sign-off run at tt_room, on the extracted layout.
+figures are those of its sign-off run at tt_room at commit faa13f9, on the
+extracted layout.
 
 =====================  ============  ============  ======
 Figure                 Hand          Bench         Error
