@@ -1,3 +1,5 @@
+import math
+
 from quill_sizer import netlist
 from quill_sizer.avc import FINGER, LEAK_STACK, Design
 from quill_sizer.passives import RESISTOR_WIDTH
@@ -152,7 +154,7 @@ def read(path):
     if len(filter_lengths) != 1 or len(filter_sides) != 1:
         raise DesignError(f"{path}: the two filter sections differ")
 
-    return Design(
+    design = Design(
         unit_length=size(bias, "xdiode", "l", FINGER),
         reference_ratio=fingers(bias, "xwide"),
         reference_length=size(bias, "xreference", "l", RESISTOR_WIDTH),
@@ -176,3 +178,41 @@ def read(path):
         filter_length=filter_lengths.pop(),
         filter_cap_side=filter_sides.pop(),
     )
+    _same_as_written(path, subcircuits, design)
+    return design
+
+
+def _same_as_written(path, found, design):
+    """Refuse a netlist that differs from the one the tool writes for its design in anything but
+    comments and the precision of its numbers, so that the check predicts the circuit that is laid out."""
+    written = {subcircuit.name: subcircuit for subcircuit in netlist.parse(text(design, ""))}
+    for subcircuit in found.values():
+        where = f"{path}:{subcircuit.line}"
+        if subcircuit.name not in written:
+            raise DesignError(f"{where}: subcircuit {subcircuit.name} is not one that the tool writes")
+        expected = written[subcircuit.name]
+        if subcircuit.ports != expected.ports:
+            raise DesignError(f"{where}: subcircuit {subcircuit.name} has ports {' '.join(subcircuit.ports)}, "
+                              f"where the tool writes {' '.join(expected.ports)}")
+        names = {instance.name for instance in expected.instances}
+        for instance in subcircuit.instances:
+            where = f"{path}:{instance.line}: {subcircuit.name} {instance.name}"
+            if instance.name not in names:
+                raise DesignError(f"{where} is not a device that the tool predicts")
+            model = expected.instance(instance.name)
+            if instance.target != model.target:
+                raise DesignError(f"{where} is a {instance.target}, where the tool writes a {model.target}")
+            if instance.nodes != model.nodes:
+                raise DesignError(f"{where} connects {' '.join(instance.nodes)}, where the tool writes "
+                                  f"{' '.join(model.nodes)}")
+            for key in instance.params:
+                if key not in model.params:
+                    raise DesignError(f"{where} sets {key}, which the tool does not write")
+            for key, value in model.params.items():
+                if key not in instance.params:
+                    raise DesignError(f"{where} has no {key}")
+                if not math.isclose(instance.params[key], value, rel_tol=1e-6):
+                    raise DesignError(f"{where} has {key}={instance.params[key]:g}, where the tool writes "
+                                      f"{key}={value:g}")
+            if instance.m != model.m:
+                raise DesignError(f"{where} has m={instance.m}, where the tool writes m={model.m}")

@@ -104,7 +104,10 @@ def read(path):
         raise ValueError(f"{path}:0: no such netlist") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}:0: cannot read the netlist ({error})") from None
+    return parse(text, path)
 
+
+def parse(text, path="netlist"):
     subcircuits = []
     names = {}
     current = None

@@ -51,6 +51,11 @@ BAD = {
     "filter_input_longer": "the two filter sections differ",
     "non_square_mim": "avc xcouple is not square",
     "garbled_line": "garbled parameter 'l=' on xload",
+    "extra_device": ":32: avc xextra is not a device that the tool predicts",
+    "unknown_parameter": ":31: avc xm1 sets foo, which the tool does not write",
+    "m1_gate_and_drain_swapped": ":31: avc xm1 connects gate drain vss vss, where the tool writes drain gate",
+    "extra_subcircuit": ":42: subcircuit spare is not one that the tool writes",
+    "top_without_avc_out": "subcircuit detector has ports vdd vss in out, where the tool writes vdd vss in avc_out",
 }
 
 
@@ -77,3 +82,9 @@ def test_absent_netlist_is_refused(tmp_path):
 def test_check_of_a_bad_netlist_fails_before_simulating(project, capsys):
     shutil.copy(CASES / "non_square_mim.spice", project / "netlists" / "detector.spice")
     fails_cleanly(project, capsys, ["check", "detector"], ["detector.spice", "xcouple is not square"])
+
+
+@pytest.mark.parametrize("case", ["extra_device", "unknown_parameter"])
+def test_check_of_a_netlist_the_tool_does_not_write_fails_before_simulating(project, capsys, case):
+    shutil.copy(CASES / f"{case}.spice", project / "netlists" / "detector.spice")
+    fails_cleanly(project, capsys, ["check", "detector"], ["detector.spice:3", "the tool"])

@@ -1,0 +1,45 @@
+* Detector, written by quill-sizer size detector from blocks/detector.toml. Do not edit: size again.
+
+.subckt bias vdd vss ibias
+
+* BETA MULTIPLIER
+xdiode ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xwide pg ng source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=8
+xreference source vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=160.4
+xmirror pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=2
+xreturn ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=2
+xoutput ibias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=2
+
+* START-UP
+xleak1 leak1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
+xleak2 leak2 vss leak1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
+xleak3 leak3 vss leak2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
+xleak4 start vss leak3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
+xsense start ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=12
+xkick pg start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends
+
+.subckt avc vdd vss in ibias avc_out
+
+* BIAS AND COUPLING
+xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 m=2
+xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+xrbias ibias gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=370
+xcouple gate in sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=2
+
+* SQUARE-LAW DEVICE AND LOAD
+xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 foo=1 m=4
+xload vdd drain vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+xcdrain drain vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
+
+* FILTER
+xrfilter drain filter vss sky130_fd_pr__res_xhigh_po w=0.35 l=412.5
+xcfilter filter vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+xrout filter avc_out vss sky130_fd_pr__res_xhigh_po w=0.35 l=412.5
+xcout avc_out vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+.ends
+
+.subckt detector vdd vss in avc_out
+xbias vdd vss ibias bias
+xavc vdd vss in ibias avc_out avc
+.ends
