@@ -269,7 +269,7 @@ def read_samples(path, rows, corner):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
-    except (FileNotFoundError, UnicodeDecodeError) as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"no readable sample table {path}: {error}") from None
     reader = csv.DictReader(lines)
     if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):

@@ -15,12 +15,43 @@ def derive(arguments):
     print(symbolic.report())
 
 
+# Tops that the tool sizes and checks
+SIZED = ("detector",)
+
+
+class UsageError(Exception):
+    pass
+
+
+def _sized_block(name):
+    block = blocks.load(name)
+    if block.top not in SIZED:
+        raise blocks.BlockError(f"blocks/{name}.toml: top '{block.top}' is not a circuit that the tool sizes "
+                                f"(it sizes {', '.join(SIZED)})")
+    return block
+
+
+def _folder(arguments):
+    folder = Path(arguments.folder)
+    _refuse_file_on_path("--folder", folder, folder)
+    return folder
+
+
+def _refuse_file_on_path(option, given, folder):
+    existing = next((path for path in (folder, *folder.parents) if path.exists()), None)
+    if existing is not None and not existing.is_dir():
+        raise UsageError(f"{option} {given}: {existing} is a file, not a folder")
+
+
 def layout(arguments):
     block = blocks.load(arguments.block)
+    gds = Path(arguments.output or f"build/gds/{block.top}.gds")
+    if gds.is_dir() or gds.suffix != ".gds":
+        raise UsageError(f"--output {gds} is not a file name ending in .gds")
+    _refuse_file_on_path("--output", gds, gds.parent)
     if importlib.util.find_spec(f"quill_sizer.layout.{block.top}") is None:
         raise blocks.BlockError(f"no layout generator quill_sizer/layout/{block.top}.py for top cell '{block.top}'")
     generator = importlib.import_module(f"quill_sizer.layout.{block.top}")
-    gds = Path(arguments.output or f"build/gds/{block.top}.gds")
 
     # Draw into a scratch folder first, so that a failed build writes nothing
     with tempfile.TemporaryDirectory() as scratch:
@@ -39,7 +70,7 @@ def build_tables(arguments):
     if unknown:
         raise corners.CornerError(f"{block.limits}: no corner {unknown[0]} (corners: {', '.join(table)})")
 
-    folder = Path(arguments.folder)
+    folder = _folder(arguments)
     tables.build_all([table[name] for name in names], block.pdk, folder, jobs=arguments.jobs,
                      report=lambda line: print(line, flush=True))
     # The mismatch coefficients are measured at the corner of the sign-off's mismatch samples
@@ -53,9 +84,9 @@ def build_tables(arguments):
 
 
 def size(arguments):
-    block = blocks.load(arguments.block)
+    block = _sized_block(arguments.block)
     spec = specification.read(block)
-    folder = Path(arguments.folder)
+    folder = _folder(arguments)
     source = f"blocks/{block.name}.toml"
     design, figures, notes, contexts = sizing.size(spec, block.pdk, arguments.tables, folder / "run",
                                                    jobs=_jobs(arguments), report=lambda line: print(line, flush=True))
@@ -73,6 +104,8 @@ def size(arguments):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     print(printed)
+    for path in outputs:
+        print(f"size: wrote {path}")
     if arguments.update:
         shutil.copy(folder / f"{block.top}.spice", block.netlist)
         shutil.copy(folder / f"{block.top}_sizing.rst", Path("doc") / f"{block.top}_sizing.rst")
@@ -80,8 +113,9 @@ def size(arguments):
 
 
 def check_predictions(arguments):
-    block = blocks.load(arguments.block)
+    block = _sized_block(arguments.block)
     spec = specification.read(block)
+    _folder(arguments)
     if arguments.samples:
         return check_sigma(arguments, block, spec)
     names = arguments.corner or spec.conditions["check_corners"]
@@ -182,8 +216,10 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        if getattr(arguments, "jobs", None) is not None and arguments.jobs < 1:
+            raise UsageError(f"--jobs {arguments.jobs} is not a count of at least 1")
         return arguments.run(arguments) or 0
-    except (blocks.BlockError, corners.CornerError, tables.TableError, ngspice.SpiceError, ValueError,
+    except (UsageError, blocks.BlockError, corners.CornerError, tables.TableError, ngspice.SpiceError, ValueError,
             specification.SpecificationError, sizing.SizingError, avc.ModelError, check.CheckError,
             detector_netlist.DesignError, passives.PassiveError) as error:
         print("quill-sizer: " + " ".join(str(error).split()), file=sys.stderr)

@@ -91,3 +91,44 @@ def test_layout_of_detector(project, capsys):
 def test_derive_reports_the_difference(capsys):
     assert cli.main(["derive"]) == 0
     assert "2 times the derived one" in capsys.readouterr().out
+
+
+# BLOCKS THE TOOL DOES NOT SIZE
+@pytest.mark.parametrize("command", ["size", "check"])
+def test_top_that_the_tool_does_not_size(project, capsys, command):
+    fails_cleanly(project, capsys, [command, "myamp"], ["blocks/myamp.toml", "top 'myamp'", "sizes detector"])
+
+
+# OPTIONS
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+@pytest.mark.parametrize("command", ["tables", "size", "check"])
+def test_jobs_below_one(project, capsys, command, jobs):
+    fails_cleanly(project, capsys, [command, "detector", "--jobs", jobs], [f"--jobs {jobs}", "at least 1"])
+
+
+@pytest.mark.parametrize("command", ["tables", "size", "check"])
+def test_folder_that_is_a_file(project, capsys, command):
+    (project / "taken").write_text("")
+    fails_cleanly(project, capsys, [command, "detector", "--folder", "taken"], ["--folder taken", "is a file"])
+
+
+def test_folder_below_a_file(project, capsys):
+    (project / "taken").write_text("")
+    fails_cleanly(project, capsys, ["size", "detector", "--folder", "taken/sizing"], ["taken is a file"])
+
+
+def test_samples_that_name_a_folder(project, capsys):
+    (project / "samples").mkdir()
+    fails_cleanly(project, capsys, ["check", "detector", "--samples", "samples"],
+                  ["no readable sample table samples"])
+
+
+@pytest.mark.parametrize("output", ["build/gds/detector.txt", "build/gds/detector", "build"])
+def test_layout_output_that_is_not_a_gds_file(project, capsys, output):
+    (project / "build").mkdir()
+    fails_cleanly(project, capsys, ["layout", "detector", "--output", output], [f"--output {output}", ".gds"])
+
+
+def test_layout_output_below_a_file(project, capsys):
+    (project / "taken").write_text("")
+    fails_cleanly(project, capsys, ["layout", "detector", "--output", "taken/detector.gds"], ["taken is a file"])
