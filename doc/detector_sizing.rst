@@ -13,8 +13,8 @@ xm1, xreplica
 
 * Chosen: gm/ID 24 /V at idle (tt_room, table), L 2.4 um, W 4 um.
 * Set by: gm/ID, L and W together give the largest smallest margin of conversion_gain and avc_headroom over the 15 corners, screened from the tables (140 candidates), within the budgets of the output at 20 mV (0.05 V below vdd), at 200 mV (0.7 V) and the AVC current at ff_hot (1.5 uA). The replica carries M1's current density, with 2 times fewer fingers. Mismatch then enlarged it from 1 finger with the mirror's output, the move that promised the most margin per um2 of gate.
-* Rejected: gm/ID 25 /V at L 2 um: screened margin 6.8 %.
-* Rejected: gm/ID 24 /V at L 2 um: screened margin 6.8 %.
+* Rejected: gm/ID 25 /V at L 2 um: screened margin 6.8 %, below the chosen 6.9 %.
+* Rejected: gm/ID 24 /V at L 2 um: screened margin 6.8 %, below the chosen 6.9 %.
 * Rejected: 48 candidates: the output at 20 mV at tt_room is too close to vdd.
 * Rejected: 39 candidates: the reference current that it needs is outside the range searched.
 * Rejected: 24 candidates: the AVC current at ff_hot exceeds its budget.
@@ -53,8 +53,8 @@ res_xhigh_po 0.35 x 370 um, cap_mim_m3_1 15.2 um square.
 
 * Chosen: Rb 2.73 Mohm, Cb 0.47 pF.
 * Set by: Rb of at least 109 um keeps the high-pass corner within 100 kHz at every corner, and Cb keeps the tone at the replica within 20 mV (200 mV at 1 MHz, tt_room). Of the pairs that do both, the least area wins.
-* Rejected: Rb 350 um with Cb 15.8 um: 622 um2 against 622 um2.
-* Rejected: Rb 330 um with Cb 16.4 um: 623 um2 against 622 um2.
+* Rejected: Rb 350 um with Cb 15.8 um: 622.2 um2, more than the chosen 622.1 um2.
+* Rejected: Rb 330 um with Cb 16.4 um: 623.0 um2, more than the chosen 622.1 um2.
 * Predicted high-pass corner, highest: 30 kHz.
 
 xcdrain, xrfilter, xcfilter, xrout, xcout
@@ -64,7 +64,6 @@ Cd 2 x 22.3 um, two sections of res_xhigh_po 0.35 x 412.5 um and cap_mim_m3_1 18
 
 * Chosen: Cd 2.02 pF, Rf 3.04 Mohm, Cf 0.70 pF.
 * Set by: the least area whose ripple is within 2.5 mV at tt_room and within 80 % of the ripple row at ff_cold, the worst corner, and whose settling to 1 % is within 40 us at tt_room and at ss_room, the corner of the slowest passives.
-* Rejected: 0 pairs of Cd and Cf could not reach the ripple with Rf up to 2000 um.
 * Rejected: 77 pairs settled too slowly at the Rf that met the ripple.
 * Predicted time constants, tt_room: 0.64, 0.94, 6.22 us.
 * Predicted ripple, ff_cold: 4.00 mV.
@@ -77,8 +76,8 @@ xdiode, xwide, xreference
 
 * Chosen: Iref 59.6 nA at tt_room, unit gm/ID 24.2 /V, Rref 1183 kohm.
 * Set by: the unit length gives the best screened margin with the chosen M1; Iref puts the reference and start-up at half their ff_hot budget (0.8 uA); Rref solved from the tables with the wide side's body effect.
-* Rejected: unit length 2 um: screened margin 4.9 %.
-* Rejected: unit length 4 um: screened margin 4.7 %.
+* Rejected: unit length 2 um: screened margin 4.9 %, below the chosen 6.8 %.
+* Rejected: unit length 4 um: screened margin 4.7 %, below the chosen 6.8 %.
 * Rejected: K = 8 is kept from the first cut: a smaller K raises the share of the pair's threshold mismatch in Iref.
 * Predicted reference and start-up, ff_hot: 0.395 uA.
 * Predicted mismatch, unit and wide device: 17.1 mV of 29.1 mV on the output at 200 mV and 0.65 of 1.09 mV/dB on the gain (tt_room).
@@ -90,9 +89,9 @@ xmirror, xreturn, xoutput
 
 * Chosen: ratio 2:2, L 8 um, gm/ID 13.1 /V.
 * Set by: the ratio comes closest to the replica current over the reference target with at most 5 fingers on the diode, since each finger is a device that the benches evaluate on the extracted netlist; L is the shortest whose output differs from its diode by at most 5 % at every corner with gm/ID at most 17 /V. The output grew from 1 to 2 fingers with the replica.
-* Rejected: L 2 um: output error 13.8 %, gm/ID 16.8 /V.
-* Rejected: L 4 um: output error 5.7 %, gm/ID 15.2 /V.
-* Rejected: L 12 um: output error 1.0 %, gm/ID 11.8 /V.
+* Rejected: L 2 um: output error 13.8 %, gm/ID 16.8 /V, its error is above 5 %.
+* Rejected: L 4 um: output error 5.7 %, gm/ID 15.2 /V, its error is above 5 %.
+* Rejected: L 12 um: output error 1.0 %, gm/ID 11.8 /V, longer than L 8 um, which meets both.
 * Predicted replica current, ff_hot: 0.0859 uA (budget 0.4 uA).
 * Predicted mismatch, diode, return and output: 14.1 mV of 29.1 mV on the output at 200 mV and 0.53 of 1.09 mV/dB on the gain (tt_room).
 
@@ -103,8 +102,8 @@ xleak1 to xleak4, xsense, xkick
 
 * Chosen: pull-up 103 nA to 235 nA.
 * Set by: the pull-up is the weakest that the tables hold (L 20 um, their longest); the sense device has the fewest fingers that sink 2 times the pull-up at every corner with its drain at 0.2 V; the kick device is off while the reference runs and is not sized by a figure.
-* Rejected: sense L 0.51 um: 16 fingers.
-* Rejected: sense L 0.71 um: 13 fingers.
+* Rejected: sense L 0.51 um: 16 fingers, more than 12.
+* Rejected: sense L 0.71 um: 13 fingers, more than 12.
 * Rejected: 11 sense fingers: below 2 times the pull-up at one corner at least.
 * Predicted worst sense ratio: 2.14.
 

@@ -601,10 +601,27 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     design, figures, notes, spread, steps = size_for_mismatch(contexts, design, figures, notes, reference_current,
                                                               chain, specification, coefficients, jobs, report)
     corner_spreads = worst_corner_spreads(contexts, design, figures, specification, coefficients, jobs)
+    for line in final_lines(design):
+        report(line)
 
     notes.update(chain=chain, ranked=ranked, unit_scores=unit_scores, m1=m1, reference_current=reference_current,
                  mirror_notes=mirror_notes, spread=spread, steps=steps, corner_spreads=corner_spreads)
     return design, figures, notes, contexts
+
+
+def final_lines(design):
+    d = design
+    return [
+        "size: final design, after the mismatch stage",
+        f"size:   M1 {d.m1_fingers} x 1/{d.m1_length:g} um, replica {d.replica_fingers} x 1/{d.m1_length:g} um, "
+        f"RL {d.load_length:g} um",
+        f"size:   reference 1/{d.unit_length:g} um and {d.reference_ratio} x 1/{d.unit_length:g} um, "
+        f"Rref {d.reference_length:g} um, mirror {d.mirror_fingers}:{d.output_fingers} at L {d.mirror_length:g} um",
+        f"size:   start-up sense {d.sense_fingers} x 1/{d.sense_length:g} um, Cc {d.couple_count} x "
+        f"{d.couple_side:g} um, Rb {d.bias_resistor_length:g} um, Cb {d.bias_cap_side:g} um",
+        f"size:   filter Cd {d.drain_cap_count} x {d.drain_cap_side:g} um, Rf {d.filter_length:g} um, "
+        f"Cf {d.filter_cap_side:g} um",
+    ]
 
 
 def complete(contexts, design, reference_current, chain, specification, jobs, report, spread=None):
@@ -667,7 +684,7 @@ def size_for_mismatch(contexts, design, figures, notes, reference_current, chain
     typical = contexts[TYPICAL]
     spread = predict_spread(typical, design, specification, coefficients, wiring, jobs)
     steps = [("nominal sizing", design, spread, figures)]
-    report(_spread_line("size: mismatch", spread, specification))
+    report(_spread_line("size: mismatch stage, on the nominal design", spread, specification))
 
     # RL alone first, since it costs no area
     if min(mismatch_margins(spread, specification).values()) < MISMATCH_MARGIN:
@@ -753,7 +770,7 @@ def _reference_target(reference, contexts, chain_current, budgets, corner_name):
     the current corner."""
     wanted = (0.5 * budgets["reference_ua"] * 1e-6 - chain_current) / 2
     if wanted <= 0:
-        raise SizingError("the start-up stack alone takes half the reference budget")
+        raise SizingError("the start-up stack alone takes half the reference budget or more")
     ohms = _reference_resistance(reference, corner_name, wanted)
     scale = contexts[TYPICAL].passives.resistor(1.0) / contexts[corner_name].passives.resistor(1.0)
     return reference.current(TYPICAL, ohms * scale)
@@ -815,7 +832,8 @@ def decision_records(design, figures, notes, contexts, specification):
     other_lengths = [candidate for candidate in ranked[1:] if candidate.length != m1.length][:2]
     failed = [candidate for candidate in notes["ranked"] if not math.isfinite(candidate.margin)]
     rejected = [f"gm/ID {candidate.gm_id:g} /V at L {candidate.length:g} um: screened margin "
-                f"{candidate.margin * 100:.1f} %" for candidate in near + other_lengths]
+                f"{candidate.margin * 100:.1f} %, {_below(candidate.margin, m1.margin, 'less gate area')}"
+                for candidate in near + other_lengths]
     reasons = {}
     for candidate in failed:
         reasons.setdefault(candidate.reason.split(":")[0] if "outside" in candidate.reason else candidate.reason,
@@ -823,7 +841,7 @@ def decision_records(design, figures, notes, contexts, specification):
         reasons[candidate.reason.split(":")[0] if "outside" in candidate.reason else candidate.reason] += 1
     rejected += [f"{count} candidates: {reason}" for reason, count in sorted(reasons.items(), key=lambda item: -item[1])]
     rejected.append(f"{REPLICA_SHARE * (3 - m1.units)} fingers of M1: "
-                    f"{_outcome(notes['ranked'], m1.length, m1.gm_id, 3 - m1.units)}")
+                    f"{_outcome(notes['ranked'], m1.length, m1.gm_id, 3 - m1.units, m1.margin)}")
     records.append(Record(
         "xm1, xreplica",
         f"{design.m1_fingers} x 1/{design.m1_length:g} um and {design.replica_fingers} x 1/{design.m1_length:g} um",
@@ -875,7 +893,9 @@ def decision_records(design, figures, notes, contexts, specification):
         f"Rb of at least {notes['least_length']:.0f} um keeps the high-pass corner within {budgets['highpass_khz']:g} kHz "
         f"at every corner, and Cb keeps the tone at the replica within {budgets['replica_tone_mv']:g} mV "
         f"(200 mV at 1 MHz, tt_room). Of the pairs that do both, the least area wins.",
-        [f"Rb {length:g} um with Cb {side:g} um: {area:.0f} um2 against {options[0][0]:.0f} um2"
+        [f"Rb {length:g} um with Cb {side:g} um: {area:.1f} um2, "
+         + (f"more than the chosen {options[0][0]:.1f} um2" if area > options[0][0]
+            else "as much as the chosen pair, which has the shorter Rb")
          for area, length, side in options[1:3]],
         {"high-pass corner, highest": f"{corner_khz:.0f} kHz"}))
 
@@ -893,8 +913,11 @@ def decision_records(design, figures, notes, contexts, specification):
         f"{RIPPLE_ROW_SHARE * 100:.0f} % of the ripple row at {ripple_corner}, the worst corner, and whose settling to "
         f"{conditions['settling_fraction'] * 100:g} % is within {budgets['settling_us']:g} us at tt_room "
         f"and at {settling_corner}, the corner of the slowest passives",
-        [f"{filter_rejected['ripple']} pairs of Cd and Cf could not reach the ripple with Rf up to 2000 um",
-         f"{filter_rejected['settling']} pairs settled too slowly at the Rf that met the ripple"],
+        [line for count, line in (
+            (filter_rejected["ripple"], f"{filter_rejected['ripple']} pairs of Cd and Cf could not reach the ripple "
+                                        f"with Rf up to 2000 um"),
+            (filter_rejected["settling"], f"{filter_rejected['settling']} pairs settled too slowly at the Rf that "
+                                          f"met the ripple")) if count],
         {"time constants, tt_room": ", ".join(f"{value * 1e6:.2f}" for value in avc.time_constants(typical, design))
          + " us",
          "ripple, " + ripple_corner: f"{figures[ripple_corner]['ripple_mv']:.2f} mV",
@@ -914,7 +937,8 @@ def decision_records(design, figures, notes, contexts, specification):
         f"start-up at half their {current_corner} budget ({budgets['reference_ua']:g} uA); Rref solved from the "
         f"tables with the wide side's body effect."
         + _mismatch_text(notes["steps"], "reference pair", f"a unit length of {nominal.unit_length:g} um"),
-        [f"unit length {length:g} um: screened margin {score * 100:.1f} %"
+        [f"unit length {length:g} um: screened margin {score * 100:.1f} %, "
+         f"{_below(score, unit_scores[design.unit_length], 'the shorter unit')}"
          for length, score in sorted(unit_scores.items()) if length != design.unit_length]
         + [f"K = {REFERENCE_RATIO} is kept from the first cut: a smaller K raises the share of the pair's "
            f"threshold mismatch in Iref"],
@@ -937,7 +961,7 @@ def decision_records(design, figures, notes, contexts, specification):
         + _mismatch_text(notes["steps"], "mirror", f"L {nominal.mirror_length:g} um")
         + (f" The output grew from {nominal.output_fingers} to {design.output_fingers} fingers with the replica."
            if design.output_fingers != nominal.output_fingers else ""),
-        [f"L {length:g} um: output error {error * 100:.1f} %, gm/ID {gm_id:.1f} /V"
+        [_mirror_rejection(length, error, gm_id, design.mirror_length)
          for length, (error, gm_id) in sorted(mirror_notes.items()) if length != design.mirror_length],
         {"replica current, " + current_corner: f"{figures[current_corner]['i_replica_ua']:.4f} uA "
          f"(budget {budgets['replica_ua']:g} uA)",
@@ -957,12 +981,25 @@ def decision_records(design, figures, notes, contexts, specification):
         f"has the fewest fingers that sink {budgets['startup_sense_ratio']:g} times the pull-up at every corner "
         f"with its drain at {SENSE_DRAIN:g} V; the kick device is off while the reference runs and is not sized "
         f"by a figure",
-        [f"sense L {length:g} um: {fingers} fingers" for length, (fingers, _) in sorted(sense_options.items())
-         if length != design.sense_length]
+        [f"sense L {length:g} um: {fingers} fingers, "
+         + (f"more than {design.sense_fingers}" if fingers > design.sense_fingers
+            else f"as many, at a shorter L than {design.sense_length:g} um")
+         for length, (fingers, _) in sorted(sense_options.items()) if length != design.sense_length]
         + [f"{design.sense_fingers - 1} sense fingers: below {budgets['startup_sense_ratio']:g} times the pull-up "
            f"at one corner at least"],
         {"worst sense ratio": f"{ratio_worst:.2f}"}))
     return records
+
+
+def _mirror_rejection(length, error, gm_id, chosen):
+    if not math.isfinite(error):
+        return f"L {length:g} um: the bias does not solve at every corner"
+    found = f"L {length:g} um: output error {error * 100:.1f} %, gm/ID {gm_id:.1f} /V"
+    reasons = [f"its error is above {MIRROR_ERROR * 100:g} %"] if error > MIRROR_ERROR else []
+    reasons += [f"its gm/ID is above {MIRROR_GM_ID:g} /V"] if gm_id > MIRROR_GM_ID else []
+    if not reasons:
+        reasons = [f"longer than L {chosen:g} um, which meets both"]
+    return f"{found}, {' and '.join(reasons)}"
 
 
 def _part_text(spread, roles):
@@ -981,13 +1018,20 @@ def _mismatch_text(steps, group, before):
     return ""
 
 
-def _outcome(ranked, length, gm_id, units):
+def _outcome(ranked, length, gm_id, units, chosen):
     for candidate in ranked:
         if candidate.length == length and candidate.gm_id == gm_id and candidate.units == units:
             if math.isfinite(candidate.margin):
-                return f"screened margin {candidate.margin * 100:.1f} %"
+                return (f"screened margin {candidate.margin * 100:.1f} %, "
+                        f"{_below(candidate.margin, chosen, 'less gate area')}")
             return candidate.reason
     return "not screened"
+
+
+def _below(margin, chosen, tie):
+    if margin < chosen:
+        return f"below the chosen {chosen * 100:.1f} %"
+    return f"as good as the chosen, which has {tie}"
 
 
 def records_text(records):

@@ -1,11 +1,18 @@
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from quill_sizer import avc, sizing
+from quill_sizer import avc, detector_netlist, sizing, tables
+from quill_sizer import block as blocks
+from quill_sizer import specification as specifications
 from quill_sizer.corners import Corner
 from quill_sizer.passives import Passives
 from quill_sizer.specification import Row, Specification
+
+ROOT = Path(__file__).resolve().parents[1]
 
 ROWS = {
     "conversion_gain": Row("conversion_gain", "amplitude.cg_mv_per_db", 15.0, math.inf),
@@ -84,6 +91,99 @@ def test_squares_reach_the_capacitance_with_the_fewest_squares():
     assert side <= sizing.LARGEST_SIDE
     assert passives.capacitor(side, count) >= 3.5e-12
     assert passives.capacitor(side - sizing.SIDE_STEP, count) < 3.5e-12
+
+
+# RESISTOR LENGTH
+# The measured fixed part is negative at tt_room (about -215 ohm), so both signs are tried
+@pytest.mark.parametrize("fixed", [-215.0, 1500.0])
+def test_resistor_length_undoes_the_resistor_with_a_fixed_part(fixed):
+    passives = Passives("tt_room", fixed, 7376.0, 2e-15, 0.15)
+    assert passives.resistor(100.0) == pytest.approx(fixed + 737600.0)
+    assert passives.resistor_length(fixed + 737600.0) == pytest.approx(100.0)
+    assert passives.resistor_length(passives.resistor(352.7)) == pytest.approx(352.7)
+
+
+# REFERENCE TARGET
+# A reference of 0.5 V over its current at both corners, and resistors 7376 ohm/um at tt_room and
+# 6500 ohm/um at ff_hot: the current wanted at ff_hot is met at tt_room by 6500 / 7376 of it.
+def reference_and_contexts():
+    curves = {name: 0.5 / sizing.REFERENCE_CURRENTS for name in ("tt_room", "ff_hot")}
+    contexts = {name: SimpleNamespace(passives=Passives(name, 0.0, per_um, 2e-15, 0.15))
+                for name, per_um in (("tt_room", 7376.0), ("ff_hot", 6500.0))}
+    return sizing.Reference(2.0, 8.0, 5, curves), contexts
+
+
+def test_the_reference_takes_what_the_chain_leaves_of_half_the_budget():
+    reference, contexts = reference_and_contexts()
+    chain = 0.5 * 0.8e-6 - 2 * 20e-9
+    target = sizing._reference_target(reference, contexts, chain, {"reference_ua": 0.8}, "ff_hot")
+    assert target == pytest.approx(20e-9 * 6500 / 7376, rel=1e-6)
+
+
+@pytest.mark.parametrize("past", [0.0, 1e-12], ids=["exactly half", "just past half"])
+def test_a_chain_of_half_the_reference_budget_is_refused(past):
+    reference, contexts = reference_and_contexts()
+    chain = 0.5 * 0.8 * 1e-6 + past
+    message = "^the start-up stack alone takes half the reference budget or more$"
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing._reference_target(reference, contexts, chain, {"reference_ua": 0.8}, "ff_hot")
+
+
+# BIAS NETWORK
+@pytest.fixture(scope="module")
+def detector(tmp_path_factory):
+    """Every corner's tables and passives, with the committed netlist (about 4 s on two cores)."""
+    block = blocks.load("detector", ROOT)
+    spec = specifications.read(block, ROOT)
+    folder = ROOT / "build" / "tables"
+    for corner in spec.corners.values():
+        tables.ensure(corner, block.pdk, folder)
+    contexts = sizing.corner_contexts(spec, block.pdk, folder, tmp_path_factory.mktemp("contexts"), 2)
+    return contexts, detector_netlist.read(ROOT / "netlists" / "detector.spice"), spec
+
+
+# The areas are recomputed here from the passives, since the options' own first field is what a
+# wrong area formula would corrupt.
+def test_bias_network_takes_the_pair_of_least_area(detector):
+    contexts, design, spec = detector
+    options, least_length = sizing.bias_network(contexts, design, spec)
+    typical = contexts["tt_room"]
+
+    def area(length, side):
+        return sizing.RESISTOR_AREA * typical.passives.resistor(length) + \
+            sizing.CAPACITOR_AREA * typical.passives.capacitor(side)
+
+    state = avc.bias(typical, design)
+    gate_load = avc.gate_capacitance(typical, design, state.vb, typical.vdd - 0.05)
+    amplitude, frequency = spec.conditions["ripple_amplitude"], min(spec.conditions["headroom_frequencies"])
+
+    def tone(length, side):
+        trial = design.but(bias_resistor_length=length, bias_cap_side=side)
+        return avc.tones(typical, trial, state, amplitude, frequency, 0.0, gate_load)[1]
+
+    # Chosen pair
+    _, length, side = options[0]
+    least = area(length, side)
+    assert least == min(area(other_length, other_side) for _, other_length, other_side in options)
+    assert tone(length, side) <= spec.budgets["replica_tone_mv"] * 1e-3
+    assert length >= least_length
+
+    # Smaller pairs missed
+    # One side step less at any length kept misses the tone, as does the largest side at each shorter
+    # length searched, and a resistor shorter than least_length puts the high-pass corner above its
+    # budget at the worst corner.
+    smaller = [(other_length, round(other_side - sizing.SIDE_STEP, 6)) for _, other_length, other_side in options]
+    smaller = [pair for pair in smaller if area(*pair) < least]
+    assert smaller
+    for pair in smaller:
+        assert tone(*pair) > spec.budgets["replica_tone_mv"] * 1e-3, pair
+    shortest = min(other_length for _, other_length, _ in options)
+    for other_length in np.arange(shortest - 20.0, least_length, -20.0):
+        assert tone(float(other_length), sizing.LARGEST_SIDE) > spec.budgets["replica_tone_mv"] * 1e-3
+    corners = [1 / (2 * math.pi * context.passives.resistor(least_length)
+                    * context.passives.capacitor(design.couple_side, design.couple_count))
+               for context in contexts.values()]
+    assert max(corners) == pytest.approx(spec.budgets["highpass_khz"] * 1e3, rel=1e-9)
 
 
 # MISMATCH STAGE

@@ -35,6 +35,25 @@ predicted mismatch sigma against the sign-off's samples. `make bench-tables` tim
 table build against the model-load floor and against one ngspice run per
 length and body bias (see `doc/tables.rst`).
 
+## What the tool writes
+
+| File | Written by | Contents |
+|---|---|---|
+| build/tables/CORNER.npz | `tables` | the gm/ID table of one corner, with its record |
+| build/tables/mismatch.toml | `tables` | the kit's mismatch coefficients at tt_room |
+| build/tables/mat/ | `tables --mat` | the tables in the gm/ID starter kit's .mat format |
+| build/sizing/detector.spice | `size` | the sized netlist, copied to netlists/ by `--update` |
+| build/sizing/detector.records.txt | `size` | the printed report: decision records, predicted figures, mismatch stage and the output against amplitude |
+| build/sizing/detector_sizing.rst | `size` | the same records as a design note, copied to doc/ by `--update` |
+| build/sizing/run/passives/CORNER/ | `size` | the passives run of each corner, its deck and log |
+| build/check/CORNER/ | `check` | the check deck of each corner (check.sp), its model header and its log |
+| build/check/passives/CORNER/ | `check` | the passives run of each corner checked |
+| build/gds/detector.gds | `layout` | the detector's layout |
+
+`size` prints the paths that it wrote. Its progress lines before the
+mismatch stage belong to the nominal design, and the lines headed "final
+design, after the mismatch stage" give the design that is written.
+
 ## Tools the project needs
 
 The machine provides ngspice, Magic, Netgen, KLayout and the sky130A PDK
