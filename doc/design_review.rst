@@ -4,7 +4,8 @@ Design review
 Two readings of the plan and the specification found the cases below
 before any block was built, without simulation. The detector's AVC and
 bias then changed from the plan, and a third reading covered the changed
-design. Each finding has a failing case, a severity, the fix, and the test
+design. Two later readings covered the landed AVC and the plan of the
+views, the circuit split and the CI budget. Each finding has a failing case, a severity, the fix, and the test
 or run that covers it. A row whose test is not built yet says so and has an
 ``unbuilt:review`` row in ``signoff/pending``.
 
@@ -333,3 +334,77 @@ project took over the changed lock at commit c55f3c4.
      - The peak bench holds about 350 us of tone with a short segment at
        the slowest slope, and the full ramp runs as a study.
      - Not built yet (unbuilt:review/F5).
+
+Third review of the plan
+------------------------
+
+One reviewer read the requirements and the revised plan of the peak
+detector, the views, the Verilog-A model, the datasheet and the CI budget,
+and worked each case by hand without simulation. The plan was changed for
+each finding. None of the parts is built yet, so each finding names the
+issue that builds it and keeps an ``unbuilt:review`` row until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A common-source second stage leaves the OTA's nfet pair in triode
+       near 1.18 V in, so the input range ends near 0.84 V at sf_cold and
+       0.95 V at ss_cold.
+     - blocks sign-off
+     - The pair's drains sit one pfet saturation voltage below vdd, as in
+       a folded cascode with pfet current sources, and the tool checks the
+       ceiling at all fifteen corners against the AVC's highest output
+       plus 50 mV.
+     - Not built yet (unbuilt:review/T1). The peak detector's issue adds
+       the tool's OTA budget check with a case just past the ceiling, and
+       tracking_error at sf_cold and ss_cold.
+   * - T2
+     - With the peak detector, the views, the mux and the readout sweep,
+       CI comes to about 51 minutes even with the amplitude run at 20 s,
+       and more once the bench's cell is the whole detector.
+     - blocks CI
+     - The CI table is rebuilt from measured costs, each detector bench
+       reaches 10 s on the extracted whole detector before the mux is
+       added, and the readout sweep steps finely only near the resonance.
+     - Not built yet (unbuilt:review/T2). The block layer issue brings the
+       amplitude bench to 10 s, and every landing holds the CI log's step
+       times against doc/ci.rst's table.
+   * - T3
+     - A Verilog-A model compared only at tt_room, ss_cold and ff_hot
+       passes with sf and fs swapped, and its droop lies below what
+       default tolerances resolve.
+     - degrades a check
+     - The model's parameters come from static characterisation, the
+       dynamic benches compare it at tt_room, sf_cold and fs_hot, droop is
+       compared at fs_hot and sf_hot with a tight reltol, and the RMS is
+       taken over settled segments.
+     - Not built yet (unbuilt:review/T3). The Verilog-A issue adds the
+       tracking test and the planted patch that turns the rectification
+       the wrong way.
+   * - T4
+     - Steps that span circuits (the mismatch stage, the OTA budget, the
+       supply budget) have no place in one module a circuit, and moving
+       the AVC's steps would stop the half-average patch from applying.
+     - blocks a check
+     - A block layer states the order of the circuits, the figures that
+       pass between them, the joint steps and the block's budgets, and the
+       planted patches are rebased with the move.
+     - Not built yet (unbuilt:review/T4). The block layer issue holds the
+       size step to the committed netlist and records byte for byte after
+       the move, with the three faults still caught.
+   * - T5
+     - A datasheet compared byte for byte fails on equal content, since
+       SVG and PDF plots carry their creation date.
+     - blocks CI
+     - Plots are PNG with fixed metadata, and the comparison takes the
+       text exactly and the plotted values within stated tolerances.
+     - Not built yet (unbuilt:review/T5). The datasheet issue adds the
+       comparison with its own tests, a case just past each tolerance and
+       a garbled input.
