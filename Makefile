@@ -36,7 +36,7 @@ sigma: tables
 	$(PYTHON) -m quill_sizer.cli check detector --samples build/signoff/detector/spec/values.csv
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 bench-tables: setup
 	$(PYTHON) studies/table_benchmark.py

@@ -65,18 +65,16 @@ Model caveats
   to 4.4 percent for a short pfet at ff_hot, which we have not measured.
 * A table holds one finger, and a device is drawn as m such fingers, which
   the models scale exactly. A finger of another width does not scale, so
-  the lookup refuses a finger more than 10 percent from the table's. In
-  the run of ``studies/finger_width.py`` at commit c482c66, an nfet_01v8_lvt
-  finger of 1.1 um near threshold (L 1.37 um, VGS 0.512 V) carried 2.26,
-  1.29 and 2.75 percent more current per um than a 1 um finger at tt_room,
-  ff_hot and ss_cold.
+  the lookup accepts only the narrow window of finger widths that the
+  section on finger width below gives.
 * Fingers are never drawn with nf. The kit then picks the model bin by the
-  total width, while BSIM4 scales by the finger width, and in the same run
-  a pfet of four 1 um fingers at L 0.71 um stopped ngspice with a negative
-  vsat. With nf the kit's corner shift of the threshold also follows the
-  total width. Three fingers drawn with nf carried 2.06 percent less
-  current per um than one finger at ff_hot and 3.16 percent more at
-  ss_cold, where three fingers drawn as m matched one finger exactly.
+  total width, while BSIM4 scales by the finger width, and in the run of
+  ``studies/finger_width.py`` at commit c482c66 a pfet of four 1 um fingers
+  at L 0.71 um stopped ngspice with a negative vsat. With nf the kit's
+  corner shift of the threshold also follows the total width. Three
+  fingers drawn with nf carried 2.06 percent less current per um than one
+  finger at ff_hot and 3.16 percent more at ss_cold, where three fingers
+  drawn as m matched one finger exactly.
 * Some model bins do not meet. ``studies/model_bins.py`` steps the length
   2 nm to either side of each bin edge at all fifteen corners and compares
   the step with the slope below it. The upper bin starts about 1 nm above
@@ -119,7 +117,7 @@ points, in the logarithm where all four are positive and in the value
 where they are not (as for a current near VDS = 0). Along the length it
 interpolates the logarithm between two lengths on a log scale. A query
 outside the grid, outside the device's model bins, across a jump, or with
-a finger far from the table's is an error that names the limit.
+a finger outside the finger window is an error that names the limit.
 
 Accuracy
 --------
@@ -157,6 +155,108 @@ The drawn points show where the tables are weakest. Most of the largest
 errors come at VDS below 0.1 V, where the 50 mV step of VDS is coarse
 against the knee, and for the native device near cut-off (VGS near
 -0.03 V). The draw is a score and gates nothing.
+
+Finger width
+------------
+
+The tool draws every device as whole fingers of exactly the table's
+width. ``for_width`` also accepts a finger slightly off the table's, within
+the window below (``FINGER_WINDOW_NM`` in the lookup), and refuses any
+other with a one-line error that names the window. The window holds the
+width error within 1 percent. The width error is the part of the lookup's
+error that comes from the width alone, ngspice's id, gm or gds per um at
+the finger drawn over the same at the table's finger.
+
+===============  ======  ==================
+Device           Finger  Fingers accepted
+===============  ======  ==================
+nfet_01v8_lvt    1 um    0.99 um to 1 um
+pfet_01v8_lvt    1 um    0.995 um to 1 um
+nfet_03v3_nvt    2 um    1.96 um to 2.04 um
+===============  ======  ==================
+
+The 1 um lvt finger is the widest of its model bin. The kit's bins of both
+lvt devices change at 1 um, and ngspice puts a finger of exactly 1 um in
+the lower one, so one 5 nm grid step wider the next bin takes over. At tt,
+sf and fs the two bins meet, and that step moves the figures per um by
+under 0.8 percent. The ss and ff corners move the kit's wint by 22.5 nm,
+and there the figures step by up to 4.3 percent for the nfet and
+6.3 percent for the pfet. An lvt finger may therefore be narrower than the
+table's but never wider. The native device's 2 um finger lies inside its
+bin of 1 um to 4 um.
+
+Narrower lvt fingers and either side of the native finger stay in one bin,
+where the width error grows about linearly with the offset. The widest
+grid widths within 1 percent were 0.985 um for the nfet (0.98 percent),
+0.995 um for the pfet (0.53 percent, against 1.06 percent at 0.99 um) and
+1.945 um to 2.06 um for the native device (0.92 and 0.94 percent). A figure
+a few hundredths under the limit at 48 points leaves no room for the points
+not measured, so the nfet's window stops at 1 percent of its finger and
+the native device's at 2 percent. At the window's edges the largest width
+error at any corner was 0.65 percent for the nfet (gds, sf_hot),
+0.53 percent for the pfet (gds, ss_cold) and 0.66 and 0.63 percent for the
+native device (id, sf_cold).
+
+``studies/finger_width.py`` draws 48 operating points a device from a
+fixed seed, with a length log-uniform over the device's bins (never
+between the two lengths of a jump), a gate voltage from 50 mV below the
+table's vth to 0.5 V above it, VDS from 0.1 V to 1.2 V and VSB from 0 V to
+0.6 V. Each point is simulated at fingers from 10 percent narrower to
+10 percent wider than the table's, and at every 5 nm step within 3 percent
+of it, in one ngspice deck for each device and corner. The study prints
+the lookup's error against ngspice and the width error at every width. By
+default it runs at ss_cold, sf_cold and ff_hot, where its run with
+``--corner all`` found the largest width errors: ss_cold for the narrower
+pfet, sf_cold for the native device, and ff_hot for the step one grid step
+past the lvt finger. Only the narrower nfet is worst elsewhere, at sf_hot,
+with 0.65 percent at 0.99 um against 0.58 percent at sf_cold.
+
+The table gives the width error at the window's edges and at the old
+edges 10 percent either side of the finger. Each cell is the largest over
+the 48 points, signed, of id, gm and gds in percent. For the lvt devices
+the wide edge is the table's finger itself, so the row one step past it
+is given instead. The figures are from
+``.venv/bin/python studies/finger_width.py`` in the working tree after
+commit af91268, with ngspice-45, and the edges were chosen from its run
+with ``--corner all``.
+
+===============  ===========  ======================  ======================  ========================
+Device           Finger (um)  ss_cold                 sf_cold                 ff_hot
+                              id / gm / gds           id / gm / gds           id / gm / gds
+===============  ===========  ======================  ======================  ========================
+nfet_01v8_lvt    0.9 (old)    -2.67 / -2.78 / -3.08   +4.63 / +2.93 / +6.58   +4.65 / +3.72 / +6.76
+nfet_01v8_lvt    0.99         -0.24 / -0.25 / -0.28   +0.41 / +0.27 / +0.58   +0.42 / +0.34 / +0.60
+nfet_01v8_lvt    1.005 (out)  -2.64 / -1.80 / -3.40   +0.15 / +0.12 / +0.26   +3.54 / +3.19 / +4.34
+nfet_01v8_lvt    1.1 (old)    +4.54 / +3.61 / +3.56   +2.83 / +2.28 / +4.75   +8.09 / +7.26 / +11.34
+pfet_01v8_lvt    0.9 (old)    -4.56 / -3.43 / -11.53  -4.86 / -3.52 / -9.80   +5.05 / +4.18 / +7.62
+pfet_01v8_lvt    0.995        -0.21 / -0.15 / -0.53   -0.22 / -0.16 / -0.45   +0.22 / +0.19 / +0.34
+pfet_01v8_lvt    1.005 (out)  +4.32 / +3.75 / +5.08   -0.44 / -0.38 / -0.59   -5.75 / -4.74 / -6.32
+pfet_01v8_lvt    1.1 (old)    -4.45 / -3.81 / +9.23   -7.77 / -6.81 / -10.49  -14.73 / -12.44 / -17.28
+nfet_03v3_nvt    1.8 (old)    -1.88 / -1.77 / -1.90   +3.65 / +3.38 / +3.15   +1.56 / +1.64 / +1.25
+nfet_03v3_nvt    1.96         -0.35 / -0.33 / -0.35   +0.66 / +0.61 / +0.57   +0.29 / +0.30 / +0.23
+nfet_03v3_nvt    2.04         +0.34 / +0.31 / +0.34   -0.63 / -0.59 / -0.55   -0.27 / -0.29 / -0.22
+nfet_03v3_nvt    2.2 (old)    +1.56 / +1.46 / +1.57   -2.90 / -2.70 / -2.53   -1.26 / -1.33 / -1.01
+===============  ===========  ======================  ======================  ========================
+
+The lookup's own error at another finger is its error at the table's
+finger, which the accuracy section above covers, together with the width
+error. At the table's own finger the same run read up to 2.0 percent off
+for the nfet's gds (ss_cold, VDS 0.13 V), 1.5 percent for the pfet's gds
+(ff_hot) and 5 to 7 percent for the native device below its threshold with
+the body at 0.4 V (L 0.52 um, VGS -0.071 V, sf_cold). The last point is a
+listed miss in tests/test_tables.py, since the 2 percent that the other
+second simulations hold does not reach it. At the old edges it read up to 17.3 percent off in id, 14.2 percent
+in gm and 21.0 percent in gds (pfet_01v8_lvt at 1.1 um, ff_hot). At the
+new edges it read within 0.65 percent of what it read at the table's
+finger at the same point, at every corner.
+
+tests/test_tables.py runs a second simulation at each edge of the window,
+at the corner and point of the largest width error, and holds the
+lookup's error there within 1 percent of its error at the table's finger.
+It also checks that one grid step past the lvt finger moves the current
+per um by more than 1 percent at ff_hot, and that the lookup refuses it.
+tests/test_lookup.py accepts a finger on each edge and refuses one a grid
+step outside it.
 
 Export
 ------

@@ -14,6 +14,12 @@ FINE_STEPS = 25
 
 COLUMNS_KEPT = 64
 
+# Finger widths accepted, in nm narrower and wider than the table's finger. Within them the width
+# alone moves ngspice's id, gm and gds per um by less than 1 percent at every corner, with room left
+# for operating points not measured. The 1 um lvt finger is the widest of its model bin, and at ss
+# and ff the next bin is several percent off, so those fingers may not grow.
+FINGER_WINDOW_NM = {"nfet_01v8_lvt": (10, 0), "pfet_01v8_lvt": (5, 0), "nfet_03v3_nvt": (40, 40)}
+
 
 def _stencil(positions, values, cubic):
     """First index and weights of each query on one axis: a cubic through the four nearest points,
@@ -240,13 +246,17 @@ class Lookup:
         return self._value(output, length, vgs, vds, vsb)
 
     def for_width(self, output, width, length, vds, vsb=0.0, vgs=None, gm_id=None, fingers=1):
-        """One figure of a device drawn as m fingers, each within 10 percent of the table's finger."""
+        """One figure of a device drawn as m fingers, each of the table's width or within the device's
+        finger window of it."""
         finger = width / fingers
         if finger < self.device.min_width - 1e-9:
             raise TableError(f"finger width {finger:g} um of {self.device.name} is below its least, "
                              f"{self.device.min_width:g} um")
-        if abs(finger / self.finger - 1) > 0.1 + 1e-9:
-            raise TableError(f"finger width {finger:g} um of {self.device.name} is more than 10 percent from "
-                             f"the table's {self.finger:g} um")
+        narrower, wider = FINGER_WINDOW_NM[self.device.name]
+        offset_nm = (finger - self.finger) * 1000
+        if not -narrower - 1e-3 <= offset_nm <= wider + 1e-3:
+            raise TableError(f"finger width {finger:g} um of {self.device.name} is outside "
+                             f"{self.finger - narrower / 1000:g} um to {self.finger + wider / 1000:g} um, "
+                             f"the window within 1 percent of the table's {self.finger:g} um finger")
         value = self.look_up(output, length, vds, vsb, vgs, gm_id)
         return value * width if output in PER_WIDTH else value

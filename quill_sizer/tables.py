@@ -44,10 +44,10 @@ class Device:
 
 
 # Each table holds one finger, and the tool draws a device as m such fingers, which the models scale
-# exactly. A finger of another width does not scale: near threshold a 1 um lvt finger that grows by
-# 10 percent carries 1.3 to 2.8 percent more current per um. Fingers are never drawn with nf, since
-# the kit then picks the model bin by the total width while BSIM4 scales by the finger width, and a
-# pfet of four 1 um fingers at L 0.71 um stops ngspice with a negative vsat.
+# exactly. A finger of another width does not scale, and the 1 um lvt finger is the widest of its
+# model bin, so the lookup accepts another finger only inside its narrow finger window. Fingers are
+# never drawn with nf, since the kit then picks the model bin by the total width while BSIM4 scales
+# by the finger width, and a pfet of four 1 um fingers at L 0.71 um stops ngspice with a negative vsat.
 #
 # Some model bins do not meet: just above these lengths the current steps by more than 1 percent at
 # some corner (by 86 percent for the native device at 0.6 um). The upper bin starts about 1 nm above

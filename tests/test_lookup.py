@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from quill_sizer import tables
-from quill_sizer.lookup import Lookup
+from quill_sizer.lookup import FINGER_WINDOW_NM, Lookup
 from quill_sizer.tables import Table, TableError
 
 THERMAL = 0.02585
@@ -18,7 +18,7 @@ def ekv_current(vgs, length, leakage=0.0):
     return 1e-6 / length * math.log1p(math.exp((vgs - threshold) / (2 * SLOPE * THERMAL))) ** 2 + leakage
 
 
-def synthetic_table(device_name="nfet_01v8_lvt", lengths=(0.5, 1.0, 2.0), leakage=0.0, corner="tt_room"):
+def synthetic_table(device_name="nfet_01v8_lvt", lengths=(0.5, 1.0, 2.0), leakage=0.0, corner="tt_room", finger=1.0):
     """A table whose current follows the EKV model, with gm from its exact derivative."""
     grid = {"vgs": [-0.2, 1.2, 0.025], "vds": [0.0, 1.2, 0.1], "vsb": [0.0, 0.4]}
     vgs = np.round(np.arange(-0.2, 1.2001, 0.025), 9)
@@ -38,7 +38,7 @@ def synthetic_table(device_name="nfet_01v8_lvt", lengths=(0.5, 1.0, 2.0), leakag
             arrays[f"{device_name}.vth"][l_index, g_index] = THRESHOLD + 0.02 / length
     record = {"format": tables.FORMAT, "corner": {"name": corner},
               "grid": dict(grid, lengths={device_name: list(lengths)}),
-              "devices": {device_name: {"model": f"sky130_fd_pr__{device_name}", "width_um": 1.0}}}
+              "devices": {device_name: {"model": f"sky130_fd_pr__{device_name}", "width_um": finger}}}
     return Table(record, arrays, None)
 
 
@@ -159,21 +159,63 @@ def test_length_across_a_model_jump():
     assert lookup.look_up("id", 0.6, 0.6, vgs=0.3) > lookup.look_up("id", 0.61, 0.6, vgs=0.3)
 
 
+# FINGER WINDOW
+# Device, table's finger, a length inside the device's bins, and the narrowest and widest fingers
+WINDOWS = [
+    ("nfet_01v8_lvt", 1.0, 1.0, 0.99, 1.0),
+    ("pfet_01v8_lvt", 1.0, 1.0, 0.995, 1.0),
+    ("nfet_03v3_nvt", 2.0, 0.7, 1.96, 2.04),
+]
+
+
+def window_lookup(device_name, finger):
+    lengths = (0.5, 0.6, 0.61, 0.9) if device_name == "nfet_03v3_nvt" else (0.5, 1.0, 2.0)
+    return Lookup(synthetic_table(device_name, lengths=lengths, finger=finger), device_name)
+
+
+@pytest.mark.parametrize("device_name, finger, length, narrowest, widest", WINDOWS, ids=[row[0] for row in WINDOWS])
+def test_finger_just_inside_the_window(device_name, finger, length, narrowest, widest):
+    lookup = window_lookup(device_name, finger)
+    one = lookup.look_up("id", length, 0.6, vgs=0.6)
+    for width in (narrowest, widest):
+        assert lookup.for_width("id", width, length, 0.6, vgs=0.6) == pytest.approx(width * one)
+        assert lookup.for_width("id", 3 * width, length, 0.6, vgs=0.6, fingers=3) == pytest.approx(3 * width * one)
+
+
+@pytest.mark.parametrize("device_name, finger, length, narrowest, widest", WINDOWS, ids=[row[0] for row in WINDOWS])
+def test_finger_just_outside_the_window(device_name, finger, length, narrowest, widest):
+    lookup = window_lookup(device_name, finger)
+    for width in (round(narrowest - 0.005, 3), round(widest + 0.005, 3)):
+        with pytest.raises(TableError) as refused:
+            lookup.for_width("id", width, length, 0.6, vgs=0.6)
+        assert str(refused.value) == (f"finger width {width:g} um of {device_name} is outside {narrowest:g} um to "
+                                      f"{widest:g} um, the window within 1 percent of the table's {finger:g} um finger")
+        with pytest.raises(TableError, match=f"finger width {width:g} um"):
+            lookup.for_width("id", 3 * width, length, 0.6, vgs=0.6, fingers=3)
+
+
 @pytest.mark.parametrize("width, fingers, words", [
-    (1.11, 1, "finger width 1.11 um of nfet_01v8_lvt is more than 10 percent"),
+    (1.11, 1, "finger width 1.11 um of nfet_01v8_lvt is outside 0.99 um to 1 um"),
+    (1.09, 1, "finger width 1.09 um of nfet_01v8_lvt is outside 0.99 um to 1 um"),
+    (2.73, 3, "finger width 0.91 um"),
     (2.69, 3, "finger width 0.896667 um"),
-    (1.2, 3, "below its least, 0.42 um"),
 ])
-def test_finger_outside_the_table(width, fingers, words):
+def test_finger_of_the_old_ten_percent_window(width, fingers, words):
     lookup = Lookup(synthetic_table(), "nfet_01v8_lvt")
     with pytest.raises(TableError, match=words):
         lookup.for_width("id", width, 1.0, 0.6, vgs=0.6, fingers=fingers)
 
 
-def test_finger_just_inside_the_table():
+def test_finger_below_the_least_width():
     lookup = Lookup(synthetic_table(), "nfet_01v8_lvt")
-    assert lookup.for_width("id", 1.09, 1.0, 0.6, vgs=0.6) > 0
-    assert lookup.for_width("id", 2.73, 1.0, 0.6, vgs=0.6, fingers=3) > 0
+    with pytest.raises(TableError, match="finger width 0.4 um of nfet_01v8_lvt is below its least, 0.42 um"):
+        lookup.for_width("id", 1.2, 1.0, 0.6, vgs=0.6, fingers=3)
+
+
+def test_every_device_has_a_window_on_the_grid():
+    assert set(FINGER_WINDOW_NM) == set(tables.DEVICES)
+    for narrower, wider in FINGER_WINDOW_NM.values():
+        assert narrower >= 0 and wider >= 0 and narrower % 5 == 0 and wider % 5 == 0
 
 
 def test_unknown_device():

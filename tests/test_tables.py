@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import re
 import shutil
@@ -40,6 +41,17 @@ def room(pdk):
 @pytest.fixture(scope="module")
 def hot(pdk):
     return tables.ensure(corners.select(LIMITS, "ff_hot"), pdk, ROOT / "build" / "tables")
+
+
+@pytest.fixture(scope="module")
+def corner_table(pdk):
+    loaded = {}
+
+    def table(corner_name):
+        if corner_name not in loaded:
+            loaded[corner_name] = tables.ensure(corners.select(LIMITS, corner_name), pdk, ROOT / "build" / "tables")
+        return loaded[corner_name]
+    return table
 
 
 def tt_room():
@@ -110,6 +122,13 @@ def test_a_changed_model_file_forces_a_rebuild(copied_pdk, tmp_path):
     assert not tables.is_current(first.path, expected)
     assert tables.build_all([tt_room()], copied_pdk, folder, SMALL, report=lambda line: None) == [tt_room()]
     assert tables.load(first.path).record == expected
+
+
+def test_a_build_counts_its_tables(copied_pdk, tmp_path):
+    lines = []
+    tables.build_all([tt_room()], copied_pdk, tmp_path / "tables", SMALL, jobs=1, report=lines.append)
+    assert len(lines) == 1
+    assert re.fullmatch(r"tables: tt_room built in \d+\.\d s \(1 of 1\)", lines[0])
 
 
 def test_a_current_table_is_not_rebuilt(copied_pdk, tmp_path):
@@ -241,11 +260,123 @@ def test_lookup_against_an_operating_point(request, pdk, tmp_path, corner_name, 
         assert predicted == pytest.approx(value, rel=0.02), quantity
 
 
+def single_fingers(corner_name, pdk, folder, name, widths, length, vgs, vds, vsb):
+    """ngspice's id, gm and gds of one finger of each width, all in one deck."""
+    spec = tables.device(name)
+    sign = -1 if spec.polarity == "p" else 1
+    lines = ["* finger widths", ".include header.sp", f"vgs gate 0 {sign * vgs:g}", f"vds drain 0 {sign * vds:g}",
+             f"vsb body 0 {-sign * vsb:g}"]
+    lines += [f"x{index} drain gate 0 body {spec.model} w={width:g} l={length:g}" for index, width in enumerate(widths)]
+    lines += [".control", "op"]
+    lines += [f"print @m.x{index}.m{spec.model}[{quantity}]" for index in range(len(widths))
+              for quantity in ("id", "gm", "gds")]
+    lines += [".endc", ".end", ""]
+    (folder / "header.sp").write_text(corners.header(corners.select(LIMITS, corner_name), pdk))
+    log = ngspice.run("\n".join(lines), folder)
+    measured = []
+    for index in range(len(widths)):
+        values = {}
+        for quantity in ("id", "gm", "gds"):
+            match = re.search(rf"^@m\.x{index}\.m{spec.model}\[{quantity}\] = (\S+)$", log, re.M)
+            assert match, f"no {quantity} of x{index} in the log"
+            values[quantity] = float(match.group(1))
+        measured.append(values)
+    return measured
+
+
+# Where ngspice's figures per um moved most from the table's finger, at each edge of the lookup's
+# finger window, in the run of studies/finger_width.py at all fifteen corners
+WINDOW_EDGES = [
+    ("nfet_01v8_lvt", "sf_hot", 0.99, 0.536, 0.534, 0.144, 0.206),
+    ("pfet_01v8_lvt", "ss_cold", 0.995, 12.03, 0.795, 1.111, 0.136),
+    ("nfet_03v3_nvt", "sf_cold", 1.96, 0.508, -0.129, 0.152, 0.049),
+    ("nfet_03v3_nvt", "sf_cold", 2.04, 0.508, -0.129, 0.152, 0.049),
+]
+
+
+@pytest.mark.parametrize("name, corner_name, width, length, vgs, vds, vsb", WINDOW_EDGES,
+                         ids=[f"{row[0]}-{row[2]:g}" for row in WINDOW_EDGES])
+def test_lookup_at_an_edge_of_the_finger_window(corner_table, pdk, tmp_path, name, corner_name, width, length, vgs,
+                                                vds, vsb):
+    lookup = Lookup(corner_table(corner_name), name)
+    at_finger, at_edge = single_fingers(corner_name, pdk, tmp_path, name, (lookup.finger, width), length, vgs, vds, vsb)
+    for quantity in ("id", "gm", "gds"):
+        finger_error = lookup.for_width(quantity, lookup.finger, length, vds, vsb, vgs=vgs) / at_finger[quantity] - 1
+        edge_error = lookup.for_width(quantity, width, length, vds, vsb, vgs=vgs) / at_edge[quantity] - 1
+        assert abs(edge_error - finger_error) <= 0.01, quantity
+
+
+# The finger width study found the native device below its threshold, with the body at 0.4 V, read 5
+# to 7 percent low at the table's own finger, against the 2 percent held above
+@pytest.mark.xfail(strict=True, reason="the nfet_03v3_nvt table reads 5 to 7 percent low below threshold at "
+                                       "L 0.52 um and VSB 0.404 V at sf_cold")
+def test_native_device_below_threshold_in_body_bias(corner_table, pdk, tmp_path):
+    name, length, vgs, vds, vsb = "nfet_03v3_nvt", 0.52, -0.071, 0.786, 0.404
+    measured = tables.operating_point(corners.select(LIMITS, "sf_cold"), pdk, tmp_path, name, length, vgs, vds, vsb)
+    lookup = Lookup(corner_table("sf_cold"), name)
+    for quantity, value in measured.items():
+        predicted = lookup.for_width(quantity, lookup.finger, length, vds, vsb, vgs=vgs)
+        assert predicted == pytest.approx(value, rel=0.02), quantity
+
+
+# One grid step wider than the 1 um lvt finger, where the next model bin stepped most
+NEXT_BIN = [
+    ("nfet_01v8_lvt", "0.99", 0.165, 0.607, 1.053, 0.403),
+    ("pfet_01v8_lvt", "0.995", 1.322, 0.207, 0.962, 0.134),
+]
+
+
+@pytest.mark.parametrize("name, narrowest, length, vgs, vds, vsb", NEXT_BIN, ids=[row[0] for row in NEXT_BIN])
+def test_one_step_past_the_wide_edge_is_refused(hot, pdk, tmp_path, name, narrowest, length, vgs, vds, vsb):
+    at_finger, wider = single_fingers("ff_hot", pdk, tmp_path, name, (1.0, 1.005), length, vgs, vds, vsb)
+    assert abs(wider["id"] / 1.005 / at_finger["id"] - 1) > 0.01
+    with pytest.raises(TableError, match=f"finger width 1.005 um of {name} is outside {narrowest} um to 1 um,"):
+        Lookup(hot, name).for_width("id", 1.005, length, vds, vsb, vgs=vgs)
+
+
 def test_vgs_at_a_gm_id_against_an_operating_point(room, pdk, tmp_path):
     lookup = Lookup(room, "nfet_01v8_lvt")
     vgs = lookup.vgs(15.0, 1.37, 0.437, 0.13)
     measured = tables.operating_point(tt_room(), pdk, tmp_path, "nfet_01v8_lvt", 1.37, vgs, 0.437, 0.13)
     assert measured["gm"] / measured["id"] == pytest.approx(15.0, rel=0.02)
+
+
+# FINGER WIDTH STUDY
+def finger_width_study():
+    spec = importlib.util.spec_from_file_location("finger_width", ROOT / "studies" / "finger_width.py")
+    study = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(study)
+    return study
+
+
+def test_the_study_keeps_the_sign_of_the_worst_in_either_order():
+    study = finger_width_study()
+    errors = np.array([[0.01, -0.03], [-0.02, 0.005]])
+    assert list(study.worst(errors)) == [-0.02, -0.03]
+    assert list(study.worst(errors[::-1])) == [-0.02, -0.03]
+
+
+def test_the_study_stops_the_window_just_past_the_limit():
+    study = finger_width_study()
+    drawn = [0.985, 0.99, 0.995, 1.0, 1.005]
+    inside = np.array([0.011, 0.01, 0.004, 0.0, 0.03])[None, :, None]
+    past = np.array([0.011, 0.0101, 0.004, 0.0, 0.009])[None, :, None]
+    assert study.widest_within("nfet_01v8_lvt", drawn, [inside], 0.01) == (0.99, 1.0)
+    assert study.widest_within("nfet_01v8_lvt", drawn, [inside, past], 0.01) == (0.995, 1.0)
+    assert study.widest_within("nfet_01v8_lvt", drawn, [past, inside], 0.01) == (0.995, 1.0)
+
+
+def test_the_study_fails_on_a_missing_or_garbled_print():
+    study = finger_width_study()
+    probe = "@m.xp0w{index}.msky130_fd_pr__nfet_01v8_lvt[{quantity}]"
+    lines = [f"{probe.format(index=index, quantity=quantity)} = 1e-06" for index in range(2)
+             for quantity in ("id", "gm", "gds")]
+    assert study.read_log("\n".join(lines), "nfet_01v8_lvt", 1, 2, "log").shape == (1, 2, 3)
+    with pytest.raises(ngspice.SpiceError, match=r"prints no @m.xp0w1.msky130_fd_pr__nfet_01v8_lvt\[gds\]"):
+        study.read_log("\n".join(lines[:-1]), "nfet_01v8_lvt", 1, 2, "log")
+    for garbled in ("nan", "1e-06)"):
+        with pytest.raises(ngspice.SpiceError, match="not a number"):
+            study.read_log("\n".join(lines[:-1] + [lines[-1].replace("1e-06", garbled)]), "nfet_01v8_lvt", 1, 2, "log")
 
 
 # EXPORT
@@ -266,6 +397,17 @@ def test_export_reads_back_in_scipy_and_pygmid(copied_pdk, tmp_path):
 
     theirs = pygmid.Lookup(str(path)).look_up("GM_ID", L=1.0, VGS=0.6, VDS=0.6, VSB=0.4)
     assert float(np.squeeze(theirs)) == pytest.approx(ours, rel=1e-5)
+
+
+def test_two_corners_export_into_one_folder(copied_pdk, tmp_path):
+    both = [tt_room(), corners.select(LIMITS, "ff_hot")]
+    folder = tmp_path / "tables"
+    tables.build_all(both, copied_pdk, folder, SMALL, jobs=1, report=lambda line: None)
+    written = []
+    for corner in both:
+        written += tables.export_mat(tables.load(tables.table_path(folder, corner.name)), tmp_path / "mat")
+    assert len(written) == 2 * len(SMALL.lengths)
+    assert sorted((tmp_path / "mat").iterdir()) == sorted(written)
 
 
 def test_gate_capacitance_against_an_ac_simulation(room, pdk, tmp_path):
