@@ -324,7 +324,8 @@ avc_headroom_mismatch     29.1 mV       25.1 mV       0.692 V      0.6 V
 
 The prediction is 16 percent high on both figures, inside the check's
 40 percent (``quill-sizer check detector --samples`` on that run's values,
-which CI repeats after every sign-off run). The worst samples are 19.8 and
+which CI repeats after every sign-off run). The 200 samples below show
+that these 40 are a low draw and not a bias of the method. The worst samples are 19.8 and
 15.3 percent above their limits.
 
 The tool also reports each binding row at its worst corner less three
@@ -350,6 +351,53 @@ fs_cold by 11 mV and the gain at ff_hot by 0.06 mV/dB. The specification
 holds mismatch at tt_room only, so neither is a failed row, but a part
 made at these corners would show it. The prediction is 14 to 17 percent
 high at both corners too.
+
+Sigma over 200 samples
+~~~~~~~~~~~~~~~~~~~~~~
+
+At 40 samples the measured sigma came out 14 to 17 percent below the
+prediction at all three corners. The sigma of 40 samples scatters by about
+11 percent, so we ran 200 samples at tt_room once, outside CI, on the
+extracted netlist (``signoff sim signoff/detector.toml amplitude --corner
+tt_room --samples 200`` at commit dc7789d, whose netlist, layout and bench
+are those of commit 1fb586b). The run took 13 min 49 s with four ngspice
+runs at once. ``.venv/bin/python studies/sigma_samples.py
+build/signoff/detector.sim.amplitude/spec/values.csv`` reads that run's
+values and prints the sample sigma, its 90 percent interval by the
+chi-square law, and the tool's prediction. ``--first 40`` gives the same
+for samples 1 to 40.
+
+================  ========  ===========  ===========  ====================  ===========
+Figure            Samples   Mean         Sigma        90 percent interval   Predicted
+                                                      of the sigma          sigma
+================  ========  ===========  ===========  ====================  ===========
+conversion gain   1 to 200  19.50 mV/dB  1.120 mV/dB  1.035 to 1.221 mV/dB  1.095 mV/dB
+conversion gain   1 to 40   19.55 mV/dB  0.948 mV/dB  0.802 to 1.168 mV/dB  1.095 mV/dB
+output at 200 mV  1 to 200  0.745 V      29.6 mV      27.3 to 32.3 mV       29.1 mV
+output at 200 mV  1 to 40   0.744 V      25.1 mV      21.2 to 30.9 mV       29.1 mV
+================  ========  ===========  ===========  ====================  ===========
+
+Over 200 samples the prediction lies inside both intervals, 2.3 percent
+below the measured sigma of the gain and 1.6 percent below that of the
+output. The run shows no bias of the method. At 90 percent confidence it
+rules out a prediction more than about 6 percent high or 10 percent low.
+
+The first 40 samples repeat the sign-off run's 40 exactly, with the same
+sigma and the same worst samples (17.97 mV/dB at sample 13 and 0.692 V at
+sample 10), because signoff draws sample N with seed N. In five blocks of
+40, the 200 samples give a sigma of 0.948, 1.281, 1.184, 1.190 and
+0.995 mV/dB on the gain and 25.1, 33.7, 31.3, 31.5 and 26.3 mV on the
+output, so samples 1 to 40 are the lowest block. The studies at fs_cold and
+ff_hot took the same seeds. At fs_cold the kit draws the same threshold
+shift for every finger as at tt_room, less the corner's own shift (read
+from the decks of samples 1 and 2 of a ``signoff sim`` run at fs_cold,
+within 1e-11 V), so the low sigma at the three corners is one draw of
+40 samples seen three times.
+
+Over 200 samples the lowest gain is 15.71 mV/dB (sample 45) and the lowest
+output 0.660 V (sample 70). These are 4.7 and 10.1 percent above the
+specification's limits, and 3.4 and 2.9 sigma below the mean. The
+mismatch rows hold 40 samples, and this run is not a sign-off.
 
 Prediction check
 ----------------

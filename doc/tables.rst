@@ -216,8 +216,8 @@ edges 10 percent either side of the finger. Each cell is the largest over
 the 48 points, signed, of id, gm and gds in percent. For the lvt devices
 the wide edge is the table's finger itself, so the row one step past it
 is given instead. The figures are from
-``.venv/bin/python studies/finger_width.py`` in the working tree after
-commit af91268, with ngspice-45, and the edges were chosen from its run
+``.venv/bin/python studies/finger_width.py`` at commit 1b28c49, with
+ngspice-45, and the edges were chosen from its run
 with ``--corner all``.
 
 ===============  ===========  ======================  ======================  ========================

@@ -1,0 +1,90 @@
+import argparse
+import csv
+import dataclasses
+import math
+import statistics
+import sys
+from pathlib import Path
+
+from scipy.stats import chi2
+
+from quill_sizer import avc, check, corners, detector_netlist, mismatch, ngspice, passives, sizing, specification
+from quill_sizer import tables
+from quill_sizer import block as blocks
+
+FOLDER = Path("build/studies/sigma_samples")
+CONFIDENCE = 0.9
+
+
+class StudyError(Exception):
+    pass
+
+
+def counts(path, rows):
+    """How many samples of each mismatch row the table holds. check.read_samples checks them."""
+    try:
+        entries = list(csv.DictReader(Path(path).read_text().splitlines()))
+    except (OSError, UnicodeDecodeError):
+        return {name: 0 for name in rows}
+    return {name: sum(entry.get("row") == name for entry in entries) for name in rows}
+
+
+def interval(values):
+    """The sigma's two-sided interval at CONFIDENCE, by the chi-square law of a normal sample's variance."""
+    degrees = len(values) - 1
+    sigma = statistics.stdev(values)
+    tail = (1 - CONFIDENCE) / 2
+    return (sigma * math.sqrt(degrees / chi2.ppf(1 - tail, degrees)),
+            sigma * math.sqrt(degrees / chi2.ppf(tail, degrees)))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="predicted mismatch sigma against a values table of any sample count")
+    parser.add_argument("values", help="spec/values.csv of a signoff run or signoff sim at tt_room")
+    parser.add_argument("--first", type=int, help="only samples 1 to N")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--jobs", type=int, default=1)
+    arguments = parser.parse_args()
+
+    try:
+        block = blocks.load("detector")
+        spec = specification.read(block)
+        found = counts(arguments.values, spec.sampled)
+        rows = {name: dataclasses.replace(row, samples=found[name]) for name, row in spec.sampled.items()}
+        samples = check.read_samples(arguments.values, rows, sizing.TYPICAL)
+        for name, values in samples.items():
+            if arguments.first is not None:
+                if not 2 <= arguments.first <= len(values):
+                    raise StudyError(f"--first {arguments.first} must lie between 2 and the {len(values)} samples "
+                                     f"of {name}")
+                samples[name] = values[:arguments.first]
+            if len(samples[name]) < 2:
+                raise StudyError(f"{arguments.values} holds {len(samples[name])} samples of {name}, and a sigma "
+                                 f"needs two or more")
+
+        # PREDICTION
+        design = detector_netlist.read(block.netlist)
+        coefficients = mismatch.read(arguments.tables, block.pdk)
+        context = sizing.corner_context(spec, block.pdk, arguments.tables, FOLDER / "passives", sizing.TYPICAL)
+        spread = sizing.predict_spread(context, design, spec, coefficients, spec.budgets["gate_wiring_ff"] * 1e-15,
+                                       arguments.jobs)
+    except (StudyError, blocks.BlockError, corners.CornerError, specification.SpecificationError, check.CheckError,
+            tables.TableError, sizing.SizingError, avc.ModelError, passives.PassiveError, ngspice.SpiceError,
+            detector_netlist.DesignError, ValueError) as error:
+        sys.exit("sigma_samples: " + " ".join(str(error).split()))
+
+    print(f"{'figure':14} {'samples':>7} {'mean':>9} {'sigma':>9} "
+          f"{f'{CONFIDENCE:.0%} interval':>19} {'predicted':>9} {'ratio':>6} {'ratio interval':>15}")
+    for name, row in spec.sampled.items():
+        figure = row.figure.split(".")[-1]
+        values = samples[name]
+        sigma = statistics.stdev(values)
+        low, high = interval(values)
+        predicted = spread.sigma[figure]
+        print(f"{figure:14} {len(values):7d} {statistics.fmean(values):9.4g} "
+              f"{sigma:9.4g} {low:9.4g} {high:9.4g} {predicted:9.4g} {predicted / sigma:6.3f} "
+              f"{predicted / high:7.3f} {predicted / low:7.3f}")
+
+
+if __name__ == "__main__":
+    main()
