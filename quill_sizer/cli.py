@@ -100,16 +100,19 @@ def size(arguments):
         folder / f"{block.top}_sizing.rst": sizing.records_rst(records, figures, sweep, source,
                                                                sizing.mismatch_rst(notes, spec)),
     }
-    for path, text in outputs.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
     print(printed)
-    for path in outputs:
-        print(f"size: wrote {path}")
+    write_outputs(outputs, "size")
     if arguments.update:
         shutil.copy(folder / f"{block.top}.spice", block.netlist)
         shutil.copy(folder / f"{block.top}_sizing.rst", Path("doc") / f"{block.top}_sizing.rst")
         print(f"size: updated {block.netlist} and doc/{block.top}_sizing.rst")
+
+
+def write_outputs(outputs, command):
+    for path, text in outputs.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"{command}: wrote {path}")
 
 
 def check_predictions(arguments):

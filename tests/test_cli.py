@@ -132,3 +132,11 @@ def test_layout_output_that_is_not_a_gds_file(project, capsys, output):
 def test_layout_output_below_a_file(project, capsys):
     (project / "taken").write_text("")
     fails_cleanly(project, capsys, ["layout", "detector", "--output", "taken/detector.gds"], ["taken is a file"])
+
+
+# WRITTEN FILES
+def test_written_files_are_named(tmp_path, capsys):
+    outputs = {tmp_path / "sizing" / "detector.spice": "netlist\n", tmp_path / "sizing" / "records.txt": "records\n"}
+    cli.write_outputs(outputs, "size")
+    assert capsys.readouterr().out.splitlines() == [f"size: wrote {path}" for path in outputs]
+    assert [path.read_text() for path in outputs] == ["netlist\n", "records\n"]
