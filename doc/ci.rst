@@ -13,44 +13,43 @@ step fails, and the sign-off step fails on SIGNOFF FAIL or ERROR.
 Measured times
 --------------
 
-The times below are from ``.ci/run`` on a clean clone at commit c31aafd,
+The times below are from ``.ci/run`` on a clean clone at commit db3e747,
 with an empty HOME and the run held to two cores with ``taskset -c 0,1``,
-on a machine shared with other ngspice runs. It ended SIGNOFF OPEN with
-exit 0.
+on a machine that ran nothing else of ours at the time. It ended SIGNOFF
+OPEN with exit 0.
 
 =================  =====================================  ===========
 Step               What it runs                           Time (s)
 =================  =====================================  ===========
-setup              Python environment from PyPI           80
-tables             gm/ID tables at 15 corners and the     139
+setup              Python environment from PyPI           44
+tables             gm/ID tables at 15 corners and the     91
                    mismatch coefficients
-test               pytest suite                           24
-size               sizing from the tables, 15 corners,    186
+test               pytest suite                           30
+size               sizing from the tables, 15 corners,    94
                    and the mismatch stage
-check              prediction check at 3 corners          42
-primitives         drc, lvs and pex of 10 test cells      13
-layout             detector layout from the netlist       3
-signoff            drc, lvs and RC extraction of the      17
+check              prediction check at 3 corners          37
+primitives         drc, lvs and pex of 10 test cells      9
+layout             detector layout from the netlist       2
+signoff            drc, lvs and RC extraction of the      13
                    detector
-                   amplitude bench at 15 corners and      662
+                   amplitude bench at 15 corners and      399
                    40 mismatch samples
-                   three planted faults                   654
-sigma              predicted sigma against the samples    11
-total                                                     1815
+                   three planted faults                   367
+sigma              predicted sigma against the samples    6
+total                                                     1081
 =================  =====================================  ===========
 
-The size step now predicts the mismatch spread with 14 shifted solves of
-the AVC for each prediction, and completes the design again for each move
-of the mismatch stage, which more than doubled its time. The amplitude
-bench runs on the RC-extracted netlist, whose 441 equations took it from
-404 s to 662 s for the same 55 runs, in spite of KLU, a shorter schedule
-and fewer time points. The bench's time at tt_room is in the pending list
-(unbuilt:bench/amplitude-time). Two of the three faults extract their own
-layout and run their row at all fifteen corners, and the dropped-half
+The size step predicts the mismatch spread with 14 shifted solves of the
+AVC for each prediction, and completes the design again for each move of
+the mismatch stage. The amplitude bench runs on the RC-extracted netlist
+with its 441 equations. The bench's time at tt_room is in the pending
+list (unbuilt:bench/amplitude-time). Two of the three faults extract their
+own layout and run their row at all fifteen corners, and the dropped-half
 fault runs the prediction check at tt_room.
 
-An earlier run at commit b180739, with capacitance-only extraction and the
-unsized mismatch, took 1067 s.
+Earlier runs took 1815 s at commit c31aafd, on a machine shared with other
+ngspice runs, and 1067 s at commit b180739, with capacitance-only
+extraction and the unsized mismatch.
 
 Plan for the finished readout
 -----------------------------
