@@ -54,9 +54,9 @@ extraction and the unsized mismatch.
 Plan for the finished readout
 -----------------------------
 
-The table below scales the measured run above. The peak bench is counted
-at the amplitude bench's cost, and each fault at the cost of one of the
-faults above.
+The table below scales the run at commit c31aafd. The peak bench is counted
+at the amplitude bench's cost, and each fault at the cost of one of that
+run's faults.
 
 ==========================================  ============  ==============
 Step                                        ngspice runs  2 cores (min)
