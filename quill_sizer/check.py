@@ -263,9 +263,10 @@ def table(results, missing):
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 
 
-def read_samples(path, rows, corner):
+def read_samples(path, rows, corner, exact=True):
     """The sample values of each mismatch row at a corner, from the sign-off's values table, on the
-    extracted netlist. Every row must hold exactly its count of samples, numbered once each."""
+    extracted netlist. Every row must hold exactly its count of samples, numbered once each, or with
+    exact off any count of two or more."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -299,8 +300,10 @@ def read_samples(path, rows, corner):
         found[entry["row"]][index] = value
 
     for name, row in rows.items():
-        if len(found[name]) != row.samples:
+        if exact and len(found[name]) != row.samples:
             raise CheckError(f"{path}: {len(found[name])} samples of {name}, not {row.samples}")
+        if not exact and len(found[name]) < 2:
+            raise CheckError(f"{path}: {len(found[name])} samples of {name}, and a sigma needs two or more")
     return {name: [values[index] for index in sorted(values)] for name, values in found.items()}
 
 

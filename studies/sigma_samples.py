@@ -1,6 +1,4 @@
 import argparse
-import csv
-import dataclasses
 import math
 import statistics
 import sys
@@ -18,15 +16,6 @@ CONFIDENCE = 0.9
 
 class StudyError(Exception):
     pass
-
-
-def counts(path, rows):
-    """How many samples of each mismatch row the table holds. check.read_samples checks them."""
-    try:
-        entries = list(csv.DictReader(Path(path).read_text().splitlines()))
-    except (OSError, UnicodeDecodeError):
-        return {name: 0 for name in rows}
-    return {name: sum(entry.get("row") == name for entry in entries) for name in rows}
 
 
 def interval(values):
@@ -49,18 +38,13 @@ def main():
     try:
         block = blocks.load("detector")
         spec = specification.read(block)
-        found = counts(arguments.values, spec.sampled)
-        rows = {name: dataclasses.replace(row, samples=found[name]) for name, row in spec.sampled.items()}
-        samples = check.read_samples(arguments.values, rows, sizing.TYPICAL)
+        samples = check.read_samples(arguments.values, spec.sampled, sizing.TYPICAL, exact=False)
         for name, values in samples.items():
             if arguments.first is not None:
                 if not 2 <= arguments.first <= len(values):
                     raise StudyError(f"--first {arguments.first} must lie between 2 and the {len(values)} samples "
                                      f"of {name}")
                 samples[name] = values[:arguments.first]
-            if len(samples[name]) < 2:
-                raise StudyError(f"{arguments.values} holds {len(samples[name])} samples of {name}, and a sigma "
-                                 f"needs two or more")
 
         # PREDICTION
         design = detector_netlist.read(block.netlist)

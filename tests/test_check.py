@@ -291,6 +291,29 @@ def test_a_missing_sample_fails(tmp_path, sampled):
         check.read_samples(path, sampled, "tt_room")
 
 
+def keep_samples(count):
+    def edit(lines):
+        return [line for line in lines if " sample " not in line
+                or int(line.split(",")[1].split()[-1]) <= count]
+    return edit
+
+
+def test_any_count_of_two_or_more_samples_is_read_when_not_exact(tmp_path, sampled):
+    samples = check.read_samples(values_with(tmp_path, keep_samples(2)), sampled, "tt_room", exact=False)
+    assert {name: len(values) for name, values in samples.items()} == {
+        "conversion_gain_mismatch": 2, "avc_headroom_mismatch": 2}
+
+
+def test_one_sample_is_refused_when_not_exact(tmp_path, sampled):
+    with pytest.raises(check.CheckError, match="1 samples of conversion_gain_mismatch, and a sigma needs two"):
+        check.read_samples(values_with(tmp_path, keep_samples(1)), sampled, "tt_room", exact=False)
+
+
+def test_fewer_samples_than_the_row_holds_fail_when_exact(tmp_path, sampled):
+    with pytest.raises(check.CheckError, match="2 samples of conversion_gain_mismatch, not 40"):
+        check.read_samples(values_with(tmp_path, keep_samples(2)), sampled, "tt_room")
+
+
 def test_a_table_without_the_mismatch_rows_fails(tmp_path, sampled):
     path = values_with(tmp_path, lambda lines: [line for line in lines if "_mismatch," not in line])
     with pytest.raises(check.CheckError, match="0 samples of"):

@@ -47,9 +47,9 @@ def test_interval_of_few_samples_is_wider_above_than_below():
 
 # BAD TABLES
 @pytest.mark.parametrize("case, words", [
-    ("one_sample.csv", "holds 1 samples of conversion_gain_mismatch, and a sigma needs two or more"),
+    ("one_sample.csv", "1 samples of conversion_gain_mismatch, and a sigma needs two or more"),
     ("garbled_value.csv", "'19.8x' is not a number"),
-    ("no_gain_samples.csv", "holds 0 samples of conversion_gain_mismatch"),
+    ("no_gain_samples.csv", "0 samples of conversion_gain_mismatch, and a sigma needs two or more"),
     ("absent.csv", "no readable sample table"),
 ])
 def test_a_bad_table_stops_the_study(monkeypatch, capsys, case, words):
