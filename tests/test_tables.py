@@ -261,27 +261,10 @@ def test_lookup_against_an_operating_point(request, pdk, tmp_path, corner_name, 
 
 
 def single_fingers(corner_name, pdk, folder, name, widths, length, vgs, vds, vsb):
-    """ngspice's id, gm and gds of one finger of each width, all in one deck."""
-    spec = tables.device(name)
-    sign = -1 if spec.polarity == "p" else 1
-    lines = ["* finger widths", ".include header.sp", f"vgs gate 0 {sign * vgs:g}", f"vds drain 0 {sign * vds:g}",
-             f"vsb body 0 {-sign * vsb:g}"]
-    lines += [f"x{index} drain gate 0 body {spec.model} w={width:g} l={length:g}" for index, width in enumerate(widths)]
-    lines += [".control", "op"]
-    lines += [f"print @m.x{index}.m{spec.model}[{quantity}]" for index in range(len(widths))
-              for quantity in ("id", "gm", "gds")]
-    lines += [".endc", ".end", ""]
-    (folder / "header.sp").write_text(corners.header(corners.select(LIMITS, corner_name), pdk))
-    log = ngspice.run("\n".join(lines), folder)
-    measured = []
-    for index in range(len(widths)):
-        values = {}
-        for quantity in ("id", "gm", "gds"):
-            match = re.search(rf"^@m\.x{index}\.m{spec.model}\[{quantity}\] = (\S+)$", log, re.M)
-            assert match, f"no {quantity} of x{index} in the log"
-            values[quantity] = float(match.group(1))
-        measured.append(values)
-    return measured
+    """ngspice's id, gm and gds of one finger of each width, from the finger width study's deck."""
+    measured = finger_width_study().simulate(corners.select(LIMITS, corner_name), pdk, name,
+                                             [(length, vgs, vds, vsb)], list(widths), folder)
+    return [dict(zip(("id", "gm", "gds"), values)) for values in measured[0]]
 
 
 # Where ngspice's figures per um moved most from the table's finger, at each edge of the lookup's
