@@ -118,15 +118,14 @@ def write_outputs(outputs, command):
 def check_predictions(arguments):
     block = _sized_block(arguments.block)
     spec = specification.read(block)
-    _folder(arguments)
+    folder = _folder(arguments)
     if arguments.samples:
-        return check_sigma(arguments, block, spec)
+        return check_sigma(arguments, block, spec, folder)
     names = arguments.corner or spec.conditions["check_corners"]
     unknown = [name for name in names if name not in spec.corners]
     if unknown:
         raise check.CheckError(f"{block.limits}: no corner {unknown[0]}")
     design = detector_netlist.read(block.netlist)
-    folder = Path(arguments.folder)
     conditions = dict(spec.conditions, tones=spec.tones())
     logs = check.run_all([spec.corners[name] for name in names], block.pdk, block.netlist, spec.conditions,
                          folder, _jobs(arguments))
@@ -152,11 +151,11 @@ def check_predictions(arguments):
     return 0
 
 
-def check_sigma(arguments, block, spec):
+def check_sigma(arguments, block, spec, folder):
     design = detector_netlist.read(block.netlist)
     samples = check.read_samples(arguments.samples, spec.sampled, sizing.TYPICAL)
     coefficients = mismatch.read(arguments.tables, block.pdk)
-    context = sizing.corner_context(spec, block.pdk, arguments.tables, Path(arguments.folder) / "passives",
+    context = sizing.corner_context(spec, block.pdk, arguments.tables, folder / "passives",
                                     sizing.TYPICAL)
     spread = sizing.predict_spread(context, design, spec, coefficients, spec.budgets["gate_wiring_ff"] * 1e-15,
                                    _jobs(arguments))
