@@ -396,9 +396,13 @@ issue that builds it and keeps an ``unbuilt:review`` row until then.
      - A block layer states the order of the circuits, the figures that
        pass between them, the joint steps and the block's budgets, and the
        planted patches are rebased with the move.
-     - Not built yet (unbuilt:review/T4). The block layer issue holds the
-       size step to the committed netlist and records byte for byte after
-       the move, with the three faults still caught.
+     - blocks/detector.py is the block layer ("The sizing tool", section
+       Code). After the move ``quill-sizer size detector`` wrote the
+       committed netlist, the design note and the printed records byte for
+       byte, and the prediction check wrote the same decks and passed the
+       same 48 figures. The half-average patch edits symbolic.py, which did
+       not move, and the three faults are caught in the CI run that doc/ci.rst
+       names. tests/test_modules.py holds the split.
    * - T5
      - A datasheet compared byte for byte fails on equal content, since
        SVG and PDF plots carry their creation date.

@@ -8,6 +8,47 @@ predicts against ngspice on the same netlist. This note gives the method.
 The records themselves are in "Detector sizing", and the design in
 "Detector".
 
+Code
+----
+
+The tool keeps what every block shares apart from what one circuit knows.
+A block is sized by its block layer, which walks its circuits and the
+shared steps.
+
+=============================  ==============================================
+Module                         Holds
+=============================  ==============================================
+quill_sizer/devices.py         corner contexts, a matched device's shifted
+                               lookup, the diode solve
+quill_sizer/sizing.py          corner tables and passives, parallel work,
+                               MIM squares, row margins, re-centring on a
+                               size factor, decision records
+quill_sizer/mismatch_stage.py  the spread of a block's figures over its
+                               matched devices, and the stage that enlarges
+                               them
+quill_sizer/sized_netlist.py   instance lines, and reading a netlist back
+                               with the check that it is as written
+quill_sizer/check.py           the prediction check's runs and comparison,
+                               and the mismatch samples
+quill_sizer/circuits/bias.py   the bias's sizes, model, sizing steps, records
+                               and subcircuit
+quill_sizer/circuits/avc.py    the AVC's sizes, model, sizing steps, records
+                               and subcircuit
+blocks/detector.py             the detector's block layer
+=============================  ==============================================
+
+The block layer beside blocks/detector.toml names the circuits in their
+order, the bias first. It states the figures that one takes from the
+other: the AVC's replica is the bias's load, and the M1 search takes the
+bias's reference curve and mirror ratio. It holds the joint steps, that
+is the mirror chosen with the replica as its load, the completion from
+Rref to the filter, RL re-centred on the whole prediction and the
+mismatch moves over M1, the replica, the reference pair and the mirror.
+It also holds the block's budgets, the names of its rows, conditions and
+figures, and the deck of its prediction check. A circuit module imports
+no other circuit, and no shared module imports a circuit. A test holds
+both, and holds every module to 800 lines.
+
 Inputs
 ------
 

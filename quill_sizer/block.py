@@ -1,4 +1,6 @@
+import importlib.util
 import os
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -69,3 +71,34 @@ def load(name, root="."):
         raise BlockError(f"{path}: kit '{data['kit']}' differs from the limits file's kit '{limit_kit}'")
 
     return Block(name, data["kit"], data["top"], netlist, limits, pdk)
+
+
+# BLOCK LAYERS
+# A top cell that the tool sizes has a layer beside its block file, blocks/TOP.py, which names its
+# circuits, their order, the joint steps and the block's budgets.
+
+def layers(root="."):
+    return sorted(path.stem for path in (Path(root) / "blocks").glob("*.py"))
+
+
+def layer(block, root="."):
+    path = Path(root) / "blocks" / f"{block.top}.py"
+    if not path.is_file():
+        raise BlockError(f"blocks/{block.name}.toml: top '{block.top}' is not a circuit that the tool sizes, "
+                         f"since there is no {path} (it sizes {', '.join(layers(root)) or 'nothing'})")
+    return layer_module(block.top, root)
+
+
+def layer_module(name, root="."):
+    path = Path(root) / "blocks" / f"{name}.py"
+
+    # Registered by name, so that forked workers find the layer's functions
+    module_name = f"blocks.{name}"
+    loaded = sys.modules.get(module_name)
+    if loaded is not None and Path(loaded.__file__).resolve() == path.resolve():
+        return loaded
+    spec = importlib.util.spec_from_file_location(module_name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[module_name] = module
+    spec.loader.exec_module(module)
+    return module

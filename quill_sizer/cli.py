@@ -6,17 +6,14 @@ import sys
 import tempfile
 from pathlib import Path
 
-from quill_sizer import avc, check, detector_netlist, passives, sizing, specification, symbolic, tables
+from quill_sizer import check, passives, sized_netlist, sizing, specification, symbolic, tables
 from quill_sizer import block as blocks
 from quill_sizer import corners, mismatch, ngspice
+from quill_sizer.devices import ModelError
 
 
 def derive(arguments):
     print(symbolic.report())
-
-
-# Tops that the tool sizes and checks
-SIZED = ("detector",)
 
 
 class UsageError(Exception):
@@ -25,10 +22,7 @@ class UsageError(Exception):
 
 def _sized_block(name):
     block = blocks.load(name)
-    if block.top not in SIZED:
-        raise blocks.BlockError(f"blocks/{name}.toml: top '{block.top}' is not a circuit that the tool sizes "
-                                f"(it sizes {', '.join(SIZED)})")
-    return block
+    return block, blocks.layer(block)
 
 
 def _folder(arguments):
@@ -84,21 +78,17 @@ def build_tables(arguments):
 
 
 def size(arguments):
-    block = _sized_block(arguments.block)
-    spec = specification.read(block)
+    block, layer = _sized_block(arguments.block)
+    spec = specification.read(block, layer=layer)
     folder = _folder(arguments)
     source = f"blocks/{block.name}.toml"
-    design, figures, notes, contexts = sizing.size(spec, block.pdk, arguments.tables, folder / "run",
-                                                   jobs=_jobs(arguments), report=lambda line: print(line, flush=True))
-    records = sizing.decision_records(design, figures, notes, contexts, spec)
-    sweep = sizing.amplitude_sweep(contexts, design, spec, spec.budgets["gate_wiring_ff"] * 1e-15)
-    printed = "\n".join([sizing.records_text(records), sizing.figures_text(figures), "",
-                         sizing.mismatch_text(notes, spec), "", sizing.sweep_text(sweep)])
+    design, figures, notes, contexts = layer.size(spec, block.pdk, arguments.tables, folder / "run",
+                                                  jobs=_jobs(arguments), report=lambda line: print(line, flush=True))
+    printed, netlist_text, note = layer.outputs(design, figures, notes, contexts, spec, source)
     outputs = {
-        folder / f"{block.top}.spice": detector_netlist.text(design, source),
+        folder / f"{block.top}.spice": netlist_text,
         folder / f"{block.top}.records.txt": printed + "\n",
-        folder / f"{block.top}_sizing.rst": sizing.records_rst(records, figures, sweep, source,
-                                                               sizing.mismatch_rst(notes, spec)),
+        folder / f"{block.top}_sizing.rst": note,
     }
     print(printed)
     write_outputs(outputs, "size")
@@ -116,24 +106,25 @@ def write_outputs(outputs, command):
 
 
 def check_predictions(arguments):
-    block = _sized_block(arguments.block)
-    spec = specification.read(block)
+    block, layer = _sized_block(arguments.block)
+    spec = specification.read(block, layer=layer)
     folder = _folder(arguments)
     if arguments.samples:
-        return check_sigma(arguments, block, spec, folder)
+        return check_sigma(arguments, block, layer, spec, folder)
     names = arguments.corner or spec.conditions["check_corners"]
     unknown = [name for name in names if name not in spec.corners]
     if unknown:
         raise check.CheckError(f"{block.limits}: no corner {unknown[0]}")
-    design = detector_netlist.read(block.netlist)
-    conditions = dict(spec.conditions, tones=spec.tones())
-    logs = check.run_all([spec.corners[name] for name in names], block.pdk, block.netlist, spec.conditions,
-                         folder, _jobs(arguments))
+    design = layer.read(block.netlist)
+    conditions = layer.conditions_of(spec)
+    logs = check.run_all([spec.corners[name] for name in names], block.pdk,
+                         lambda corner: layer.check_deck(corner, block.netlist, spec.conditions), folder,
+                         _jobs(arguments))
 
     results, missing = [], []
     for name in names:
-        context = sizing.corner_context(spec, block.pdk, arguments.tables, folder / "passives", name)
-        predicted = avc.predict(context, design, conditions)[0]
+        context = layer.context_of(spec, block.pdk, arguments.tables, folder / "passives", name)
+        predicted = layer.predict(context, design, conditions)[0]
         measured = check.parse(logs[name], predicted)
         found, absent = check.compare(name, predicted, measured, spec.tolerances)
         results += found
@@ -151,14 +142,12 @@ def check_predictions(arguments):
     return 0
 
 
-def check_sigma(arguments, block, spec, folder):
-    design = detector_netlist.read(block.netlist)
+def check_sigma(arguments, block, layer, spec, folder):
+    design = layer.read(block.netlist)
     samples = check.read_samples(arguments.samples, spec.sampled, sizing.TYPICAL)
     coefficients = mismatch.read(arguments.tables, block.pdk)
-    context = sizing.corner_context(spec, block.pdk, arguments.tables, folder / "passives",
-                                    sizing.TYPICAL)
-    spread = sizing.predict_spread(context, design, spec, coefficients, spec.budgets["gate_wiring_ff"] * 1e-15,
-                                   _jobs(arguments))
+    context = layer.context_of(spec, block.pdk, arguments.tables, folder / "passives", sizing.TYPICAL)
+    spread = layer.spread_at(context, design, spec, coefficients, _jobs(arguments))
     results = check.compare_sigma(sizing.TYPICAL, spread.sigma, samples, spec.sampled, spec.sigma_tolerances)
     print(check.table(results, []))
     failures = [f"{result.figure} at {result.corner} is outside its tolerance" for result in results
@@ -222,8 +211,8 @@ def main(argv=None):
             raise UsageError(f"--jobs {arguments.jobs} is not a count of at least 1")
         return arguments.run(arguments) or 0
     except (UsageError, blocks.BlockError, corners.CornerError, tables.TableError, ngspice.SpiceError, ValueError,
-            specification.SpecificationError, sizing.SizingError, avc.ModelError, check.CheckError,
-            detector_netlist.DesignError, passives.PassiveError) as error:
+            specification.SpecificationError, sizing.SizingError, ModelError, check.CheckError,
+            sized_netlist.DesignError, passives.PassiveError) as error:
         print("quill-sizer: " + " ".join(str(error).split()), file=sys.stderr)
         return 1
 

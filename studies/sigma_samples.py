@@ -6,9 +6,9 @@ from pathlib import Path
 
 from scipy.stats import chi2
 
-from quill_sizer import avc, check, corners, detector_netlist, mismatch, ngspice, passives, sizing, specification
-from quill_sizer import tables
+from quill_sizer import check, corners, mismatch, ngspice, passives, sized_netlist, sizing, specification, tables
 from quill_sizer import block as blocks
+from quill_sizer.devices import ModelError
 
 FOLDER = Path("build/studies/sigma_samples")
 CONFIDENCE = 0.9
@@ -37,6 +37,7 @@ def main():
 
     try:
         block = blocks.load("detector")
+        layer = blocks.layer(block)
         spec = specification.read(block)
         samples = check.read_samples(arguments.values, spec.sampled, sizing.TYPICAL, exact=False)
         for name, values in samples.items():
@@ -47,14 +48,13 @@ def main():
                 samples[name] = values[:arguments.first]
 
         # PREDICTION
-        design = detector_netlist.read(block.netlist)
+        design = layer.read(block.netlist)
         coefficients = mismatch.read(arguments.tables, block.pdk)
-        context = sizing.corner_context(spec, block.pdk, arguments.tables, FOLDER / "passives", sizing.TYPICAL)
-        spread = sizing.predict_spread(context, design, spec, coefficients, spec.budgets["gate_wiring_ff"] * 1e-15,
-                                       arguments.jobs)
+        context = layer.context_of(spec, block.pdk, arguments.tables, FOLDER / "passives", sizing.TYPICAL)
+        spread = layer.spread_at(context, design, spec, coefficients, arguments.jobs)
     except (StudyError, blocks.BlockError, corners.CornerError, specification.SpecificationError, check.CheckError,
-            tables.TableError, sizing.SizingError, avc.ModelError, passives.PassiveError, ngspice.SpiceError,
-            detector_netlist.DesignError, ValueError) as error:
+            tables.TableError, sizing.SizingError, ModelError, passives.PassiveError, ngspice.SpiceError,
+            sized_netlist.DesignError, ValueError) as error:
         sys.exit("sigma_samples: " + " ".join(str(error).split()))
 
     print(f"{'figure':14} {'samples':>7} {'mean':>9} {'sigma':>9} "

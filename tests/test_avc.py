@@ -1,9 +1,11 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from quill_sizer import avc, symbolic, tables
+from quill_sizer import block, devices, mismatch_stage, symbolic, tables
+from quill_sizer.circuits import avc, bias
 from quill_sizer.lookup import Lookup
 from quill_sizer.passives import Passives
 from quill_sizer.tables import Table
@@ -15,6 +17,8 @@ LENGTH = 2.0
 FINGERS = 4
 LOAD_OHMS = 25e3
 VDD = 1.2
+
+DETECTOR = block.layer_module("detector", Path(__file__).resolve().parents[1])
 
 
 def square_law(vgs):
@@ -48,22 +52,23 @@ def corner():
     # One ohm per um of resistor, so that a length in um is the resistance in ohms, and capacitors so
     # large that the whole tone reaches M1's gate and none reaches the replica.
     passives = Passives("tt_room", ohms_fixed=0.0, ohms_per_um=1.0, farads_per_um2=1e-9, side_growth=0.0)
-    return avc.Corner("tt_room", VDD, Lookup(square_law_table(), "nfet_01v8_lvt"), None, passives)
+    return devices.Corner("tt_room", VDD, Lookup(square_law_table(), "nfet_01v8_lvt"), None, passives, DETECTOR.ROLES)
 
 
 @pytest.fixture(scope="module")
 def design():
-    return avc.Design(unit_length=1.0, reference_ratio=8, reference_length=1e6, mirror_length=8.0, mirror_fingers=5,
-                      output_fingers=2, leak_length=20.0, sense_fingers=4, sense_length=1.0, kick_length=1.0, m1_length=LENGTH,
-                      m1_fingers=FINGERS, replica_fingers=1, bias_cap_side=100.0, bias_resistor_length=1e7,
-                      couple_side=100.0, couple_count=1, load_length=LOAD_OHMS, drain_cap_side=1.0,
-                      drain_cap_count=1, filter_length=1.0, filter_cap_side=1e-4)
+    return DETECTOR.Design(unit_length=1.0, reference_ratio=8, reference_length=1e6, mirror_length=8.0,
+                           mirror_fingers=5, output_fingers=2, leak_length=20.0, sense_fingers=4, sense_length=1.0,
+                           kick_length=1.0, m1_length=LENGTH, m1_fingers=FINGERS, replica_fingers=1,
+                           bias_cap_side=100.0, bias_resistor_length=1e7, couple_side=100.0, couple_count=1,
+                           load_length=LOAD_OHMS, drain_cap_side=1.0, drain_cap_count=1, filter_length=1.0,
+                           filter_cap_side=1e-4)
 
 
 @pytest.fixture(scope="module")
 def state():
     bias_current = TRANSCONDUCTANCE / 2 / LENGTH * OVERDRIVE ** 2
-    return avc.Bias(reference=bias_current, nodes={}, replica=bias_current, vb=THRESHOLD + OVERDRIVE)
+    return bias.Point(reference=bias_current, nodes={}, replica=bias_current, vb=THRESHOLD + OVERDRIVE)
 
 
 def beta():
@@ -129,7 +134,7 @@ def test_ripple_of_a_single_pole(corner, design):
 
 def test_settling_that_never_ends_fails(corner, design):
     slow = design.but(load_length=1e9)
-    with pytest.raises(avc.ModelError, match="does not settle"):
+    with pytest.raises(devices.ModelError, match="does not settle"):
         avc.settling(corner, slow, 0.01)
 
 
@@ -165,6 +170,7 @@ def test_role_sigma_divides_by_the_root_of_all_fingers(design):
     def device_sigma(coefficients, width, length, fingers):
         return coefficients.a_vt_mv_um * 1e-3 / math.sqrt(2 * width * length * fingers)
 
-    sigmas = avc.role_sigmas(design, {"nfet_01v8_lvt": Coefficient, "pfet_01v8_lvt": Coefficient}, device_sigma)
+    coefficients = {"nfet_01v8_lvt": Coefficient, "pfet_01v8_lvt": Coefficient}
+    sigmas = mismatch_stage.role_sigmas(DETECTOR.matched(design), coefficients, device_sigma)
     assert sigmas["m1"] == pytest.approx(8e-3 / math.sqrt(2 * LENGTH * FINGERS))
     assert sigmas["replica"] == pytest.approx(8e-3 / math.sqrt(2 * LENGTH))

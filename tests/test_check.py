@@ -10,6 +10,7 @@ from quill_sizer import block, check, ngspice, specification
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "check"
+DETECTOR = block.layer_module("detector", ROOT)
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +22,7 @@ def detector():
 @pytest.fixture(scope="module")
 def deck(detector):
     found, spec = detector
-    return check.deck(spec.corners["tt_room"], found.netlist, spec.conditions)
+    return DETECTOR.check_deck(spec.corners["tt_room"], found.netlist, spec.conditions)
 
 
 def log(name):
@@ -179,11 +180,11 @@ def test_deck_runs_two_transients_with_20_and_5_ns_steps(deck):
 
 def test_every_10_mhz_tone_is_in_the_second_transient(detector, deck):
     _, spec = detector
-    coarse, fine = check.plan(spec.conditions)
-    wanted = {tone for tone in spec.tones() if tone[1] == 10e6}
+    coarse, fine = DETECTOR.check_plan(spec.conditions)
+    wanted = {tone for tone in DETECTOR.tones(spec.conditions) if tone[1] == 10e6}
     assert wanted
     assert wanted <= {(amplitude, frequency) for _, amplitude, frequency, _ in fine}
-    assert all(frequency <= check.FINE_ABOVE for _, _, frequency, _ in coarse)
+    assert all(frequency <= DETECTOR.FINE_ABOVE for _, _, frequency, _ in coarse)
 
     first, second = deck.split("* TRANSIENT 2")
     for name, *_ in fine:
@@ -193,9 +194,9 @@ def test_every_10_mhz_tone_is_in_the_second_transient(detector, deck):
 
 def test_every_tone_the_model_predicts_is_measured(detector):
     _, spec = detector
-    measured = {(amplitude, frequency) for run in check.plan(spec.conditions)
+    measured = {(amplitude, frequency) for run in DETECTOR.check_plan(spec.conditions)
                 for _, amplitude, frequency, _ in run}
-    assert set(spec.tones()) <= measured
+    assert set(DETECTOR.tones(spec.conditions)) <= measured
 
 
 def test_every_figure_is_echoed_exactly_once(detector, deck):
@@ -214,24 +215,24 @@ def test_settling_takes_the_last_crossing_within_the_step(deck):
     assert crossing == "cross=LAST"
     step = re.search(r"^meas tran out_step avg v\(avc_out\) from=\S+ to=(\S+)$", deck, re.MULTILINE)
     assert end == step.group(1)
-    assert float(end[:-1]) - float(start[:-1]) == check.LONG_HOLD
+    assert float(end[:-1]) - float(start[:-1]) == DETECTOR.LONG_HOLD
 
 
 def test_tones_a_fraction_of_a_megahertz_apart_get_their_own_names(detector):
     _, spec = detector
     conditions = dict(spec.conditions, headroom_frequencies=[1.2e6, 2e6, 10e6])
-    names = [name for run in check.plan(conditions) for name, *_ in run]
+    names = [name for run in DETECTOR.check_plan(conditions) for name, *_ in run]
     assert len(names) == len(set(names))
 
 
 def test_settling_level_starts_from_the_tone_before_the_step(detector):
     found, spec = detector
     conditions = dict(spec.conditions, gain_amplitudes=[0.06, 0.2])
-    coarse = check.plan(conditions)[0]
+    coarse = DETECTOR.check_plan(conditions)[0]
     names = [name for name, *_ in coarse]
     before = names[names.index("step") - 1]
     assert before == "60m_2meg"
-    deck = check.deck(spec.corners["tt_room"], found.netlist, conditions)
+    deck = DETECTOR.check_deck(spec.corners["tt_room"], found.netlist, conditions)
     level = re.search(r"^let level = .*$", deck, re.MULTILINE).group(0)
     assert f"$out_{before}" in level
 

@@ -4,10 +4,11 @@ from pathlib import Path
 import pytest
 from test_cli import fails_cleanly, project  # noqa: F401
 
-from quill_sizer import detector_netlist
-from quill_sizer.avc import Design
+from quill_sizer import block, sized_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
+DETECTOR = block.layer_module("detector", ROOT)
+Design = DETECTOR.Design
 NETLIST = ROOT / "netlists" / "detector.spice"
 CASES = ROOT / "tests" / "cases" / "detector_netlist"
 
@@ -23,23 +24,23 @@ SINGLE = DISTINCT.but(reference_ratio=1, mirror_fingers=1, output_fingers=1, sen
 
 def written(tmp_path, design):
     path = tmp_path / "detector.spice"
-    path.write_text(detector_netlist.text(design, "blocks/detector.toml"))
+    path.write_text(DETECTOR.text(design, "blocks/detector.toml"))
     return path
 
 
 # ROUND TRIP
 def test_detector_netlist_reads_back_as_the_same_design(tmp_path):
-    design = detector_netlist.read(NETLIST)
-    assert detector_netlist.read(written(tmp_path, design)) == design
+    design = DETECTOR.read(NETLIST)
+    assert DETECTOR.read(written(tmp_path, design)) == design
 
 
 def test_detector_netlist_is_as_the_tool_writes_it():
-    assert detector_netlist.text(detector_netlist.read(NETLIST), "blocks/detector.toml") == NETLIST.read_text()
+    assert DETECTOR.text(DETECTOR.read(NETLIST), "blocks/detector.toml") == NETLIST.read_text()
 
 
 @pytest.mark.parametrize("design", [DISTINCT, SINGLE], ids=["distinct", "single"])
 def test_written_design_reads_back_unchanged(tmp_path, design):
-    assert detector_netlist.read(written(tmp_path, design)) == design
+    assert DETECTOR.read(written(tmp_path, design)) == design
 
 
 # BAD NETLISTS
@@ -62,20 +63,20 @@ BAD = {
 @pytest.mark.parametrize("case, words", BAD.items(), ids=BAD)
 def test_bad_netlist_is_refused(case, words):
     path = CASES / f"{case}.spice"
-    with pytest.raises(detector_netlist.DesignError) as error:
-        detector_netlist.read(path)
+    with pytest.raises(sized_netlist.DesignError) as error:
+        DETECTOR.read(path)
     assert words in str(error.value)
     assert path.name in str(error.value)
 
 
 def test_netlist_with_m1_on_another_model_is_refused():
-    with pytest.raises(detector_netlist.DesignError, match="xm1"):
-        detector_netlist.read(CASES / "m1_pfet.spice")
+    with pytest.raises(sized_netlist.DesignError, match="xm1"):
+        DETECTOR.read(CASES / "m1_pfet.spice")
 
 
 def test_absent_netlist_is_refused(tmp_path):
-    with pytest.raises(detector_netlist.DesignError, match="absent.spice"):
-        detector_netlist.read(tmp_path / "absent.spice")
+    with pytest.raises(sized_netlist.DesignError, match="absent.spice"):
+        DETECTOR.read(tmp_path / "absent.spice")
 
 
 # COMMAND LINE

@@ -2,9 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from quill_sizer import detector_netlist, sizing
+from quill_sizer import block, sizing
+from quill_sizer.circuits import bias
 
 ROOT = Path(__file__).resolve().parents[1]
+DETECTOR = block.layer_module("detector", ROOT)
 
 
 # REJECTION REASONS
@@ -13,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
     (0.069, 0.069, "as good as the chosen, which has less gate area"),
 ])
 def test_a_smaller_or_equal_margin_says_why_it_lost(margin, chosen, words):
-    assert sizing._below(margin, chosen, "less gate area") == words
+    assert sizing.below(margin, chosen, "less gate area") == words
 
 
 @pytest.mark.parametrize("length, error, gm_id, words", [
@@ -25,11 +27,11 @@ def test_a_smaller_or_equal_margin_says_why_it_lost(margin, chosen, words):
     (2.0, float("inf"), float("inf"), "the bias does not solve at every corner"),
 ])
 def test_mirror_rejection_gives_its_reason(length, error, gm_id, words):
-    assert sizing._mirror_rejection(length, error, gm_id, 8.0).endswith(words)
+    assert bias.mirror_rejection(length, error, gm_id, 8.0).endswith(words)
 
 
 def test_mirror_at_its_limits_is_not_rejected_for_them():
-    text = sizing._mirror_rejection(12.0, sizing.MIRROR_ERROR, sizing.MIRROR_GM_ID, 8.0)
+    text = bias.mirror_rejection(12.0, bias.MIRROR_ERROR, bias.MIRROR_GM_ID, 8.0)
     assert "above" not in text and text.endswith("which meets both")
 
 
@@ -43,8 +45,8 @@ def test_committed_records_reject_nothing_without_a_reason():
 
 # FINAL DESIGN
 def test_final_lines_give_the_netlist_as_written():
-    design = detector_netlist.read(ROOT / "netlists" / "detector.spice")
-    text = "\n".join(sizing.final_lines(design))
+    design = DETECTOR.read(ROOT / "netlists" / "detector.spice")
+    text = "\n".join(DETECTOR.final_lines(design))
     assert text.startswith("size: final design, after the mismatch stage")
     for words in ("M1 4 x 1/2.4 um, replica 2 x 1/2.4 um, RL 54.8 um", "mirror 2:2 at L 8 um", "Rref 160.4 um",
                   "Rb 370 um, Cb 15.2 um", "Cd 2 x 22.3 um, Rf 412.5 um, Cf 18.6 um", "sense 12 x 1/1 um",

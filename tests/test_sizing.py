@@ -5,14 +5,16 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from quill_sizer import avc, detector_netlist, sizing, tables
+from quill_sizer import mismatch_stage, sizing, tables
 from quill_sizer import block as blocks
+from quill_sizer.circuits import avc, bias
 from quill_sizer import specification as specifications
 from quill_sizer.corners import Corner
 from quill_sizer.passives import Passives
 from quill_sizer.specification import Row, Specification
 
 ROOT = Path(__file__).resolve().parents[1]
+DETECTOR = blocks.layer_module("detector", ROOT)
 
 ROWS = {
     "conversion_gain": Row("conversion_gain", "amplitude.cg_mv_per_db", 15.0, math.inf),
@@ -28,15 +30,15 @@ def specification(names):
 
 # MIRROR RATIO
 def test_mirror_ratio_picks_the_closest_ratio():
-    assert sizing.mirror_ratio(40e-9, 100e-9) == (5, 2)
+    assert bias.mirror_ratio(40e-9, 100e-9) == (5, 2)
 
 
 def test_mirror_ratio_of_equal_currents_is_one_to_one():
-    assert sizing.mirror_ratio(50e-9, 50e-9) == (1, 1)
+    assert bias.mirror_ratio(50e-9, 50e-9) == (1, 1)
 
 
 def test_mirror_output_is_never_wider_than_its_diode():
-    diode, output = sizing.mirror_ratio(300e-9, 100e-9)
+    diode, output = bias.mirror_ratio(300e-9, 100e-9)
     assert output <= diode
 
 
@@ -67,17 +69,17 @@ def test_recentre_lengthens_rl_when_the_gain_is_worse(order):
     values = {"gain": {"cg_mv_per_db": 15.3, "avc_min_v": 0.75},
               "headroom": {"cg_mv_per_db": 20.0, "avc_min_v": 0.70}}
     figures = {name: values[name] for name in order}
-    assert sizing.recentre(figures, specification(order)) > 1
+    assert DETECTOR.recentre(figures, specification(order)) > 1
 
 
 def test_recentre_shortens_rl_when_the_headroom_is_worse():
     figures = {"a": {"cg_mv_per_db": 18.0, "avc_min_v": 0.61}}
-    assert sizing.recentre(figures, specification(["a"])) < 1
+    assert DETECTOR.recentre(figures, specification(["a"])) < 1
 
 
 def test_recentre_equalises_the_two_margins():
     figures = {"a": {"cg_mv_per_db": 16.0, "avc_min_v": 0.66}}
-    factor = sizing.recentre(figures, specification(["a"]))
+    factor = DETECTOR.recentre(figures, specification(["a"]))
     gain = 16.0 * factor / 15 - 1
     headroom = (1.2 - factor * (1.2 - 0.66)) / 0.6 - 1
     assert gain == pytest.approx(headroom, abs=2e-3)
@@ -86,7 +88,7 @@ def test_recentre_equalises_the_two_margins():
 # MIM SQUARES
 def test_squares_reach_the_capacitance_with_the_fewest_squares():
     passives = Passives("tt_room", 0.0, 7000.0, 2e-15, 0.15)
-    count, side = sizing._squares(passives, 3.5e-12)
+    count, side = sizing.squares(passives, 3.5e-12)
     assert count == 2
     assert side <= sizing.LARGEST_SIDE
     assert passives.capacitor(side, count) >= 3.5e-12
@@ -107,16 +109,16 @@ def test_resistor_length_undoes_the_resistor_with_a_fixed_part(fixed):
 # A reference of 0.5 V over its current at both corners, and resistors 7376 ohm/um at tt_room and
 # 6500 ohm/um at ff_hot: the current wanted at ff_hot is met at tt_room by 6500 / 7376 of it.
 def reference_and_contexts():
-    curves = {name: 0.5 / sizing.REFERENCE_CURRENTS for name in ("tt_room", "ff_hot")}
+    curves = {name: 0.5 / bias.REFERENCE_CURRENTS for name in ("tt_room", "ff_hot")}
     contexts = {name: SimpleNamespace(passives=Passives(name, 0.0, per_um, 2e-15, 0.15))
                 for name, per_um in (("tt_room", 7376.0), ("ff_hot", 6500.0))}
-    return sizing.Reference(2.0, 8.0, 5, curves), contexts
+    return bias.Reference(2.0, 8.0, 5, curves), contexts
 
 
 def test_the_reference_takes_what_the_chain_leaves_of_half_the_budget():
     reference, contexts = reference_and_contexts()
     chain = 0.5 * 0.8e-6 - 2 * 20e-9
-    target = sizing._reference_target(reference, contexts, chain, {"reference_ua": 0.8}, "ff_hot")
+    target = bias.reference_target(reference, contexts, chain, {"reference_ua": 0.8}, "ff_hot")
     assert target == pytest.approx(20e-9 * 6500 / 7376, rel=1e-6)
 
 
@@ -126,7 +128,7 @@ def test_a_chain_of_half_the_reference_budget_is_refused(past):
     chain = 0.5 * 0.8 * 1e-6 + past
     message = "^the start-up stack alone takes half the reference budget or more$"
     with pytest.raises(sizing.SizingError, match=message):
-        sizing._reference_target(reference, contexts, chain, {"reference_ua": 0.8}, "ff_hot")
+        bias.reference_target(reference, contexts, chain, {"reference_ua": 0.8}, "ff_hot")
 
 
 # BIAS NETWORK
@@ -138,22 +140,22 @@ def detector(tmp_path_factory):
     folder = ROOT / "build" / "tables"
     for corner in spec.corners.values():
         tables.ensure(corner, block.pdk, folder)
-    contexts = sizing.corner_contexts(spec, block.pdk, folder, tmp_path_factory.mktemp("contexts"), 2)
-    return contexts, detector_netlist.read(ROOT / "netlists" / "detector.spice"), spec
+    contexts = DETECTOR.contexts_of(spec, block.pdk, folder, tmp_path_factory.mktemp("contexts"), 2)
+    return contexts, DETECTOR.read(ROOT / "netlists" / "detector.spice"), spec
 
 
 # The areas are recomputed here from the passives, since the options' own first field is what a
 # wrong area formula would corrupt.
 def test_bias_network_takes_the_pair_of_least_area(detector):
     contexts, design, spec = detector
-    options, least_length = sizing.bias_network(contexts, design, spec)
     typical = contexts["tt_room"]
+    state = DETECTOR.operating(typical, design)
+    options, least_length = avc.bias_network(contexts, design, state, spec)
 
     def area(length, side):
         return sizing.RESISTOR_AREA * typical.passives.resistor(length) + \
             sizing.CAPACITOR_AREA * typical.passives.capacitor(side)
 
-    state = avc.bias(typical, design)
     gate_load = avc.gate_capacitance(typical, design, state.vb, typical.vdd - 0.05)
     amplitude, frequency = spec.conditions["ripple_amplitude"], min(spec.conditions["headroom_frequencies"])
 
@@ -200,44 +202,44 @@ def sampled_specification():
 
 
 def spread(gain, floor, gain_sigma, floor_sigma, parts=None):
-    return avc.Spread({"cg_mv_per_db": gain, "avc_min_v": floor},
+    return mismatch_stage.Spread({"cg_mv_per_db": gain, "avc_min_v": floor},
                       {"cg_mv_per_db": gain_sigma, "avc_min_v": floor_sigma}, parts or {})
 
 
 def test_mismatch_margin_takes_the_nominal_less_two_and_a_half_sigma():
-    margins = sizing.mismatch_margins(spread(20.0, 0.75, 1.0, 0.03), sampled_specification())
+    margins = mismatch_stage.mismatch_margins(spread(20.0, 0.75, 1.0, 0.03), sampled_specification())
     assert margins["conversion_gain_mismatch"] == pytest.approx((20.0 - 2.5) / 15 - 1)
     assert margins["avc_headroom_mismatch"] == pytest.approx((0.75 - 0.075) / 0.6 - 1)
 
 
 @pytest.mark.parametrize("floor, reached", [(0.66 + 2.5 * 0.03 + 1e-4, True), (0.66 + 2.5 * 0.03 - 1e-4, False)])
 def test_the_target_margin_is_reached_just_inside_and_missed_just_past(floor, reached):
-    margins = sizing.mismatch_margins(spread(25.0, floor, 1.0, 0.03), sampled_specification())
-    assert (min(margins.values()) >= sizing.MISMATCH_MARGIN) is reached
+    margins = mismatch_stage.mismatch_margins(spread(25.0, floor, 1.0, 0.03), sampled_specification())
+    assert (min(margins.values()) >= mismatch_stage.MISMATCH_MARGIN) is reached
 
 
 def design():
-    return avc.Design(unit_length=1.0, reference_ratio=8, reference_length=160.0, mirror_length=8.0,
-                      mirror_fingers=2, output_fingers=1, leak_length=20.0, sense_fingers=12, sense_length=1.0,
-                      kick_length=1.0, m1_length=2.4, m1_fingers=4, replica_fingers=1, bias_cap_side=16.0,
-                      bias_resistor_length=350.0, couple_side=25.0, couple_count=2, load_length=55.0,
-                      drain_cap_side=22.0, drain_cap_count=2, filter_length=410.0, filter_cap_side=18.0)
+    return DETECTOR.Design(unit_length=1.0, reference_ratio=8, reference_length=160.0, mirror_length=8.0,
+                           mirror_fingers=2, output_fingers=1, leak_length=20.0, sense_fingers=12, sense_length=1.0,
+                           kick_length=1.0, m1_length=2.4, m1_fingers=4, replica_fingers=1, bias_cap_side=16.0,
+                           bias_resistor_length=350.0, couple_side=25.0, couple_count=2, load_length=55.0,
+                           drain_cap_side=22.0, drain_cap_count=2, filter_length=410.0, filter_cap_side=18.0)
 
 
 def test_moves_enlarge_each_group_one_step():
-    moves = sizing.upsizing_moves(design())
+    moves = DETECTOR.upsizing_moves(design())
     assert moves["reference pair"].unit_length == 2.0
     assert moves["mirror"].mirror_length == 12.0
     assert (moves["replica"].replica_fingers, moves["replica"].output_fingers) == (2, 2)
 
 
 def test_no_move_past_the_longest_lengths_or_an_output_wider_than_its_diode():
-    moves = sizing.upsizing_moves(design().but(unit_length=4.0, mirror_length=12.0, output_fingers=2))
+    moves = DETECTOR.upsizing_moves(design().but(unit_length=4.0, mirror_length=12.0, output_fingers=2))
     assert moves == {}
 
 
 def parts(replica, unit):
-    roles = dict.fromkeys(avc.ROLES, {"cg_mv_per_db": 0.0, "avc_min_v": 0.0})
+    roles = dict.fromkeys(DETECTOR.ROLES, {"cg_mv_per_db": 0.0, "avc_min_v": 0.0})
     roles["replica"] = {"cg_mv_per_db": 0.0, "avc_min_v": replica}
     roles["unit"] = {"cg_mv_per_db": 0.0, "avc_min_v": unit}
     return roles
@@ -248,13 +250,15 @@ def parts(replica, unit):
 @pytest.mark.parametrize("replica, unit, best", [(0.03, 0.01, "replica"), (0.005, 0.03, "reference pair")])
 def test_the_move_with_the_most_margin_per_area_is_chosen(replica, unit, best):
     start = spread(25.0, 0.70, 0.5, math.hypot(replica, unit), parts(replica, unit))
-    moves = sizing.upsizing_moves(design())
-    gains = {group: sizing.expected_gain(start, design(), moved, sampled_specification())
+    moves = DETECTOR.upsizing_moves(design())
+    gains = {group: mismatch_stage.expected_gain(start, DETECTOR.matched(design()), DETECTOR.matched(moved),
+                                            sampled_specification())
              for group, moved in moves.items()}
     assert max(gains, key=gains.get) == best
 
 
 def test_a_move_scales_each_part_by_the_inverse_root_of_its_area():
     start = spread(25.0, 0.70, 0.5, 0.03, parts(0.03, 0.0))
-    moved = sizing.scaled_spread(start, design(), sizing.upsizing_moves(design())["replica"])
+    moved = mismatch_stage.scaled_spread(start, DETECTOR.matched(design()),
+                                         DETECTOR.matched(DETECTOR.upsizing_moves(design())["replica"]))
     assert moved.sigma["avc_min_v"] == pytest.approx(0.03 / math.sqrt(2))

@@ -30,7 +30,7 @@ def test_block_file_of_the_detector_reads():
     assert spec.conditions["gain_amplitudes"] == pytest.approx([low * 1e-3, high * 1e-3])
     assert spec.conditions["gain_frequency"] == pytest.approx(raw["gain_frequency_mhz"] * 1e6)
     assert spec.conditions["settling_fraction"] == pytest.approx(raw["settling_percent"] / 100)
-    assert set(spec.rows) == set(specification.ROWS)
+    assert set(spec.rows) == set(block.layer_module("detector", ROOT).ROWS)
     assert set(spec.conditions["check_corners"] + [spec.conditions["current_corner"]]) <= set(spec.corners)
     assert spec.tolerances
     assert {kind for kind, _ in spec.tolerances.values()} <= {"absolute", "relative"}

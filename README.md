@@ -67,8 +67,9 @@ is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| quill_sizer/ | the tool: symbolic derivation, corners, ngspice runner, lookup tables, passives, AVC model, sizing, prediction check, netlists, layout |
-| blocks/ | one file for each block: kit, top cell, netlist, limits, row conditions, budgets and tolerances |
+| quill_sizer/ | the tool's shared code: symbolic derivation, corners, ngspice runner, lookup tables, passives, corner contexts, the search's margins and records, the mismatch stage, prediction check, netlists, layout |
+| quill_sizer/circuits/ | one module for each circuit, the AVC and the bias: its sizes, its model from the tables, its sizing steps, its records and its subcircuit |
+| blocks/ | one file for each block (kit, top cell, netlist, limits, row conditions, budgets and tolerances), and beside it the block layer that orders the block's circuits and holds its joint steps, budgets and check deck |
 | netlists/ | the detector's netlist, written by `quill-sizer size` |
 | benches/ | ngspice decks that signoff runs |
 | cells/primitives/ | schematics of the device primitives' test cells |
