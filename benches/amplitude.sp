@@ -1,24 +1,49 @@
 * Amplitude bench: power-up from 0 V, then seven settled tones
 
 .param t1=90u t2=115u t3=175u t4=200u t5=270u t6=302u t7=329u
+.param window=5u fine=155u
 .csparam t1={t1} t2={t2} t3={t3} t4={t4} t5={t5} t6={t6} t7={t7}
+.csparam window={window} fine={fine}
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+* The supply's corners at the tone changes are breakpoints, so that each tone
+* is stepped at the same phase whatever comes before it. The mean at 200 mV and
+* 1 MHz moves by up to 0.7 mV with that phase at ss_cold on the extracted
+* netlist.
+vdd vdd 0 pwl(0 0 10u {vdd} {t3} {vdd} {t4} {vdd} {t5} {vdd} {t6} {vdd})
 xdut vdd 0 in avc_out detector
 
 * The tone rides on half the supply, as behind the mux, and steps through
 * the seven conditions in an order that keeps each output step small.
 bin in 0 v = v(vdd)/2 + (time < t1 ? 0 : time < t2 ? 0.02*sin(2*pi*2e6*(time-t1)) : time < t3 ? 0.1*sin(2*pi*1e6*(time-t2)) : time < t4 ? 0.1*sin(2*pi*1e7*(time-t3)) : time < t5 ? 0.2*sin(2*pi*1e6*(time-t4)) : time < t6 ? 0.2*sin(2*pi*2e6*(time-t5)) : 0.2*sin(2*pi*1e7*(time-t6)))
 
+* Step bound up to the fine part
+* This 0 V source puts a breakpoint every 250 ns from the idle window to fine,
+* and these bound the step where the tran step does not. The 20 mV and 100 mV
+* tones read within 0.3 mV of the 19.1 ns step this way. The 200 mV tones need
+* the fine step, as 38.2 ns read them up to 1 mV low, and fine comes 20 us
+* before the first 10 MHz tone so that the 100 mV tone settles on it.
+vbound bound 0 pulse(0 0 {t1-window} 250n 250n 250n 1u {(fine-t1+window)/1u})
+
 .control
+* Power-up and the first tones
+* Up to fine the step is left to the truncation error and the breakpoints of
+* vbound. ngspice reads nostepsizelimit again on resume, so from there on the
+* tran step bounds the step.
+set nostepsizelimit
+stop when time > $&fine
+
 * The step is 5.24 points of the 10 MHz period and shares no short cycle with
 * it. A step that divides the period samples the same phases in every cycle:
 * 20 ns read the output at 200 mV and 10 MHz 4.7 mV high, and 21.65 ns, too
 * few points, read it 2.1 mV high at ss_cold.
-tran 19.1n $&t7 0 19.1n uic
+tran 19.1n $&t7 uic
+
+* Fine part
+unset nostepsizelimit
+delete all
+resume
 
 * Means over the last 5 us of each tone, ripple over its last 2 us
-let window = 5u
 let start1 = t1 - window
 let start2 = t2 - window
 let start3 = t3 - window

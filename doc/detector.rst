@@ -549,6 +549,43 @@ up to 0.31 mV higher, the output at 200 mV within 0.26 mV and the gain
 within 0.02 mV/dB at tt_room, ss_cold and ff_hot (schematic runs at the
 same commit).
 
+The bench steps finely only where it must. Up to 155 us the step is left
+to the truncation error, with ``nostepsizelimit`` set, and a 0 V pulse
+source puts a breakpoint every 250 ns from the idle window on, since the
+error control alone does not see the tone. From 155 us, 20 us before the
+first 10 MHz tone, the run resumes with the 19.1 ns step. ngspice reads
+``nostepsizelimit`` again when a stopped run resumes. Its manual does not
+say so, so tests/test_amplitude_bench.py runs the bench on the schematic
+and holds each part to its step. The supply's waveform has corners at
+each tone change, which are breakpoints too, so each tone starts at the
+same phase of the step whatever comes before it. The run takes 10,410
+time points in place of 17,240.
+
+The schedule and the order of the tones are kept. At ss_cold the last
+tones are still settling by 0.3 mV to 0.9 mV at the end of their holds,
+so a new order or two separate transients would move the figures by more
+than the plan allowed. The 200 mV tones need the fine step, since a
+38.2 ns step read them up to 1 mV low.
+
+The table below compares the two decks on the RC-extracted netlist, at
+the four corners that set the rows. The figures are from runs of the
+sign-off's decks on one core. Every figure but one moved by less than
+0.3 mV or 1 percent. flatness_200m_mv moved by up to 0.28 mV here, by
+0.30 mV at ss_cold on the schematic and by 0.38 mV at ff_cold over the
+sign-off's 55 runs. The former deck's own flatness_200m_mv spreads by
+0.25 mV to 0.54 mV when its tones are shifted by 0 to 15 ns against the
+step, so these moves lie within what the former deck could resolve.
+
+=========  ===================  ===================  ===================
+Corner     cg (mV/dB)           avc_min (V)          flatness 200 mV (mV)
+           former, new          former, new          former, new
+=========  ===================  ===================  ===================
+tt_room    19.598, 19.604       0.74277, 0.74279     10.78, 10.98
+ss_cold    24.987, 24.988       0.64711, 0.64720     11.78, 12.06
+ff_hot     16.103, 16.111       0.80111, 0.80111     11.35, 11.45
+fs_cold    24.411, 24.416       0.65495, 0.65498     14.86, 15.12
+=========  ===================  ===================  ===================
+
 The sign-off solves the extracted netlist with KLU (``options = "klu"``
 in signoff/detector.toml), which halved the matrix factor time of the
 extracted netlist's 441 equations in our runs. The figures did not change.
