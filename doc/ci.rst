@@ -13,7 +13,7 @@ step fails, and the sign-off step fails on SIGNOFF FAIL or ERROR.
 Measured times
 --------------
 
-The times below are from ``.ci/run`` on a clean clone at commit db3e747,
+The times below are from ``.ci/run`` on a clean clone at commit c3a4165,
 with an empty HOME and the run held to two cores with ``taskset -c 0,1``,
 on a machine that ran nothing else of ours at the time. It ended SIGNOFF
 OPEN with exit 0.
@@ -21,66 +21,97 @@ OPEN with exit 0.
 =================  =====================================  ===========
 Step               What it runs                           Time (s)
 =================  =====================================  ===========
-setup              Python environment from PyPI           44
-tables             gm/ID tables at 15 corners and the     91
+setup              Python environment from PyPI           40
+tables             gm/ID tables at 15 corners and the     93
                    mismatch coefficients
-test               pytest suite                           30
-size               sizing from the tables, 15 corners,    94
+test               pytest suite                           35
+size               sizing from the tables, 15 corners,    95
                    and the mismatch stage
-check              prediction check at 3 corners          37
+check              prediction check at 3 corners          29
 primitives         drc, lvs and pex of 10 test cells      9
-layout             detector layout from the netlist       2
-signoff            drc, lvs and RC extraction of the      13
+layout             detector layout from the netlist       1
+signoff            drc, lvs and RC extraction of the      10
                    detector
-                   amplitude bench at 15 corners and      399
+                   amplitude bench at 15 corners and      198
                    40 mismatch samples
-                   three planted faults                   367
-sigma              predicted sigma against the samples    6
-total                                                     1081
+                   three planted faults                   155
+sigma              predicted sigma against the samples    4
+total                                                     659
 =================  =====================================  ===========
 
-The size step predicts the mismatch spread with 14 shifted solves of the
-AVC for each prediction, and completes the design again for each move of
-the mismatch stage. The amplitude bench runs on the RC-extracted netlist
-with its 441 equations. The bench's time at tt_room is in the pending
-list (unbuilt:bench/amplitude-time). Two of the three faults extract their
-own layout and run their row at all fifteen corners, and the dropped-half
-fault runs the prediction check at tt_room.
+The same run took 859 s at commit 4739b44, with the circuit split and the
+former amplitude deck (spec 318 s, faults 283 s), while other work of ours
+ran on the machine's other cores. The run at commit db3e747, before the
+split, took 1081 s.
 
-Earlier runs took 1815 s at commit c31aafd, on a machine shared with other
-ngspice runs, and 1067 s at commit b180739, with capacitance-only
-extraction and the unsized mismatch.
+Costs a run
+-----------
+
+The plan below is built from these costs. Each was measured on this
+machine, whose speed drifts by up to half between runs of the same deck.
+
+==================================================  ===========  ==============================
+Run                                                 Cost         Measured by
+==================================================  ===========  ==============================
+amplitude bench, RC-extracted AVC and bias,         7.8 s        studies/bench_time.py, ten
+tt_room, one core, median (6.5 s to 10.7 s)                      runs at commit bfa7805
+the former amplitude deck in the same runs,         12.1 s       the same runs
+median (9.9 s to 13.1 s)
+amplitude run within the sign-off's spec check,     7.2 s        spec check's 198 s on two
+one core                                                         cores for 55 runs, c3a4165
+planted fault on the layout: patch, layout,         69 s         faults check of the run at
+extraction and its row at 15 corners, two cores                  c3a4165, two faults at once
+planted fault on the prediction check at tt_room    16 s         the same check
+prediction check deck at one corner, schematic,     13 s         studies/bench_time.py, three
+two transients, one core (11.5 s to 13.7 s)                      runs each at tt_room and
+                                                                 ss_cold, commit c3a4165
+==================================================  ===========  ==============================
+
+No characterisation run exists yet. The Verilog-A model's and the
+datasheet's sweeps are counted at the cost of a prediction check deck,
+which runs the detector through its tones on the schematic at one corner.
 
 Plan for the finished readout
 -----------------------------
 
-The table below scales the run at commit c31aafd. The peak bench is counted
-at the amplitude bench's cost, and each fault at the cost of one of that
-run's faults.
+The readout's CI adds the peak detector, the views, the Verilog-A model,
+the datasheet, the mux and the readout. We count the amplitude bench at
+10 s a run, its budget, since its cell becomes the whole detector. The
+peak bench is counted at 15 s, the most that the peak detector's issue
+allows it. Each planted fault on the layout costs its 15 runs and 15 s for
+its patch, layout and extraction, as measured above.
 
 ==========================================  ============  ==============
 Step                                        ngspice runs  2 cores (min)
 ==========================================  ============  ==============
-setup and tests                                           1.7
-lookup tables and mismatch, 15 corners      23            2.3
-sizing and prediction check at 3 corners    21            4.8
-with the peak detector
-layout, views and primitives                a few         1
-detector drc, lvs and pex                                 0.3
-detector spec, 2 benches at 15 corners      110           22
-and 40 mismatch samples each
-detector faults, 4 rows at 15 corners       61            18
-and the prediction check
-mux drc, lvs, pex and channel bench         20            6
-readout drc, lvs, pex and sweep at          3             6
-3 corners
-reserve                                                   10
-total                                                     72
+setup and tests, with the tests of the                    1.8
+views, the model and the datasheet
+lookup tables and mismatch, 15 corners      23            1.6
+sizing with the peak detector, prediction   24            3.0
+check at 3 corners, sigma check
+primitives, layout, views, symbol netlist   a few         0.5
+detector drc, lvs and pex                                 0.4
+detector spec: amplitude bench (10 s) and   110           11.5
+peak bench (15 s) at 15 corners and 40
+samples each
+detector faults: 2 amplitude and 2 peak     61            7.5
+rows at 15 corners after their own
+extraction, and the prediction check
+Verilog-A: characterisation at 15 corners,  21            2.1
+compile, tracking at 3 corners
+datasheet: characterisation sweeps at 3     6             0.8
+corners
+mux: drc, lvs, pex, channel bench at 15     31            3.0
+corners (10 s), guard ring check and its
+fault
+readout: drc, lvs, pex, sweep at 3          3             2.3
+corners at most 60 s a run
+total                                                     34.5
+reserve within 60 minutes                                 25.5
 ==========================================  ============  ==============
 
-The plan is 12 minutes over the hour. It fits only if each bench
-simulates in about 10 s on the extracted netlist, the architecture's
-budget, which would bring the detector's spec and faults to about
-16 minutes together and the total to about 48. The amplitude bench
-simulates in 14.8 s to 19.5 s at tt_room today, and the pending list
-holds it.
+The detector's spec and faults hold more than half of the total. Each
+bench runs 85 times, in the spec and in its two faults, so each second of
+a bench's run costs about 0.7 minutes of CI on two cores. The plan keeps 25.5 minutes of
+reserve, more than the architecture's 10, so a bench may miss its budget
+by some seconds before the plan is in danger.

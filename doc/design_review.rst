@@ -373,9 +373,12 @@ issue that builds it and keeps an ``unbuilt:review`` row until then.
      - The CI table is rebuilt from measured costs, each detector bench
        reaches 10 s on the extracted whole detector before the mux is
        added, and the readout sweep steps finely only near the resonance.
-     - Not built yet (unbuilt:review/T2). The block layer issue brings the
-       amplitude bench to 10 s, and every landing holds the CI log's step
-       times against doc/ci.rst's table.
+     - Partly built (unbuilt:review/T2). doc/ci.rst's plan is built from
+       costs measured at commit c3a4165 and keeps 25.5 minutes of reserve.
+       The amplitude bench takes a median 7.8 s on the extracted AVC and
+       bias (studies/bench_time.py at commit bfa7805), one run in ten over
+       10 s. The peak bench, the whole detector's extraction and the
+       readout sweep come with their issues.
    * - T3
      - A Verilog-A model compared only at tt_room, ss_cold and ff_hot
        passes with sf and fs swapped, and its droop lies below what
@@ -401,8 +404,8 @@ issue that builds it and keeps an ``unbuilt:review`` row until then.
        committed netlist, the design note and the printed records byte for
        byte, and the prediction check wrote the same decks and passed the
        same 48 figures. The half-average patch edits symbolic.py, which did
-       not move, and the three faults are caught in the CI run that doc/ci.rst
-       names. tests/test_modules.py holds the split.
+       not move, and the three faults were caught in the CI runs at commits
+       4739b44 and c3a4165. tests/test_modules.py holds the split.
    * - T5
      - A datasheet compared byte for byte fails on equal content, since
        SVG and PDF plots carry their creation date.

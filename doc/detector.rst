@@ -485,10 +485,10 @@ voltage.
 Results
 -------
 
-The figures below are from ``signoff run signoff/detector.toml`` at commit
-1fb586b, on the netlist that Magic extracted with its wiring resistance
-and capacitance (``parasitics = "rc"``) from the generated layout
-(10529 um2). The run ended SIGNOFF OPEN, with the three peak detector rows
+The figures below are from ``signoff run signoff/detector.toml`` in the
+CI run at commit c3a4165, on the netlist that Magic extracted with its
+wiring resistance and capacitance (``parasitics = "rc"``) from the
+generated layout (10529 um2). The run ended SIGNOFF OPEN, with the three peak detector rows
 open and all three planted faults caught. avc_min is the lowest output at
 200 mV over 1 MHz, 2 MHz and 10 MHz, which the locked avc_headroom row
 reads.
@@ -498,31 +498,31 @@ Corner      cg        avc_min   flatness  ripple    idd idle  idd       flatness
                                                               200 mV    200 mV
             (mV/dB)   (V)       (mV)      (mV)      (uA)      (uA)      (mV)
 ==========  ========  ========  ========  ========  ========  ========  ========
-tt_room     19.60     0.743     1.88      1.44      0.501     1.478     10.78
-tt_cold     24.29     0.658     2.33      1.63      0.428     1.638     14.94
-tt_hot      16.83     0.789     1.60      1.33      0.570     1.410     8.55
-ss_room     20.20     0.733     1.57      0.86      0.412     1.288     8.53
-ss_cold     24.99     0.647     1.92      0.97      0.342     1.425     11.78
-ss_hot      17.32     0.782     1.35      0.81      0.476     1.227     6.81
-ff_room     18.68     0.758     2.39      2.85      0.611     1.708     14.39
-ff_cold     23.20     0.677     3.07      3.29      0.532     1.894     20.04
-ff_hot      16.10     0.801     2.00      2.62      0.688     1.633     11.35
-sf_room     19.52     0.745     1.87      1.44      0.442     1.415     10.85
-sf_cold     24.12     0.662     2.32      1.62      0.360     1.562     15.01
-sf_hot      16.79     0.791     1.60      1.33      0.515     1.353     8.60
-fs_room     19.67     0.741     1.88      1.44      0.562     1.543     10.72
-fs_cold     24.41     0.655     2.34      1.64      0.498     1.715     14.86
-fs_hot      16.91     0.787     1.61      1.34      0.627     1.471     8.51
+tt_room     19.60     0.743     1.88      1.45      0.501     1.478     10.98
+tt_cold     24.29     0.658     2.31      1.65      0.428     1.638     15.21
+tt_hot      16.84     0.789     1.61      1.34      0.570     1.410     8.72
+ss_room     20.21     0.733     1.57      0.87      0.412     1.288     8.77
+ss_cold     24.99     0.647     1.88      0.98      0.342     1.424     12.06
+ss_hot      17.32     0.782     1.35      0.81      0.476     1.227     6.99
+ff_room     18.69     0.758     2.40      2.86      0.611     1.708     14.53
+ff_cold     23.20     0.677     3.03      3.29      0.532     1.893     20.40
+ff_hot      16.11     0.801     2.02      2.62      0.688     1.633     11.45
+sf_room     19.52     0.745     1.87      1.45      0.441     1.415     11.04
+sf_cold     24.12     0.663     2.30      1.64      0.360     1.562     15.28
+sf_hot      16.79     0.791     1.61      1.34      0.515     1.353     8.77
+fs_room     19.67     0.741     1.89      1.45      0.562     1.543     10.91
+fs_cold     24.42     0.655     2.32      1.65      0.498     1.715     15.12
+fs_hot      16.92     0.787     1.62      1.35      0.627     1.471     8.66
 limit       >= 15     >= 0.6    <= 10     <= 5      <= 5      <= 5      none
 ==========  ========  ========  ========  ========  ========  ========  ========
 
 The same run held the two mismatch rows over 40 samples at tt_room. The
-lowest conversion gain was 17.97 mV/dB (sample 13) and the lowest avc_min
+lowest conversion gain was 17.98 mV/dB (sample 13) and the lowest avc_min
 0.692 V (sample 10), against 15 mV/dB and 0.6 V (see `Mismatch`_).
 
 The tool's sizing run predicted the worst corners with 40 fF of wiring at
 M1's gate, 15.95 mV/dB at ff_hot and 0.644 V at ss_cold, against
-16.10 mV/dB and 0.647 V after RC extraction. Before this issue the
+16.11 mV/dB and 0.647 V after RC extraction. Before this issue the
 detector was extracted with capacitance only. At commit 9687156 that
 extraction gave 16.21 mV/dB at ff_hot, 0.641 V at ss_cold, and 16.30 mV/dB
 and 0.660 V over the 40 samples. The resized replica and mirror output

@@ -12,8 +12,14 @@ from pathlib import Path
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
+class StudyError(Exception):
+    pass
+
+
 def timed(deck, core):
     """Wall and CPU seconds of one ngspice run of a sign-off deck, pinned to a core, in a copy of its folder."""
+    if not Path(deck).is_file():
+        raise StudyError(f"no deck {deck}")
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         for path in Path(deck).parent.iterdir():
@@ -28,7 +34,7 @@ def timed(deck, core):
         wall = time.perf_counter() - start
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}")
+        raise StudyError(f"ngspice exited with {result.returncode} on {deck}")
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     return wall, cpu, FIGURE.findall(result.stdout)
 
@@ -44,14 +50,17 @@ def main():
 
     times = {deck: [] for deck in arguments.decks}
     figures = {}
-    for _ in range(arguments.runs):
-        for deck in arguments.decks:
-            wall, cpu, found = timed(deck, arguments.core)
-            if not found:
-                sys.exit(f"bench_time: {deck} printed no figures")
-            if figures.setdefault(deck, found) != found:
-                sys.exit(f"bench_time: {deck} printed other figures on a second run")
-            times[deck].append((wall, cpu))
+    try:
+        for _ in range(arguments.runs):
+            for deck in arguments.decks:
+                wall, cpu, found = timed(deck, arguments.core)
+                if not found:
+                    raise StudyError(f"{deck} printed no figures")
+                if figures.setdefault(deck, found) != found:
+                    raise StudyError(f"{deck} printed other figures on a second run")
+                times[deck].append((wall, cpu))
+    except StudyError as error:
+        sys.exit(f"bench_time: {error}")
 
     for deck, runs in times.items():
         print(deck)
