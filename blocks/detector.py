@@ -437,7 +437,7 @@ def decision_records(design, figures, notes, contexts, specification):
         return avc.part_text(notes["spread"], roles)
 
     return (avc.records(design, figures, notes, contexts, specification, margins, state, steps_text, part_text)
-            + bias.records(design, figures, notes, contexts, specification, steps_text, part_text))
+            + bias.records(design, figures, notes, contexts, specification, state, steps_text, part_text))
 
 
 def mismatch_table(notes, specification):

@@ -559,7 +559,9 @@ say so, so tests/test_amplitude_bench.py runs the bench on the schematic
 and holds each part to its step. The supply's waveform has corners at
 each tone change, which are breakpoints too, so each tone starts at the
 same phase of the step whatever comes before it. The run takes 10,410
-time points in place of 17,240.
+time points in place of 17,240 at tt_room on the extracted netlist, in
+runs of the sign-off's decks of commit bfa7805 and, for the former deck,
+of commit 4739b44.
 
 The schedule and the order of the tones are kept. At ss_cold the last
 tones are still settling by 0.3 mV to 0.9 mV at the end of their holds,
@@ -568,13 +570,13 @@ than the plan allowed. The 200 mV tones need the fine step, since a
 38.2 ns step read them up to 1 mV low.
 
 The table below compares the two decks on the RC-extracted netlist, at
-the four corners that set the rows. The figures are from runs of the
-sign-off's decks on one core. Every figure but one moved by less than
+the four corners that set the rows. The figures are from the same runs
+of the sign-off's decks, one core each. Every figure but one moved by less than
 0.3 mV or 1 percent. flatness_200m_mv moved by up to 0.28 mV here, by
 0.30 mV at ss_cold on the schematic and by 0.38 mV at ff_cold over the
 sign-off's 55 runs. The former deck's own flatness_200m_mv spreads by
 0.25 mV to 0.54 mV when its tones are shifted by 0 to 15 ns against the
-step, so these moves lie within what the former deck could resolve.
+step (runs of commit 4739b44's deck), so these moves lie within what the former deck could resolve.
 
 =========  ===================  ===================  ===================
 Corner     cg (mV/dB)           avc_min (V)          flatness 200 mV (mV)

@@ -292,15 +292,16 @@ def choose_mirror(contexts, trials, operating_point):
     typical = contexts[TYPICAL]
     for length, design in trials.items():
         worst = 0.0
+        states = {}
         try:
-            for context in contexts.values():
-                state = operating_point(context, design)
-                ideal = state.reference * design.output_fingers / design.mirror_fingers
-                worst = max(worst, abs(state.replica / ideal - 1))
+            for name, context in contexts.items():
+                states[name] = operating_point(context, design)
+                ideal = states[name].reference * design.output_fingers / design.mirror_fingers
+                worst = max(worst, abs(states[name].replica / ideal - 1))
         except ModelError:
             notes[length] = (math.inf, math.inf)
             continue
-        vsg = typical.vdd - operating_point(typical, design).nodes["pg"]
+        vsg = typical.vdd - states[TYPICAL].nodes["pg"]
         notes[length] = (worst, gm_id(typical.pfet, length, vsg, vsg))
     for length in trials:
         worst, found = notes[length]
@@ -325,15 +326,16 @@ def sense_options(contexts, design, chain, budgets):
 
 # DECISION RECORDS
 
-def records(design, figures_at, notes, contexts, specification, steps_text, part_text):
-    """Records of the reference, the mirror and the start-up. steps_text says what the mismatch stage did
-    to a group, and part_text gives the mismatch rows' sigma that some matched devices carry."""
+def records(design, figures_at, notes, contexts, specification, state, steps_text, part_text):
+    """Records of the reference, the mirror and the start-up. state is the bias at tt_room, steps_text says
+    what the mismatch stage did to a group, and part_text gives the mismatch rows' sigma that some matched
+    devices carry."""
     typical = contexts[TYPICAL]
     passives_tt = typical.passives
     budgets, conditions = specification.budgets, specification.conditions
     current_corner = conditions["current_corner"]
     nominal = notes["steps"][0][1]
-    reference, nodes = reference_point(typical, design)
+    reference, nodes = state.reference, state.nodes
     found = []
 
     # REFERENCE
