@@ -10,7 +10,8 @@
 * 1 MHz moves by up to 0.7 mV with that phase at ss_cold on the extracted
 * netlist.
 vdd vdd 0 pwl(0 0 10u {vdd} {t3} {vdd} {t4} {vdd} {t5} {vdd} {t6} {vdd})
-xdut vdd 0 in avc_out detector
+vrst rst 0 0
+xdut vdd 0 in rst avc_out hold peak detector
 
 * The tone rides on half the supply, as behind the mux, and steps through
 * the seven conditions in an order that keeps each output step small.

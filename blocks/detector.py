@@ -1,31 +1,36 @@
-import itertools
-import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from quill_sizer import mismatch, mismatch_stage, sized_netlist, sizing
 from quill_sizer import specification as specifications
-from quill_sizer.circuits import avc, bias
+from quill_sizer.block import layer_module
+from quill_sizer.circuits import avc, bias, peak, peak_records, peak_sizing
 from quill_sizer.devices import ModelError
 from quill_sizer.mismatch_stage import MISMATCH_MARGIN, MISMATCH_SIGMAS, Spread, Stage, mismatch_margins
 from quill_sizer.specification import tag
-from quill_sizer.sizing import (RESISTOR_STEP, SHARED, TYPICAL, corner_context, corner_contexts, parallel,
-                                plain_table, record_sections, records_text, round_to, row_margins,
+from quill_sizer.sizing import (RESISTOR_STEP, SHARED, TYPICAL, SizingError, corner_context, corner_contexts,
+                                parallel, plain_table, record_sections, records_text, round_to, row_margins,
                                 rst_table)
 from quill_sizer.tables import TableError
 
 # CIRCUITS
 # The bias is sized first and feeds the AVC's replica, whose VGS is Vb. The AVC's M1 search takes the
 # bias's reference curve and mirror ratio, and the mirror's length is chosen with the replica as its
-# load. Both circuits use the same two devices.
+# load. The peak detector comes last: its sinks copy the replica, and its OTA must take the AVC's
+# highest output at every corner. All three use the same two devices. The AVC's mismatch stage moves
+# the bias's and the AVC's matched devices; the peak detector's pairs are sized for its offset.
 
-CIRCUITS = (bias, avc)
+CIRCUITS = (bias, avc, peak)
+MATCHED_CIRCUITS = (bias, avc)
 DEVICES = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8_lvt"}
-ROLES = {role: kind for circuit in CIRCUITS for role, kind in circuit.ROLES.items()}
+ROLES = {role: kind for circuit in MATCHED_CIRCUITS for role, kind in circuit.ROLES.items()}
+
+checks = layer_module("detector_check", Path(__file__).resolve().parents[1])
+check_plan, check_deck, probes = checks.check_plan, checks.check_deck, checks.probes
 
 
 @dataclass(frozen=True)
-class Design(avc.AvcSizes, bias.BiasSizes):
+class Design(avc.AvcSizes, bias.BiasSizes, peak.PeakSizes):
     pass
 
 
@@ -35,13 +40,13 @@ def placeholder(unit_length=2.0, mirror_length=8.0, mirror_fingers=5):
                   sense_fingers=bias.SENSE_FINGERS, sense_length=1.0, kick_length=bias.KICK_LENGTH, m1_length=2.0,
                   m1_fingers=4, replica_fingers=1, bias_cap_side=20.0, bias_resistor_length=270.0, couple_side=20.0,
                   couple_count=2, load_length=60.0, drain_cap_side=27.0, drain_cap_count=3, filter_length=135.0,
-                  filter_cap_side=28.0)
+                  filter_cap_side=28.0, **vars(peak_sizing.first_cut()))
 
 
 def matched(design):
     """The device, fingers and length of each matched device."""
     found = {}
-    for circuit in CIRCUITS:
+    for circuit in MATCHED_CIRCUITS:
         for role, kind in circuit.ROLES.items():
             fingers, length = circuit.role_size(design, role)
             found[role] = (DEVICES[kind], fingers, length)
@@ -57,7 +62,8 @@ def context_of(specification, pdk, table_folder, folder, name):
 
 
 def conditions_of(specification):
-    return dict(specification.conditions, tones=tones(specification.conditions))
+    return dict(specification.conditions, tones=tones(specification.conditions),
+                temperatures={name: corner.temp for name, corner in specification.corners.items()})
 
 
 def wiring_of(specification):
@@ -67,7 +73,8 @@ def wiring_of(specification):
 # SPECIFICATION
 
 ROWS = ("conversion_gain", "avc_headroom", "ripple", "frequency_flatness", "supply_current")
-SAMPLED_ROWS = ("conversion_gain_mismatch", "avc_headroom_mismatch")
+AVC_SAMPLED_ROWS = ("conversion_gain_mismatch", "avc_headroom_mismatch")
+SAMPLED_ROWS = AVC_SAMPLED_ROWS + ("tracking_error_mismatch",)
 
 CONDITIONS = {
     "gain_amplitudes_mv": list,
@@ -82,6 +89,7 @@ CONDITIONS = {
     "settling_percent": float,
     "check_corners": list,
     "current_corner": str,
+    "hold_level_v": float,
 }
 
 BUDGETS = {
@@ -97,11 +105,21 @@ BUDGETS = {
     "avc_ua": float,
     "startup_sense_ratio": float,
     "gate_wiring_ff": float,
+    "offset_sigma_mv": float,
+    "ceiling_gap_v": float,
+    "overdrive_v": float,
+    "hold_leakage_pa": float,
+    "drift_mv": float,
+    "hold_slope_mv_per_us": float,
+    "hold_cap_least_pf": float,
+    "hold_cap_most_pf": float,
+    "peak_ua": float,
 }
 
 # Figures that the tool predicts and checks at every condition, besides those of each small amplitude
 FIGURES = ("out_idle_v", "cg_mv_per_db", "avc_min_v", "flatness_mv", "flatness_200m_mv", "ripple_mv", "settling_us",
-           "i_reference_ua", "i_startup_ua", "i_replica_ua", "i_avc_ua")
+           "i_reference_ua", "i_startup_ua", "i_replica_ua", "i_avc_ua", "i_ota_ua", "i_output_ua", "i_follower_ua",
+           "leak_pa")
 
 
 def figure_names(conditions):
@@ -158,7 +176,14 @@ def conditions(path, raw):
         "settling_fraction": raw["settling_percent"] / 100,
         "check_corners": raw["check_corners"],
         "current_corner": raw["current_corner"],
+        "hold_level": raw["hold_level_v"],
     }
+
+
+def avc_rows(specification):
+    """The specification with only the AVC's mismatch rows, which the AVC's mismatch stage closes."""
+    return replace(specification, sampled={name: row for name, row in specification.sampled.items()
+                                           if name in AVC_SAMPLED_ROWS})
 
 
 # OPERATING POINT AND FIGURES
@@ -175,39 +200,77 @@ def _solved(corner, design):
         raise ModelError(f"{corner.name}: {error}") from None
 
 
-def predict(corner, design, conditions, gate_wiring=0.0):
-    """Every predicted figure of the AVC and the bias at one corner."""
+def loads_of(corner, design, state, conditions):
+    """The peak detector's loads on the AVC's nodes."""
+    try:
+        return avc.Loads(*peak.loads(corner, design, state.vb, conditions["hold_level"]))
+    except (TableError, ValueError) as error:
+        raise ModelError(f"{corner.name}: {error}") from None
+
+
+def predict(corner, design, conditions, gate_wiring=0.0, whole=True):
+    """Every predicted figure of the detector at one corner, with the peak detector's loads on the AVC.
+    Without whole, only the AVC's and the bias's, which is what the steps before the peak detector need."""
     state = _solved(corner, design)
-    figures, detail = avc.predict(corner, design, state, conditions, gate_wiring)
+    figures, detail = avc.predict(corner, design, state, conditions, gate_wiring, loads_of(corner, design, state,
+                                                                                         conditions))
 
     # Supply branches last, in the order of the supply budget
     branches = bias.figures(corner, design, state)
     branches["i_avc_ua"] = figures.pop("i_avc_ua")
     figures.update(branches)
+    if whole:
+        figures.update(peak.check_figures(corner, design, state.vb, conditions["hold_level"],
+                                          conditions["temperatures"][corner.name]))
     return figures, dict(detail, bias=state)
 
 
 def row_figures(corner, design, conditions, gate_wiring=0.0):
     """The figures of the mismatch rows at one corner."""
-    return avc.row_figures(corner, design, _solved(corner, design), conditions, gate_wiring)
+    state = _solved(corner, design)
+    return avc.row_figures(corner, design, state, conditions, gate_wiring, loads_of(corner, design, state, conditions))
 
 
-def predict_all(contexts, design, specification, wiring, jobs=1):
-    SHARED.update(contexts=contexts, design=design, specification=specification, wiring=wiring)
+def predict_all(contexts, design, specification, wiring, jobs=1, whole=False):
+    SHARED.update(contexts=contexts, design=design, specification=specification, wiring=wiring, whole=whole)
     return dict(zip(contexts, parallel(_predict, list(contexts), jobs)))
 
 
 def _predict(name):
     return predict(SHARED["contexts"][name], SHARED["design"], conditions_of(SHARED["specification"]),
-                   SHARED["wiring"])[0]
+                   SHARED["wiring"], SHARED["whole"])[0]
 
 
-def spread_at(context, design, specification, coefficients, jobs=1):
-    """Sigma of the mismatch rows' figures at a corner, from the kit's coefficients."""
+def avc_spread_at(context, design, specification, coefficients, jobs=1):
+    """Sigma of the AVC's mismatch rows' figures at a corner, from the kit's coefficients."""
     conditions, wiring = conditions_of(specification), wiring_of(specification)
     sigmas = mismatch_stage.role_sigmas(matched(design), coefficients, mismatch.device_sigma)
     return mismatch_stage.predict_spread(
         context, lambda corner: row_figures(corner, design, conditions, wiring), sigmas, jobs)
+
+
+def spread_at(context, design, specification, coefficients, jobs=1):
+    """Sigma of every mismatch row's figure at a corner: the AVC's, and the tracking error's, which is the
+    OTA's offset at the hold level."""
+    found = avc_spread_at(context, design, specification, coefficients, jobs)
+    stage = peak.first_stage(context, design, operating(context, design).vb, specification.conditions["hold_level"])
+    offset, parts = peak.offset_sigma(stage, design, coefficients)
+    found.sigma["tracking_mv"] = offset * 1e3
+    return found
+
+
+def highest_outputs(contexts, design, figures, specification, coefficients, jobs):
+    """The highest AVC output that the OTA must take at each corner: the output at the smallest gain
+    amplitude there, raised by the mismatch stage's count of sigma of its spread at tt_room, which stands
+    for the AVC's highest sample."""
+    conditions, wiring = conditions_of(specification), wiring_of(specification)
+    name = f"out_{tag(conditions['gain_amplitudes'][0], 1e3)}m_v"
+    sigmas = mismatch_stage.role_sigmas(matched(design), coefficients, mismatch.device_sigma)
+    found = mismatch_stage.predict_spread(
+        contexts[TYPICAL], lambda corner: {name: predict(corner, design, conditions, wiring, False)[0][name]},
+        sigmas, jobs)
+    sigma = found.sigma[name]
+    return {corner: values[name] + MISMATCH_SIGMAS * sigma for corner, values in figures.items()}, sigma
 
 
 # BUDGETS
@@ -225,6 +288,26 @@ def corner_problem(figures, specification):
             return f"{figure} {at[figure]:.3f} uA at {current_corner} exceeds its budget of {budgets[budget]:g} uA"
     if at["i_reference_ua"] + at["i_startup_ua"] > budgets["reference_ua"]:
         return f"the reference and start-up exceed {budgets['reference_ua']:g} uA at {current_corner}"
+    return ""
+
+
+def peak_problem(peak_figures, design, contexts, budgets, current_corner):
+    """The first of the peak detector's budgets that a corner misses, from the tables."""
+    for name, found in peak_figures.items():
+        if found.ceiling - found.stage.vin < budgets["ceiling_gap_v"]:
+            return f"the OTA's ceiling {found.ceiling:.3f} V at {name} is within {budgets['ceiling_gap_v']:g} V of " \
+                   f"the highest AVC output {found.stage.vin:.3f} V"
+        if found.overdrive < budgets["overdrive_v"]:
+            return f"the charging pfet's overdrive {found.overdrive * 1e3:.0f} mV at {name} is below " \
+                   f"{budgets['overdrive_v'] * 1e3:g} mV"
+    for name in peak.LEAKAGE_CORNERS:
+        total = sum(abs(value) for value in peak_figures[name].leakage.values())
+        if total > budgets["hold_leakage_pa"] * 1e-12:
+            return f"the hold node leaks {total * 1e12:.1f} pA at {name}, over {budgets['hold_leakage_pa']:g} pA"
+    current = sum(peak_figures[current_corner].branches.values())
+    if current > budgets["peak_ua"] * 1e-6:
+        return f"the OTA, follower and output draw {current * 1e6:.3f} uA at {current_corner}, over " \
+               f"{budgets['peak_ua']:g} uA"
     return ""
 
 
@@ -284,6 +367,8 @@ def spread_line(prefix, spread, specification):
 # SIZING
 
 def size(specification, pdk, table_folder, folder, jobs=1, report=print):
+    # The AVC's steps and its mismatch stage close the AVC's mismatch rows only
+    specification = avc_rows(specification)
     contexts = contexts_of(specification, pdk, table_folder, folder, jobs)
     typical = contexts[TYPICAL]
     budgets, conditions = specification.budgets, specification.conditions
@@ -344,7 +429,7 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     # MISMATCH
     coefficients = mismatch.read(table_folder, pdk)
     stage = Stage(
-        spread_of=lambda trial: spread_at(typical, trial, specification, coefficients, jobs),
+        spread_of=lambda trial: avc_spread_at(typical, trial, specification, coefficients, jobs),
         complete=lambda trial, spread: complete(contexts, trial, reference_current, chain, specification, jobs,
                                                 lambda line: None, spread),
         moves=upsizing_moves,
@@ -353,15 +438,29 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
         describe=lambda prefix, spread: spread_line(prefix, spread, specification),
         free_step="load")
     design, figures, notes, spread, steps = mismatch_stage.size_for_mismatch(stage, design, figures, notes,
-                                                                            specification, report)
+                                                                            avc_rows(specification), report)
     corner_spreads = mismatch_stage.worst_corner_spreads(
-        contexts, design, figures, specification,
-        lambda context, trial: spread_at(context, trial, specification, coefficients, jobs))
+        contexts, design, figures, avc_rows(specification),
+        lambda context, trial: avc_spread_at(context, trial, specification, coefficients, jobs))
+
+    # PEAK DETECTOR
+    highest, highest_sigma = highest_outputs(contexts, design, figures, specification, coefficients, jobs)
+    inputs = {name: peak.Inputs(operating(corner, design).vb, highest[name], figures[name]["avc_min_v"],
+                                specification.corners[name].temp)
+              for name, corner in contexts.items()}
+    lowest = min(frequency for _, frequency in tones(specification.conditions))
+    design, peak_notes = peak_sizing.size(contexts, design, inputs, budgets, coefficients, report, lowest)
+    peak_figures = {name: peak.predict(corner, design, inputs[name], coefficients) for name, corner in contexts.items()}
+    problem = peak_problem(peak_figures, design, contexts, budgets, current_corner)
+    if problem:
+        raise SizingError(f"the peak detector misses a budget: {problem}")
+    figures = predict_all(contexts, design, specification, wiring_of(specification), jobs, whole=True)
     for line in final_lines(design):
         report(line)
 
     notes.update(chain=chain, ranked=ranked, unit_scores=unit_scores, m1=m1, reference_current=reference_current,
-                 mirror_notes=mirror_notes, spread=spread, steps=steps, corner_spreads=corner_spreads)
+                 mirror_notes=mirror_notes, spread=spread, steps=steps, corner_spreads=corner_spreads,
+                 peak=peak_notes, peak_inputs=inputs, peak_figures=peak_figures, highest_sigma=highest_sigma)
     return design, figures, notes, contexts
 
 
@@ -420,6 +519,12 @@ def final_lines(design):
         f"{d.couple_side:g} um, Rb {d.bias_resistor_length:g} um, Cb {d.bias_cap_side:g} um",
         f"size:   filter Cd {d.drain_cap_count} x {d.drain_cap_side:g} um, Rf {d.filter_length:g} um, "
         f"Cf {d.filter_cap_side:g} um",
+        f"size:   OTA pair {d.pair_fingers} x 1/{d.pair_length:g} um, sources {d.source_fingers} fingers, fold "
+        f"{d.fold_fingers} x 1/{d.fold_length:g} um, cascodes 1/{d.cascode_length:g} um, second stage "
+        f"1/{d.drive_length:g} um",
+        f"size:   stack 1/{d.upper_length:g} um over 1/{d.lower_length:g} um, limit {d.limit_fingers} fingers, "
+        f"follower {d.follower_fingers} x 1/{d.follower_length:g} um, Cs {d.hold_count} x {d.hold_side:g} um, "
+        f"Rz {d.zero_length:g} um",
     ]
 
 
@@ -437,7 +542,8 @@ def decision_records(design, figures, notes, contexts, specification):
         return avc.part_text(notes["spread"], roles)
 
     return (avc.records(design, figures, notes, contexts, specification, margins, state, steps_text, part_text)
-            + bias.records(design, figures, notes, contexts, specification, state, steps_text, part_text))
+            + bias.records(design, figures, notes, contexts, specification, state, steps_text, part_text)
+            + peak_records.records(design, notes, contexts, specification.budgets))
 
 
 def mismatch_table(notes, specification):
@@ -476,6 +582,19 @@ def mismatch_rst(notes, specification):
             ""] + rst_table(step_titles, steps) + [
             "", "Each binding row at its worst corner, less three sigma predicted there:", ""] + \
         rst_table(corner_titles, corners) + [""]
+
+
+def peak_text(notes):
+    return "\n".join(["peak detector budgets, from the tables", *plain_table(
+        peak_records.BUDGET_COLUMNS, peak_records.budget_rows(notes["peak_figures"]))])
+
+
+def peak_rst(notes):
+    return ["Peak detector budgets", "---------------------", "",
+            "The OTA's budgets at each corner from the tables, with its input at the highest AVC output there, "
+            "raised by the AVC's spread over mismatch. The leakage is that into the hold node with the follower "
+            "three sigma off, and the current is that of the OTA, the follower and the output stage.", "",
+            *rst_table(peak_records.BUDGET_COLUMNS, peak_records.budget_rows(notes["peak_figures"])), ""]
 
 
 def records_rst(records, figures, sweep, source, mismatch_lines=()):
@@ -518,165 +637,10 @@ def outputs(design, figures, notes, contexts, specification, source):
     """The printed report, the netlist and the design note of a sized detector."""
     records = decision_records(design, figures, notes, contexts, specification)
     sweep = avc.amplitude_sweep(contexts, design, specification, wiring_of(specification), operating)
-    printed = "\n".join([records_text(records), avc.figures_text(figures), "", mismatch_text(notes, specification), "",
-                         avc.sweep_text(sweep)])
+    printed = "\n".join([records_text(records), avc.figures_text(figures), "", mismatch_text(notes, avc_rows(specification)), "",
+                         peak_text(notes), "", avc.sweep_text(sweep)])
     return printed, text(design, source), records_rst(records, figures, sweep, source,
-                                                      mismatch_rst(notes, specification))
-
-
-# PREDICTION CHECK DECK
-
-NFET_PROBE = "msky130_fd_pr__nfet_01v8_lvt[id]"
-PFET_PROBE = "msky130_fd_pr__pfet_01v8_lvt[id]"
-
-# Holds of each tone before its window (us). A tone whose level is compared with another's holds
-# long enough to settle to about 0.1 percent at ss_cold.
-SHORT_HOLD = 40
-LONG_HOLD = 80
-WINDOW = 5
-RIPPLE_WINDOW = 2
-
-# Tones above this frequency run in a second transient with a finer step. At 20 ns a 10 MHz period
-# has five points, and the trapezoidal rule then folds M1's higher harmonics into its mean current:
-# the output at 200 mV and 10 MHz reads 6 mV high at tt_room against a 5 ns step.
-FINE_ABOVE = 5e6
-STEPS_NS = (20, 5)
-
-
-def check_plan(conditions):
-    """The tones of the two transients, each tone (name, amplitude, frequency, hold in us)."""
-    low, high = conditions["gain_amplitudes"]
-    gain = conditions["gain_frequency"]
-    small = sorted({low, *conditions["small_amplitudes"]})
-    coarse = [("idle", 0.0, gain, 20)]
-    coarse += [(_tone_name(amplitude, gain), amplitude, gain, SHORT_HOLD) for amplitude in small]
-    coarse.append(("step", high, gain, LONG_HOLD))
-    done = {(amplitude, gain) for amplitude in [*small, high]}
-
-    others = [(conditions["ripple_amplitude"], conditions["ripple_frequency"])]
-    others += [(conditions["headroom_amplitude"], frequency) for frequency in conditions["headroom_frequencies"]]
-    for amplitude in (conditions["flatness_amplitude"], conditions["headroom_amplitude"]):
-        others += [(amplitude, frequency) for frequency in conditions["flatness_frequencies"]]
-    others = [tone for tone in dict.fromkeys(others) if tone not in done]
-
-    # The coarse run goes on from the largest tone downwards, the fine run starts from idle and goes up
-    coarse += [(_tone_name(*tone), *tone, LONG_HOLD)
-               for tone in sorted(others, key=lambda tone: (-tone[0], tone[1])) if tone[1] <= FINE_ABOVE]
-    fine = [(_tone_name(*tone), *tone, LONG_HOLD)
-            for tone in sorted(others, key=lambda tone: (tone[0], tone[1])) if tone[1] > FINE_ABOVE]
-    return [coarse, fine] if fine else [coarse]
-
-
-def _tone_name(amplitude, frequency):
-    return f"{tag(amplitude, 1e3)}m_{tag(frequency, 1e-6)}meg"
-
-
-def _source(tones):
-    ends = list(itertools.accumulate(hold for *_, hold in tones))
-    waves = []
-    for (_, amplitude, frequency, hold), end in zip(tones, ends):
-        waves.append("0" if amplitude == 0 else f"{amplitude:g}*sin(2*pi*{frequency:g}*(time-{end - hold}u))")
-    chain = " : ".join(f"time < {end}u ? {wave}" for wave, end in zip(waves[:-1], ends[:-1]))
-    return f"({chain} : {waves[-1]})" if chain else waves[0], ends
-
-
-def check_deck(corner, netlist, conditions):
-    runs = check_plan(conditions)
-    sources = [_source(tones) for tones in runs]
-    if len(sources) == 1:
-        wave = sources[0][0]
-    else:
-        wave = f"(v(run) < 0.5 ? {sources[0][0]} : {sources[1][0]})"
-    lines = [
-        f"* Prediction check at {corner.name}",
-        ".include header.sp",
-        f".include {Path(netlist).resolve()}",
-        "vdd vdd 0 {vdd}",
-        "vrun run 0 0",
-        "xdut vdd 0 in avc_out detector",
-        f"bin in 0 v = v(vdd)/2 + {wave}",
-        ".control",
-        "save v(avc_out) " + " ".join(probes().values()),
-    ]
-
-    means = {}
-    for index, (tones, (_, ends)) in enumerate(zip(runs, sources)):
-        step = STEPS_NS[index]
-        lines += ["", f"* TRANSIENT {index + 1}, {step} NS STEP"]
-        if index:
-            lines.append(f"alter vrun dc = {index}")
-        lines.append(f"tran {step}n {ends[-1]}u 0 {step}n")
-        for (name, amplitude, frequency, hold), end in zip(tones, ends):
-            lines.append(f"meas tran out_{name} avg v(avc_out) from={end - WINDOW}u to={end}u")
-            lines.append(f"set out_{name} = $&out_{name}")
-            means[(amplitude, frequency)] = f"$out_{name}"
-            if name == "step":
-                lines += _step_lines(conditions, means, end)
-            if (amplitude, frequency) == (conditions["ripple_amplitude"], conditions["ripple_frequency"]):
-                lines.append(f"meas tran ripple_pp pp v(avc_out) from={end - RIPPLE_WINDOW}u to={end}u")
-                lines.append("set ripple_pp = $&ripple_pp")
-
-    low, high = conditions["gain_amplitudes"]
-    gain = conditions["gain_frequency"]
-    first, last = conditions["flatness_frequencies"]
-    flat, top = conditions["flatness_amplitude"], conditions["headroom_amplitude"]
-    outputs = {
-        "out_idle_v": "$out_idle",
-        "cg_mv_per_db": f"({means[(low, gain)]} - $out_step) / {20 * math.log10(high / low):.9g} * 1000",
-        "flatness_mv": f"abs({means[(flat, first)]} - {means[(flat, last)]}) * 1000",
-        "flatness_200m_mv": f"abs({means[(top, first)]} - {means[(top, last)]}) * 1000",
-        "ripple_mv": "$ripple_pp * 1000",
-        "settling_us": "$settling",
-    }
-    for branch in probes():
-        outputs[f"i_{branch}_ua"] = f"abs(${branch}) * 1e6"
-    outputs["i_reference_ua"] = "(abs($mirror) + abs($return)) * 1e6"
-    for branch in ("mirror", "return"):
-        del outputs[f"i_{branch}_ua"]
-    for amplitude in conditions["small_amplitudes"]:
-        outputs[f"out_{tag(amplitude, 1e3)}m_v"] = means[(amplitude, gain)]
-        outputs[f"drop_{tag(amplitude, 1e3)}m_mv"] = f"($out_idle - {means[(amplitude, gain)]}) * 1000"
-    outputs[f"out_{tag(high, 1e3)}m_v"] = "$out_step"
-
-    lines += ["", "* FIGURES"]
-    headroom = [means[(top, frequency)] for frequency in conditions["headroom_frequencies"]]
-    lines.append(f"let lowest = {headroom[0]}")
-    for other in headroom[1:]:
-        lines += [f"if {other} < lowest", f"  let lowest = {other}", "end"]
-    outputs["avc_min_v"] = "lowest"
-    for figure, expression in outputs.items():
-        lines.append(f"let {figure} = {expression}")
-        lines.append(f'echo "{figure} = $&{figure}"')
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def _step_lines(conditions, means, end):
-    """Branch currents at the top of the gain's range, and the settling time of the step to it."""
-    start = end - LONG_HOLD
-    low = conditions["gain_amplitudes"][0]
-    before = means[(max([low, *conditions["small_amplitudes"]]), conditions["gain_frequency"])]
-    lines = []
-    for branch, probe in probes().items():
-        lines.append(f"meas tran {branch} avg {probe} from={end - WINDOW}u to={end}u")
-        lines.append(f"set {branch} = $&{branch}")
-    lines += [
-        f"let level = out_step + {conditions['settling_fraction']:g} * ({before} - out_step)",
-        f"meas tran settled when v(avc_out)=$&level cross=LAST from={start}u to={end}u",
-        f"let settling = (settled - {start}u) * 1e6",
-        "set settling = $&settling",
-    ]
-    return lines
-
-
-def probes():
-    return {
-        "mirror": f"@m.xdut.xbias.xmirror.{PFET_PROBE}",
-        "return": f"@m.xdut.xbias.xreturn.{PFET_PROBE}",
-        "startup": f"@m.xdut.xbias.xleak1.{PFET_PROBE}",
-        "replica": f"@m.xdut.xbias.xoutput.{PFET_PROBE}",
-        "avc": f"@m.xdut.xavc.xm1.{NFET_PROBE}",
-    }
+                                                      mismatch_rst(notes, avc_rows(specification)) + peak_rst(notes))
 
 
 # NETLIST
@@ -686,9 +650,10 @@ def text(design, source):
     for circuit in CIRCUITS:
         lines += circuit.subcircuit(design) + [""]
     lines += [
-        ".subckt detector vdd vss in avc_out",
+        ".subckt detector vdd vss in rst avc_out hold peak",
         "xbias vdd vss ibias bias",
         "xavc vdd vss in ibias avc_out avc",
+        f"xpeak vdd vss avc_out rst ibias hold peak {peak.SUBCIRCUIT}",
         ".ends",
     ]
     return "\n".join(lines) + "\n"

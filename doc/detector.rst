@@ -5,11 +5,10 @@ The detector turns the amplitude of the sensor tone into a DC level and
 holds the highest level of a sweep. It has three parts. The
 amplitude-to-voltage converter (AVC) rectifies the tone in a square-law
 nfet. The peak detector holds the AVC output. The bias block is a
-beta-multiplier reference that feeds both. The AVC and the bias are built
-and sized by quill-sizer (``quill-sizer size detector``), and the peak
-detector is planned (see `Planned peak detector`_). The tool's decision
-record for every device is in "Detector sizing", and its method in "The
-sizing tool".
+beta-multiplier reference that feeds both. All three are built and sized by
+quill-sizer (``quill-sizer size detector``). The tool's decision record
+for every device is in "Detector sizing", and its method in "The sizing
+tool".
 
 The design follows "A 20 GHz Power Detector with 176 mV/dB Conversion
 Gain", section III.A (AVC) and section III.B (peak detector), moved to
@@ -21,16 +20,17 @@ explained below.
 Ports
 -----
 
-============  =========  ==========================================  ======
-Port          Direction  Function                                    Built
-============  =========  ==========================================  ======
-vdd, vss      supply     1.2 V and ground                            yes
-in            input      sensor tone, AC-coupled inside the AVC      yes
-avc_out       output     AVC output, for test and for the benches    yes
-rst           input      reset, active high                          no
-hold          output     held level                                  no
-peak          output     high while the hold capacitor is charged    no
-============  =========  ==========================================  ======
+============  =========  ==============================================================
+Port          Direction  Function
+============  =========  ==============================================================
+vdd, vss      supply     1.2 V and ground
+in            input      sensor tone, AC-coupled inside the AVC
+rst           input      reset, active high. It stays high until the channel is selected
+                         and the starting tone has settled at the input
+avc_out       output     AVC output, for test and for the benches
+hold          output     held level
+peak          output     high while the hold capacitor is being charged
+============  =========  ==============================================================
 
 The tone at ``in`` may sit at any DC level, since the AVC couples it
 through a capacitor. Behind the mux it sits at half the supply.
@@ -636,31 +636,91 @@ ff_hot from 16.10 mV/dB to about 14.2 mV/dB, below its row. The crossing
 lies outside the specification's corners, so it is not mended, and the
 pending list holds it.
 
-Planned peak detector
----------------------
+Peak detector
+-------------
 
-The peak detector follows the paper's Fig. 7 with an nfet_01v8_lvt OTA
-pair, a charging pfet, a hold capacitor of 2 pF to 4 pF, a reset pair and
-a skewed inverter. Four rules from the design reviews are part of its
-plan.
+The peak detector follows the paper's Fig. 7, with the changes that 1.2 V
+and the leakage of pfet_01v8_lvt force. An OTA compares avc_out with the
+hold node, a two-pfet stack charges the hold capacitor Cs while avc_out is
+higher, and a comparator on the OTA's first stage drives ``peak``. The tool
+sizes every device from the tables, and its records are in "Detector
+sizing".
 
-* The output ``peak`` is driven by a wider copy of the charging pfet
-  working against a small bias-current sink, so that ``peak`` rises while
-  the hold capacitor charges even when the charging current is a fraction
-  of a nanoampere. The peak bench fails unless ``peak`` rises and then
-  falls at the maximum of avc_out at the slowest sweep slope, 300 mV in
-  1 ms.
-* The hold node's drift is budgeted in both directions over the longest
-  sweep, 4.5 ms, below the smallest step of avc_out at resonance. The
-  sweep bench runs with one resonance near 1 MHz and one near 10 MHz.
-* ``rst`` stays high until the channel is selected and the starting tone
-  has settled at the input. The port table, the sweep bench and the
-  datasheet use this sequence, since the idle level of avc_out lies above
-  every level that a tone gives.
-* The OTA's input common-mode range reaches within 50 mV of vdd at
-  ss_cold. avc_out at 20 mV sits only 62 mV below vdd at ss_cold in the
-  sign-off run, since the AVC's idle drop is proportional to absolute
-  temperature. An nfet pair with a diode-connected pfet load cannot take
-  such an input, so the OTA gets a level shift ahead of its pair or another
-  input stage that the tool's OTA budget check confirms at ss_cold and
-  fs_hot.
+.. code-block:: text
+
+   avc_out -> OTA first stage (folded, out1) -> second stage (vopa)
+   vdd -> xlimit -> xch1 -> mid -> xch2 -> charge -> Rz -> hold (Cs)
+   mid <- follower of hold          out1 -> comparator -> inverter -> peak
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+* The first stage is a folded cascode. An nfet_01v8_lvt pair compares
+  avc_out with the node ``charge``. Its drains see pfet current sources at
+  L 20 um and pfet cascodes, and an nfet mirror folds the difference into
+  out1. The pair's drains therefore sit only a saturation voltage below
+  vdd, which puts the input ceiling near 1.3 V to 1.5 V, above the AVC's
+  highest output at every corner.
+* A second stage, a pfet with a sink, drives vopa from out1. When the hold
+  is above avc_out, out1 falls to ground and the pfet holds vopa within a
+  few millivolts of vdd, so that the stack is off. When avc_out is higher,
+  out1 rises, the sink pulls vopa down and the stack conducts. A Miller
+  capacitor of 5 um across the second stage keeps the tracking continuous.
+* The stack is two pfets in series below a current limit (xlimit, three
+  fingers of the current-source pfet). While the loop holds, a follower
+  drives their midpoint to the hold voltage, so that the lower pfet sees
+  almost no drain voltage and leaks picoamperes. The follower is a
+  five-transistor OTA in unity gain. Its tail sinks the upper pfet's
+  leakage into the midpoint.
+* Rz in series with Cs adds a zero to the loop. At the limit current it
+  drops the input at which the pair steers 90 % of its tail, so the OTA
+  turns the stack off before the hold reaches avc_out and the hold does
+  not overshoot after reset.
+* ``peak`` comes from out1, which sets the stack's current through the
+  second stage. While the loop charges, out1 sits where the second stage's
+  pfet carries its sink's current, and the comparator, a weaker pfet at
+  that gate against a sink, lets its node fall, so the inverter drives
+  ``peak`` high. Once the hold passes avc_out, out1 falls to ground, the
+  comparator's pfet pulls its node up and ``peak`` falls. A copy of the
+  charging pfet cannot serve, since at fs_hot it leaks about as much as
+  the 0.6 nA that the slowest sweep slope needs.
+* Every sink copies one finger of the replica. Their gates sit behind an
+  RC filter (xrquiet, xcquiet) from the replica's node, which carries the
+  tone that leaks through Rb. Without it the tone moves the OTA's tail,
+  which couples back into avc_out.
+
+Reset
+~~~~~
+
+While ``rst`` is high, xravc discharges avc_out, xrhold discharges the
+hold, and xrout1 pulls out1 to ground, so that the second stage holds
+vopa at vdd and the stack stays off. ``rst`` stays high until the channel
+is selected and the starting tone has settled at the input, about 50 us,
+since the idle level of avc_out lies above every level that a tone gives.
+When ``rst`` falls, avc_out rises to the tone's level through the AVC's
+filter and the hold follows it up at the limit's slope.
+
+Budgets
+~~~~~~~
+
+The tool checks these at all fifteen corners from the tables, with the
+OTA's input at the AVC's highest output there, the output at 20 mV raised
+by 2.5 sigma of its spread over mismatch. The table of each corner is in
+"Detector sizing", section Peak detector budgets.
+
+==============================  ===============================  =============================
+Budget                          Limit                            Checked at
+==============================  ===============================  =============================
+input ceiling                   highest AVC output + 50 mV       every corner
+stack overdrive at lowest vopa  0.15 V                           every corner
+offset sigma                    3 mV, pair, sources and mirror   tt_room
+hold node leakage               20 pA                            fs_hot and sf_hot
+OTA, follower and output        1.5 uA                           ff_hot
+Cs                              2 pF to 4 pF                     tt_room
+==============================  ===============================  =============================
+
+The leakage counts the lower pfet with the midpoint three sigma of the
+follower's mismatch off the hold, in the worse sense, plus the follower's
+shortfall near the top of its range, where its output pfet runs with a
+VSD of a few thermal voltages, and the hold's reset nfet.
+

@@ -23,9 +23,9 @@ xm1, xreplica
 * Rejected: 8 fingers of M1: the AVC current at ff_hot exceeds its budget.
 * Predicted idle gm/ID (table, with Vb): 24.0 /V.
 * Predicted Vb at tt_room: 0.404 V.
-* Predicted worst gain: conversion_gain 15.95 at ff_hot (+6.3 %).
+* Predicted worst gain: conversion_gain 15.97 at ff_hot (+6.4 %).
 * Predicted worst headroom: avc_headroom 0.6444 at ss_cold (+7.4 %).
-* Predicted mismatch, M1 and replica: 18.8 mV of 29.1 mV on the output at 200 mV and 0.71 of 1.09 mV/dB on the gain (tt_room).
+* Predicted mismatch, M1 and replica: 18.8 mV of 29.1 mV on the output at 200 mV and 0.71 of 1.10 mV/dB on the gain (tt_room).
 
 xload
 -----
@@ -35,7 +35,7 @@ res_xhigh_po 0.35 x 54.8 um.
 * Chosen: RL 404 kohm at tt_room.
 * Set by: RL equalises the worst gain and the worst headroom margin: first from the screen, then re-centred on the full prediction at every corner (55 um before).
 * Rejected: a longer RL raises the gain and lowers the headroom, which is then the worse margin.
-* Predicted AVC current at 200 mV, ff_hot: 1.142 uA (budget 1.5 uA).
+* Predicted AVC current at 200 mV, ff_hot: 1.144 uA (budget 1.5 uA).
 
 xcouple
 -------
@@ -66,8 +66,8 @@ Cd 2 x 22.3 um, two sections of res_xhigh_po 0.35 x 412.5 um and cap_mim_m3_1 18
 * Set by: the least area whose ripple is within 2.5 mV at tt_room and within 80 % of the ripple row at ff_cold, the worst corner, and whose settling to 1 % is within 40 us at tt_room and at ss_room, the corner of the slowest passives.
 * Rejected: 77 pairs settled too slowly at the Rf that met the ripple.
 * Predicted time constants, tt_room: 0.64, 0.94, 6.22 us.
-* Predicted ripple, ff_cold: 4.00 mV.
-* Predicted settling, ss_room: 39.4 us.
+* Predicted ripple, ff_cold: 3.42 mV.
+* Predicted settling, ss_room: 42.8 us.
 
 xdiode, xwide, xreference
 -------------------------
@@ -80,7 +80,7 @@ xdiode, xwide, xreference
 * Rejected: unit length 4 um: screened margin 4.7 %, below the chosen 6.8 %.
 * Rejected: K = 8 is kept from the first cut: a smaller K raises the share of the pair's threshold mismatch in Iref.
 * Predicted reference and start-up, ff_hot: 0.395 uA.
-* Predicted mismatch, unit and wide device: 17.1 mV of 29.1 mV on the output at 200 mV and 0.65 of 1.09 mV/dB on the gain (tt_room).
+* Predicted mismatch, unit and wide device: 17.1 mV of 29.1 mV on the output at 200 mV and 0.65 of 1.10 mV/dB on the gain (tt_room).
 
 xmirror, xreturn, xoutput
 -------------------------
@@ -93,7 +93,7 @@ xmirror, xreturn, xoutput
 * Rejected: L 4 um: output error 5.7 %, gm/ID 15.2 /V, its error is above 5 %.
 * Rejected: L 12 um: output error 1.0 %, gm/ID 11.8 /V, longer than L 8 um, which meets both.
 * Predicted replica current, ff_hot: 0.0859 uA (budget 0.4 uA).
-* Predicted mismatch, diode, return and output: 14.1 mV of 29.1 mV on the output at 200 mV and 0.53 of 1.09 mV/dB on the gain (tt_room).
+* Predicted mismatch, diode, return and output: 14.1 mV of 29.1 mV on the output at 200 mV and 0.53 of 1.10 mV/dB on the gain (tt_room).
 
 xleak1 to xleak4, xsense, xkick
 -------------------------------
@@ -107,27 +107,164 @@ xleak1 to xleak4, xsense, xkick
 * Rejected: 11 sense fingers: below 2 times the pull-up at one corner at least.
 * Predicted worst sense ratio: 2.14.
 
+xrquiet, xcquiet
+----------------
+
+res_xhigh_po 0.35 x 308.9 um, cap_mim_m3_1 20 um.
+
+* Chosen: 2.28 Mohm at tt_room.
+* Set by: the sinks' gates sit behind this filter from the replica's node, which carries the tone that leaks through Rb; the resistor attenuates the lowest tone (1 MHz) 10 times with the capacitor and the gates at ff_hot, the corner with the least capacitance. Without it the tone moves the OTA's tail, which couples back into the AVC's output.
+
+xina, xinb
+----------
+
+8 x 1/4 um each.
+
+* Chosen: gm/ID 22.3 /V at tt_room, offset sigma 2.96 mV (pair 1.42 mV, sources 2.27 mV, fold mirror 1.24 mV).
+* Set by: the least gate area of pair, sources and fold mirror whose offset sigma meets the budget of 3 mV, among 324 candidates scored on the first cut's currents; the sigma sums the pair, the sources and the fold mirror, each referred to the input by its gm over the pair's, with every finger drawn apart as in the extracted netlist.
+* Rejected: 2 x 1/2 um pair with 2 source and 1 x 1/8 um fold fingers: sigma 5.63 mV, over the budget.
+* Rejected: 4 x 1/2 um pair with 2 source and 1 x 1/8 um fold fingers: sigma 4.65 mV, over the budget.
+* Rejected: 2 x 1/4 um pair with 2 source and 1 x 1/8 um fold fingers: sigma 5.24 mV, over the budget.
+* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/12 um fold fingers: sigma 2.99 mV, 280 um2 of gate, larger.
+* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/16 um fold fingers: sigma 2.91 mV, 312 um2 of gate, larger.
+* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/20 um fold fingers: sigma 2.87 mV, 344 um2 of gate, larger.
+* Predicted offset sigma, tt_room: 2.96 mV (budget 3 mV).
+* Predicted input ceiling, least margin: 145 mV over the highest AVC output at ff_hot (budget 50 mV).
+
+xbiasn, xbiasp, xsrca, xsrcb
+----------------------------
+
+xbiasn 1/2.4 um, the others 2 x 1/20 um.
+
+* Chosen: sources 31.6 nA each at tt_room, gm/ID 12.0 /V.
+* Set by: xbiasn copies one finger of the replica, so the sources carry about the tail's current and the fold never starves; L is the longest in the tables, which gives the least gm/ID at that current; the fingers come from the offset search.
+* Predicted sources' part of the offset: 2.27 mV.
+
+xmira, xmirb
+------------
+
+2 x 1/20 um each.
+
+* Chosen: 15.2 nA at tt_room, gm/ID 23.0 /V.
+* Set by: the offset search; a longer mirror has the lower gm/ID and the larger area.
+* Predicted fold mirror's part of the offset: 1.24 mV.
+
+xcascn, xcascp, xcasa, xcasb
+----------------------------
+
+xcascn 1/2.4 um, xcascp 1/20 um, cascodes 1/2 um.
+
+* Chosen: the pair's drains sit at 1.015 V at tt_room.
+* Set by: the cascode length with the largest least margin of the input ceiling over the highest AVC output plus its gap, and of the sources' VDS over their saturation, at all corners; the bias diode is the longest pfet, so that its VSG exceeds the cascode's by about a saturation voltage.
+* Rejected: 1/0.5 um: least margin -66 mV.
+* Rejected: 1/1 um: least margin 29 mV.
+* Rejected: 1/4 um: least margin 3 mV.
+* Predicted sources' VDS, tt_room: 185 mV.
+
+xtail
+-----
+
+1/2.4 um.
+
+* Chosen: 32.8 nA at tt_room.
+* Set by: one finger of the replica, whose gate it shares, so that the OTA's current follows the bias.
+* Predicted tail current, ff_hot: 47.4 nA.
+
+xdrive, xsink, xmiller
+----------------------
+
+xdrive 1/4 um, xsink 2 x 1/2.4 um, xmiller cap_mim_m3_1 5 um.
+
+* Chosen: lowest vopa 0.050 V at sf_cold.
+* Set by: the shortest second-stage pfet whose lowest vopa, with out1 at the first stage's top, gives the stack's lower pfet 150 mV of overdrive at every corner; a shorter pfet loads out1 less. The Miller capacitor is the least MIM square that the layout draws: without it the loop charges the hold in bursts, and a larger one turns the loop round later after reset.
+* Rejected: 1/1 um: least overdrive -161 mV.
+* Rejected: 1/2 um: least overdrive 140 mV.
+* Predicted least overdrive: 392 mV at sf_cold.
+
+xlimit
+------
+
+3 x 1/20 um.
+
+* Chosen: 48.4 nA at tt_room.
+* Set by: the fewest fingers that let the hold follow 10 mV/us at the corner with the least current (22.7 nA); the limit also bounds the charge that the stack delivers before the loop turns round.
+
+xch1, xftail
+------------
+
+xch1 1/8 um, xftail 1/4 um.
+
+* Chosen: xch1 leaks 0.55 pA into the midpoint at tt_room with the hold at the lowest AVC output, and the follower's tail carries 21.4 nA.
+* Set by: the shortest upper pfet, which charges the midpoint soonest, with the longest tail that keeps the follower's own error from that leakage within 2 mV at every corner.
+* Predicted largest own error: 1.92 mV at fs_hot.
+
+xch2, xfa, xfb, xfma, xfmb
+--------------------------
+
+xch2 1/16 um, follower 8 x 1/4 um with mirror 8 x 1/8 um.
+
+* Chosen: follower error 3 sigma 5.9 mV at tt_room.
+* Set by: the shortest lower pfet, then the follower of least gate area, among 132, whose leakage into the hold at 3 sigma of the follower's error, with the shortest reset device that closes the budget, stays within 20 pA at fs_hot and sf_hot; the follower's shortfall near the top of its range counts too.
+* Predicted hold leakage, fs_hot: 19.76 pA.
+* Predicted hold leakage, sf_hot: 5.31 pA.
+
+xzero
+-----
+
+res_xhigh_po 0.35 x 457.9 um.
+
+* Chosen: 3.38 Mohm at tt_room.
+* Set by: drops at the limit current (34.7 nA at sf_cold) the input at which the pair steers 90 % of its tail (117 mV there), a zero that turns the stack off before the hold reaches its input; sf_cold needs the longest resistor.
+
+xcs
+---
+
+cap_mim_m3_1 2 x 22.3 um.
+
+* Chosen: 2.02 pF at tt_room.
+* Set by: the least of its range (2 pF), since the worst leakage (19.93 pA) over a 4.5 ms sweep drifts less than 45 mV on 1.99 pF.
+* Predicted droop over 200 us, fs_hot: 1.977 mV.
+* Predicted droop over 200 us, sf_hot: 0.527 mV.
+
+xcompare, xcompload, xinvp, xinvn
+---------------------------------
+
+xcompare 1/16 um, xcompload 2 x 1/2.4 um, inverter 1/1 um.
+
+* Chosen: xcompare carries 22 % of its load at sf_hot while the loop charges.
+* Set by: the shortest comparator pfet on out1 that carries at most 33 % of its load where the second stage's pfet carries the sink's current, the level of out1 while the loop charges; out1 falls to ground once the hold passes avc_out, so peak follows the charging.
+
+xrhold, xravc, xrout1
+---------------------
+
+xrhold 1/8 um, xravc 1/1 um, xrout1 1/2 um.
+
+* Chosen: xrhold leaks 5.28 pA at sf_hot.
+* Set by: xrhold is the shortest that keeps the hold node within its leakage budget with the stack; xravc pulls the AVC's output far below its filter resistor; xrout1 pulls out1 low, so that the second stage holds vopa at vdd while rst is high.
+* Predicted highest AVC output, fs_hot: 1.145 V.
+* Predicted highest AVC output, sf_hot: 1.147 V.
+
 Predicted figures
 -----------------
 
 =========  ==========  ===========  =============  =============  ===========  =============  ========
 Corner     cg (mV/dB)  avc_min (V)  out 20 mV (V)  flatness (mV)  ripple (mV)  settling (us)  AVC (uA)
 =========  ==========  ===========  =============  =============  ===========  =============  ========
-tt_room    19.51       0.743        1.138          1.83           1.53         30.4           1.120
-tt_cold    24.20       0.658        1.148          2.42           1.84         30.4           1.326
-tt_hot     16.75       0.790        1.128          1.48           1.36         30.4           1.006
-ss_room    20.21       0.733        1.140          1.27           0.75         39.4           1.000
-ss_cold    25.08       0.644        1.150          1.66           0.90         39.4           1.187
-ss_hot     17.29       0.782        1.130          1.02           0.66         39.4           0.895
-ff_room    18.50       0.759        1.136          2.55           3.35         22.7           1.263
-ff_cold    22.92       0.678        1.146          3.40           4.00         22.7           1.491
-ff_hot     15.95       0.802        1.127          2.06           2.99         22.7           1.142
-sf_room    19.44       0.745        1.139          1.84           1.53         30.4           1.114
-sf_cold    24.05       0.662        1.149          2.43           1.83         30.4           1.316
-sf_hot     16.71       0.792        1.129          1.48           1.36         30.4           1.003
-fs_room    19.57       0.741        1.137          1.82           1.54         30.4           1.124
-fs_cold    24.31       0.655        1.148          2.41           1.85         30.4           1.333
-fs_hot     16.80       0.788        1.128          1.47           1.37         30.4           1.011
+tt_room    19.52       0.743        1.138          1.59           1.34         33.4           1.120
+tt_cold    24.21       0.658        1.148          2.11           1.60         33.6           1.327
+tt_hot     16.75       0.790        1.128          1.28           1.19         33.3           1.007
+ss_room    20.22       0.733        1.140          1.16           0.66         42.8           1.000
+ss_cold    25.08       0.644        1.150          1.51           0.79         43.0           1.187
+ss_hot     17.29       0.782        1.130          0.93           0.58         42.7           0.895
+ff_room    18.52       0.759        1.136          2.09           2.88         25.3           1.265
+ff_cold    22.95       0.678        1.146          2.80           3.42         25.5           1.493
+ff_hot     15.97       0.802        1.127          1.69           2.58         25.3           1.144
+sf_room    19.45       0.745        1.139          1.60           1.34         33.3           1.115
+sf_cold    24.06       0.662        1.149          2.12           1.59         33.5           1.317
+sf_hot     16.71       0.792        1.129          1.29           1.19         33.3           1.003
+fs_room    19.58       0.741        1.137          1.58           1.34         33.5           1.125
+fs_cold    24.33       0.655        1.148          2.09           1.60         33.6           1.334
+fs_hot     16.81       0.788        1.128          1.28           1.20         33.3           1.012
 =========  ==========  ===========  =============  =============  ===========  =============  ========
 
 Mismatch
@@ -142,7 +279,7 @@ Step            Gate um2  sigma cg mV/dB  sigma avc_min mV  conversion_gain_mism
 ==============  ========  ==============  ================  ===============================  ============================
 nominal sizing  61.0      1.27            33.9              +9.7 %                           +9.3 %
 load            61.0      1.27            33.8              +9.5 %                           +9.5 %
-replica         71.4      1.09            29.1              +11.8 %                          +11.7 %
+replica         71.4      1.10            29.1              +11.9 %                          +11.7 %
 ==============  ========  ==============  ================  ===============================  ============================
 
 Each binding row at its worst corner, less three sigma predicted there:
@@ -150,9 +287,34 @@ Each binding row at its worst corner, less three sigma predicted there:
 ===============  ============  ======  ===========  ============  ===========
 Row              Worst corner  Figure  Sigma there  Less 3 sigma  Limit
 ===============  ============  ======  ===========  ============  ===========
-conversion_gain  ff_hot        15.95   0.79         13.58         15.00 mV/dB
+conversion_gain  ff_hot        15.97   0.79         13.60         15.00 mV/dB
 avc_headroom     ss_cold       0.644   0.041        0.520         0.600 V
 ===============  ============  ======  ===========  ============  ===========
+
+Peak detector budgets
+---------------------
+
+The OTA's budgets at each corner from the tables, with its input at the highest AVC output there, raised by the AVC's spread over mismatch. The leakage is that into the hold node with the follower three sigma off, and the current is that of the OTA, the follower and the output stage.
+
+=======  ==============  ===========  ===============  ==============  ============  ===================  ============
+corner   highest in (V)  ceiling (V)  lowest vopa (V)  overdrive (mV)  leakage (pA)  follower error (mV)  current (uA)
+=======  ==============  ===========  ===============  ==============  ============  ===================  ============
+tt_room  1.156           1.389        0.050            670             0.15          5.9                  0.297
+tt_cold  1.166           1.465        0.050            547             0.00          5.8                  0.239
+tt_hot   1.146           1.318        0.050            776             3.19          6.0                  0.351
+ss_room  1.157           1.414        0.050            579             0.07          5.9                  0.249
+ss_cold  1.168           1.487        0.050            455             0.00          5.8                  0.198
+ss_hot   1.148           1.355        0.050            685             1.47          6.1                  0.295
+ff_room  1.154           1.362        0.050            761             0.45          5.8                  0.362
+ff_cold  1.164           1.440        0.050            638             0.00          5.8                  0.295
+ff_hot   1.144           1.290        0.050            866             9.35          6.0                  0.425
+sf_room  1.156           1.370        0.050            515             0.34          6.0                  0.289
+sf_cold  1.167           1.443        0.050            392             0.00          5.8                  0.231
+sf_hot   1.147           1.301        0.050            621             5.31          6.1                  0.343
+fs_room  1.155           1.405        0.050            831             1.10          5.8                  0.305
+fs_cold  1.165           1.484        0.050            708             0.00          5.7                  0.247
+fs_hot   1.145           1.343        0.050            937             19.93         5.9                  0.360
+=======  ==============  ===========  ===============  ==============  ============  ===================  ============
 
 Output against amplitude
 ------------------------

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from quill_sizer import block, devices, mismatch_stage, symbolic, tables
-from quill_sizer.circuits import avc, bias
+from quill_sizer.circuits import avc, bias, peak_sizing
 from quill_sizer.lookup import Lookup
 from quill_sizer.passives import Passives
 from quill_sizer.tables import Table
@@ -62,7 +62,7 @@ def design():
                            kick_length=1.0, m1_length=LENGTH, m1_fingers=FINGERS, replica_fingers=1,
                            bias_cap_side=100.0, bias_resistor_length=1e7, couple_side=100.0, couple_count=1,
                            load_length=LOAD_OHMS, drain_cap_side=1.0, drain_cap_count=1, filter_length=1.0,
-                           filter_cap_side=1e-4)
+                           filter_cap_side=1e-4, **vars(peak_sizing.first_cut()))
 
 
 @pytest.fixture(scope="module")

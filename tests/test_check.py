@@ -103,8 +103,9 @@ def test_truncated_log_leaves_the_unprinted_figures_missing(detector):
     predicted = check.parse(log("good.txt"), spec.tolerances)
     measured = check.parse(log("truncated.txt"), spec.tolerances)
     results, missing = check.compare("tt_room", predicted, measured, spec.tolerances)
-    assert set(missing) == {"i_replica_ua", "i_avc_ua", "i_reference_ua", "out_20m_v", "drop_20m_mv",
-                            "out_50m_v", "drop_50m_mv", "out_200m_v", "avc_min_v"}
+    assert set(missing) == {"i_replica_ua", "i_avc_ua", "i_reference_ua", "i_ota_ua", "i_output_ua",
+                            "i_follower_ua", "leak_pa", "out_20m_v", "drop_20m_mv", "out_50m_v", "drop_50m_mv",
+                            "out_200m_v", "avc_min_v"}
     assert len(results) + len(missing) == len(spec.tolerances)
 
 
@@ -184,7 +185,7 @@ def test_every_10_mhz_tone_is_in_the_second_transient(detector, deck):
     wanted = {tone for tone in DETECTOR.tones(spec.conditions) if tone[1] == 10e6}
     assert wanted
     assert wanted <= {(amplitude, frequency) for _, amplitude, frequency, _ in fine}
-    assert all(frequency <= DETECTOR.FINE_ABOVE for _, _, frequency, _ in coarse)
+    assert all(frequency <= DETECTOR.checks.FINE_ABOVE for _, _, frequency, _ in coarse)
 
     first, second = deck.split("* TRANSIENT 2")
     for name, *_ in fine:
@@ -215,7 +216,7 @@ def test_settling_takes_the_last_crossing_within_the_step(deck):
     assert crossing == "cross=LAST"
     step = re.search(r"^meas tran out_step avg v\(avc_out\) from=\S+ to=(\S+)$", deck, re.MULTILINE)
     assert end == step.group(1)
-    assert float(end[:-1]) - float(start[:-1]) == DETECTOR.LONG_HOLD
+    assert float(end[:-1]) - float(start[:-1]) == DETECTOR.checks.LONG_HOLD
 
 
 def test_tones_a_fraction_of_a_megahertz_apart_get_their_own_names(detector):

@@ -17,9 +17,14 @@ DISTINCT = Design(unit_length=1.1, reference_ratio=7, reference_length=123.4, mi
                   mirror_fingers=6, output_fingers=3, leak_length=19.5, sense_fingers=9, sense_length=0.9, kick_length=1.3,
                   m1_length=2.2, m1_fingers=5, replica_fingers=2, bias_cap_side=16.1, bias_resistor_length=371.5,
                   couple_side=24.7, couple_count=4, load_length=58.3, drain_cap_side=22.9, drain_cap_count=8,
-                  filter_length=401.2, filter_cap_side=18.2)
+                  filter_length=401.2, filter_cap_side=18.2, pair_length=3.7, pair_fingers=10, source_fingers=11,
+                  cascode_length=1.7, fold_length=14.5, fold_fingers=12, drive_length=3.3, upper_length=2.7,
+                  lower_length=12.5, limit_fingers=13, follower_length=4.7, follower_fingers=14,
+                  follower_mirror_length=7.7, follower_tail_length=15.5, zero_length=411.3, hold_side=21.7,
+                  hold_count=15, comparator_length=13.5, reset_length=2.9, quiet_length=317.7)
 SINGLE = DISTINCT.but(reference_ratio=1, mirror_fingers=1, output_fingers=1, sense_fingers=1, m1_fingers=1,
-                      replica_fingers=1, couple_count=1, drain_cap_count=1)
+                      replica_fingers=1, couple_count=1, drain_cap_count=1, pair_fingers=1, source_fingers=1,
+                      fold_fingers=1, limit_fingers=1, follower_fingers=1, hold_count=1)
 
 
 def written(tmp_path, design):
@@ -56,7 +61,10 @@ BAD = {
     "unknown_parameter": ":31: avc xm1 sets foo, which the tool does not write",
     "m1_gate_and_drain_swapped": ":31: avc xm1 connects gate drain vss vss, where the tool writes drain gate",
     "extra_subcircuit": ":42: subcircuit spare is not one that the tool writes",
-    "top_without_avc_out": "subcircuit detector has ports vdd vss in out, where the tool writes vdd vss in avc_out",
+    "top_without_avc_out": "subcircuit detector has ports vdd vss in rst out hold peak, where the tool writes vdd vss "
+                           "in rst avc_out hold peak",
+    "pair_fingers_differ": "peak_detector xinb and xina differ in fingers",
+    "no_hold_capacitor": "peak_detector has no xcs",
 }
 
 

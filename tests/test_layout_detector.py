@@ -24,6 +24,32 @@ def patched(tmp_path, old, new, count=1):
     return path
 
 
+def resized(tmp_path, subcircuit, lengths):
+    """The netlist with every transistor of one subcircuit at the length of its kind."""
+    text = NETLIST.read_text()
+    start = text.index(f".subckt {subcircuit} ")
+    end = text.index(".ends", start)
+
+    def length(match):
+        line = match.group(0)
+        for device, l in lengths.items():
+            if f"__{device} " in line:
+                line = re.sub(r"\bl=[0-9.]+", f"l={l:g}", line)
+        return line
+
+    path = tmp_path / "detector.spice"
+    path.write_text(text[:start] + re.sub(r"^x.*$", length, text[start:end], flags=re.MULTILINE) + text[end:])
+    return path
+
+
+def with_length(tmp_path, instance, l):
+    text = NETLIST.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{instance} "))
+    path = tmp_path / "detector.spice"
+    path.write_text(text.replace(line, re.sub(r"\bl=[0-9.]+", f"l={l:g}", line)))
+    return path
+
+
 def drawn(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layers.index(layout, name))).merged()
 
@@ -72,7 +98,8 @@ def test_each_resistor_is_one_snake(result):
 
 def test_blocks_follow_the_subcircuits(result):
     children = {result.layout.cell(index).name for index in result.top.each_child_cell()}
-    assert children == {"bias", "avc"}
+    top = netlist.read(NETLIST)[-1]
+    assert children == {instance.target for instance in top.instances} == {"bias", "avc", "peak_detector"}
     for name, block in result.blocks.items():
         placed = {result.layout.cell(index).name for index in block.cell.each_child_cell()}
         expected = {device.cell.name for (owner, _), devices in result.units.items() if owner == name
@@ -104,6 +131,50 @@ def test_beta_multiplier_nfets_sit_together(result):
     assert order[:3] == ["xwide", "xdiode", "xwide"]
 
 
+@pytest.mark.parametrize("main, reference", [("xina", "xinb"), ("xmirb", "xmira"), ("xsrca", "xsrcb")])
+def test_peak_detector_pairs_are_matched_groups(result, main, reference):
+    block = result.blocks["peak_detector"]
+    index, order = row_of(block, reference)
+    start = order.index(main)
+    assert order[start:start + 3] == [main, reference, main]
+    units = block.rows[index].units[start:start + 3]
+    assert units[0].device.params["dummies"][0] == 1
+    assert units[2].device.params["dummies"][1] == 1
+    assert len({unit.device.params["w"] for unit in units}) == 1
+    fingers = [unit.device.params["fingers"] for unit in units]
+    assert fingers[0] + fingers[2] == sum(device.params["fingers"] for device in result.units[("peak_detector", main)])
+
+
+def test_peak_detector_rows_hold_one_kind_each(result):
+    rows = result.blocks["peak_detector"].rows
+    kinds = [{unit.device.kind for unit in row.units} for row in rows]
+    assert kinds[0] == {"cap_mim_m3_1"}
+    assert all(found in ({"nfet_01v8_lvt"}, {"nfet_01v8_lvt", "res_xhigh_po"}, {"pfet_01v8_lvt"})
+               for found in kinds[1:])
+    assert sum("res_xhigh_po" in found for found in kinds) == 1
+
+
+@pytest.mark.parametrize("nfet, pfet", [
+    pytest.param(1.0, 1.0, marks=pytest.mark.xfail(
+        strict=True, raises=RuntimeError,
+        reason="with every pfet at 1 um the sources' gates find no free column in their channel")),
+    (8.0, 20.0), (20.0, 20.0)])
+def test_peak_detector_is_drawn_at_other_lengths(tmp_path, nfet, pfet):
+    path = resized(tmp_path, "peak_detector", {"nfet_01v8_lvt": nfet, "pfet_01v8_lvt": pfet})
+    other = detector.generate(path)
+    peak = next(subcircuit for subcircuit in netlist.read(path) if subcircuit.name == "peak_detector")
+    for instance in peak.instances:
+        devices = other.units[("peak_detector", instance.name)]
+        if devices[0].kind.endswith("fet_01v8_lvt"):
+            assert {device.params["l"] for device in devices} == {instance.params["l"]}
+            assert sum(device.params["fingers"] for device in devices) * devices[0].params["w"] == \
+                pytest.approx(instance.params["w"] * instance.m)
+
+
+def test_peak_detector_is_drawn_with_the_shortest_nfets(tmp_path):
+    detector.generate(resized(tmp_path, "peak_detector", {"nfet_01v8_lvt": 0.5}))
+
+
 def test_a_wider_m1_keeps_the_replicas_finger_width(tmp_path):
     path = patched(tmp_path, "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1",
                    "xm1 drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4")
@@ -130,7 +201,9 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(result):
     for layer in layers.ROUTING:
         for shape in top.shapes(layers.label_index(layout, layer)).each():
             labels.setdefault(shape.text.string, []).append((layer, shape.text.trans.disp))
-    assert sorted(labels) == sorted(["vdd", "vss", "in", "avc_out"])
+    ports = netlist.read(NETLIST)[-1].ports
+    assert sorted(labels) == sorted(ports)
+    assert {"rst", "hold", "peak"} <= set(ports)
     for port, found in labels.items():
         assert len(found) == 1, port
         layer, point = found[0]
@@ -144,6 +217,14 @@ def test_port_labels_lie_at_the_left_edge(result):
     for layer in layers.ROUTING:
         for shape in result.top.shapes(layers.label_index(result.layout, layer)).each():
             assert shape.text.trans.disp.x - left < 10000
+
+
+def test_top_level_lanes_lie_outside_each_blocks_own_lanes(result):
+    for name, block in result.blocks.items():
+        own = [detector.lane_x(lane) for net, lane in block.lanes.items() if net not in block.port_lanes]
+        ports = [detector.lane_x(lane) for lane in block.port_lanes.values()]
+        assert own and max(ports) < min(own), name
+        assert block.own_lanes == len(own)
 
 
 # FAULTS
@@ -170,8 +251,14 @@ def test_a_missing_size_raises_naming_the_instance(tmp_path):
 
 
 def test_a_size_past_a_limit_raises_naming_the_instance(tmp_path):
-    path = patched(tmp_path, "w=1 l=20", "w=1 l=20.005", count=4)
+    path = with_length(tmp_path, "xleak1", 20.005)
     with pytest.raises(ValueError, match=re.escape("bias xleak1: pfet_01v8_lvt l = 20.005 um is above")):
+        detector.generate(path)
+
+
+def test_an_nfet_past_its_length_limit_raises_naming_the_instance(tmp_path):
+    path = with_length(tmp_path, "xmira", 20.005)
+    with pytest.raises(ValueError, match=re.escape("peak_detector xmira: nfet_01v8_lvt l = 20.005 um is above")):
         detector.generate(path)
 
 

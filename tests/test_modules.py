@@ -29,13 +29,24 @@ def test_a_shared_module_imports_no_circuit(path):
     assert not [name for name in imported(path) if name.startswith("quill_sizer.circuits")]
 
 
+def circuit_of(name):
+    """The circuit that a module under circuits/ belongs to: one split in two files stays one circuit."""
+    return name.split(".")[-1].split("_")[0]
+
+
 @pytest.mark.parametrize("path", CIRCUITS, ids=lambda path: path.name)
 def test_a_circuit_imports_no_other_circuit(path):
-    assert not [name for name in imported(path) if name.startswith("quill_sizer.circuits")]
+    found = [name.removeprefix("quill_sizer.circuits.").split(".")[0] for name in imported(path)
+             if name.startswith("quill_sizer.circuits.")]
+    assert not [name for name in found if circuit_of(name) != circuit_of(path.stem)]
+
+
+def test_an_import_of_another_circuit_is_found():
+    assert circuit_of("avc") != circuit_of("peak_records") == circuit_of("peak")
 
 
 def test_the_circuits_are_found():
-    assert {path.stem for path in CIRCUITS} == {"avc", "bias"}
+    assert {path.stem for path in CIRCUITS} == {"avc", "bias", "peak", "peak_records", "peak_sizing"}
 
 
 # MODULE LENGTH

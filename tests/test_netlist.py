@@ -28,10 +28,10 @@ def test_continuations_comments_and_case_are_read_as_ngspice_does():
 
 
 def test_the_detector_netlist_is_read_in_order():
-    bias, avc, detector = netlist.read(ROOT / "netlists" / "detector.spice")
-    assert (bias.name, avc.name, detector.name) == ("bias", "avc", "detector")
-    assert detector.ports == ["vdd", "vss", "in", "avc_out"]
-    assert len(bias.instances) == 12 and len(avc.instances) == 11
+    bias, avc, peak, detector = netlist.read(ROOT / "netlists" / "detector.spice")
+    assert (bias.name, avc.name, peak.name, detector.name) == ("bias", "avc", "peak_detector", "detector")
+    assert detector.ports == ["vdd", "vss", "in", "rst", "avc_out", "hold", "peak"]
+    assert len(bias.instances) == 12 and len(avc.instances) == 11 and len(peak.instances) == 35
     assert avc.instance("xcouple").m == 2
     assert avc.instance("xrbias").params["w"] == 0.35
     assert bias.instance("xleak4").nodes == ["start", "vss", "leak3", "vdd"]

@@ -7,7 +7,7 @@ import pytest
 
 from quill_sizer import mismatch_stage, sizing, tables
 from quill_sizer import block as blocks
-from quill_sizer.circuits import avc, bias
+from quill_sizer.circuits import avc, bias, peak_sizing
 from quill_sizer import specification as specifications
 from quill_sizer.corners import Corner
 from quill_sizer.passives import Passives
@@ -223,7 +223,8 @@ def design():
                            mirror_fingers=2, output_fingers=1, leak_length=20.0, sense_fingers=12, sense_length=1.0,
                            kick_length=1.0, m1_length=2.4, m1_fingers=4, replica_fingers=1, bias_cap_side=16.0,
                            bias_resistor_length=350.0, couple_side=25.0, couple_count=2, load_length=55.0,
-                           drain_cap_side=22.0, drain_cap_count=2, filter_length=410.0, filter_cap_side=18.0)
+                           drain_cap_side=22.0, drain_cap_count=2, filter_length=410.0, filter_cap_side=18.0,
+                           **vars(peak_sizing.first_cut()))
 
 
 def test_moves_enlarge_each_group_one_step():

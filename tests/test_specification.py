@@ -136,8 +136,8 @@ def test_limits_file_without_the_gain_mismatch_row(project, pattern, replacement
 def test_mismatch_rows_are_read_with_their_samples():
     spec = specification.read(block.load("detector", ROOT), ROOT)
     assert {name: row.samples for name, row in spec.sampled.items()} == {
-        "conversion_gain_mismatch": 40, "avc_headroom_mismatch": 40}
-    assert set(spec.sigma_tolerances) == {"cg_mv_per_db", "avc_min_v"}
+        "conversion_gain_mismatch": 40, "avc_headroom_mismatch": 40, "tracking_error_mismatch": 40}
+    assert set(spec.sigma_tolerances) == {"cg_mv_per_db", "avc_min_v", "tracking_mv"}
 
 
 # COMMAND LINE

@@ -57,7 +57,24 @@ def gate_capacitance(corner, design, vb, drain, amplitude=0.0):
     m1 = corner.device("m1")
     parts = [m1.curve(quantity, design.m1_length, gate, drain) for quantity in ("cgg", "cgso", "cgdo", "cgbo")]
     return FINGER * design.m1_fingers * float(np.mean(sum(parts)))
-def tones(corner, design, state, amplitude, frequency, gate_wiring, gate_load):
+@dataclass(frozen=True)
+class Loads:
+    """What other circuits hang on the AVC's nodes: on the replica's node a capacitance behind a series
+    resistance (bias, bias_resistance), and on its output a capacitance (output), in farads and ohms."""
+    bias: float = 0.0
+    bias_resistance: float = 0.0
+    output: float = 0.0
+
+    def bias_admittance(self, omega):
+        if self.bias == 0.0:
+            return 0.0
+        return 1 / (self.bias_resistance + 1 / (1j * omega * self.bias))
+
+
+NO_LOADS = Loads()
+
+
+def tones(corner, design, state, amplitude, frequency, gate_wiring, gate_load, loads=NO_LOADS):
     """Tone amplitudes at M1's gate and at the replica, through Cc, Rb and Cb."""
     omega = 2 * math.pi * frequency
     passives = corner.passives
@@ -74,7 +91,7 @@ def tones(corner, design, state, amplitude, frequency, gate_wiring, gate_load):
         for quantity in ("cgg", "cgso", "cgdo", "cgbo")))
 
     gate_node = 1j * omega * (couple + gate_load + gate_wiring) + 1 / resistance
-    replica_node = 1 / resistance + conductance + 1j * omega * (held + replica_gate)
+    replica_node = 1 / resistance + conductance + 1j * omega * (held + replica_gate) + loads.bias_admittance(omega)
     matrix = np.array([[gate_node, -1 / resistance], [-1 / resistance, replica_node]])
     gate, replica = np.linalg.solve(matrix, np.array([1j * omega * couple * amplitude, 0.0]))
     return abs(gate), abs(replica)
@@ -112,7 +129,7 @@ class Point:
     gate_dc: float
 
 
-def operating(corner, design, state, amplitude, frequency, gate_wiring=0.0):
+def operating(corner, design, state, amplitude, frequency, gate_wiring=0.0, loads=NO_LOADS):
     """The AVC output at one tone: M1's current averaged over the tone, solved against RL. The drain is
     solved by bisection, since a wide M1 leaves saturation and its current then falls with the drain."""
     load = corner.passives.resistor(design.load_length)
@@ -122,7 +139,8 @@ def operating(corner, design, state, amplitude, frequency, gate_wiring=0.0):
     gate_dc = state.vb
     for _ in range(3):
         if amplitude > 0:
-            gate_tone, replica_tone = tones(corner, design, state, amplitude, frequency, gate_wiring, gate_load)
+            gate_tone, replica_tone = tones(corner, design, state, amplitude, frequency, gate_wiring, gate_load,
+                                            loads)
             gate_dc = shifted_vb(corner, design, state, replica_tone)
 
         def excess(voltage):
@@ -137,7 +155,7 @@ def operating(corner, design, state, amplitude, frequency, gate_wiring=0.0):
 
 # FILTER
 
-def ladder(corner, design):
+def ladder(corner, design, output_load=0.0):
     """Conductance and capacitance matrices of the drain, filter and output nodes."""
     passives = corner.passives
     load = passives.resistor(design.load_length)
@@ -147,24 +165,24 @@ def ladder(corner, design):
     conductance = np.array([[1 / load + 1 / series, -1 / series, 0.0],
                             [-1 / series, 2 / series, -1 / series],
                             [0.0, -1 / series, 1 / series]])
-    capacitance = np.diag([drain_cap, filter_cap, filter_cap])
+    capacitance = np.diag([drain_cap, filter_cap, filter_cap + output_load])
     return conductance, capacitance
 
 
-def time_constants(corner, design):
-    conductance, capacitance = ladder(corner, design)
+def time_constants(corner, design, output_load=0.0):
+    conductance, capacitance = ladder(corner, design, output_load)
     rates = np.linalg.eigvals(np.linalg.solve(capacitance, conductance))
     return sorted((1 / rates.real).tolist())
 
 
-def ripple(corner, design, point, harmonics=4):
+def ripple(corner, design, point, harmonics=4, output_load=0.0):
     """Peak-to-peak output ripple from M1's harmonic currents through the ladder."""
     spectrum = np.fft.rfft(point.current) / PHASES * 2
-    return ripple_of(corner, design, spectrum[1:harmonics + 1], point.frequency)
+    return ripple_of(corner, design, spectrum[1:harmonics + 1], point.frequency, output_load)
 
 
-def ripple_of(corner, design, harmonics, frequency):
-    conductance, capacitance = ladder(corner, design)
+def ripple_of(corner, design, harmonics, frequency, output_load=0.0):
+    conductance, capacitance = ladder(corner, design, output_load)
     times = np.linspace(0, 1, 256, endpoint=False)
     wave = np.zeros_like(times)
     for order, current in enumerate(harmonics, start=1):
@@ -174,10 +192,10 @@ def ripple_of(corner, design, harmonics, frequency):
     return float(wave.max() - wave.min())
 
 
-def settling(corner, design, fraction, horizon=400e-6, step=0.05e-6):
+def settling(corner, design, fraction, horizon=400e-6, step=0.05e-6, output_load=0.0):
     """Time for the output to come within a fraction of its final value after a current step at the
     drain, from the ladder's modes."""
-    conductance, capacitance = ladder(corner, design)
+    conductance, capacitance = ladder(corner, design, output_load)
     rates, vectors = np.linalg.eig(np.linalg.solve(capacitance, conductance))
     final = np.linalg.solve(conductance, np.array([1.0, 0.0, 0.0]))
     weights = np.linalg.solve(vectors, -final)
@@ -206,13 +224,15 @@ def small_drop(corner, design, idle, gate_tone):
 
 # FIGURES
 
-def predict(corner, design, state, conditions, gate_wiring=0.0):
-    """Every predicted figure of the AVC at one corner, with the bias's operating point."""
+def predict(corner, design, state, conditions, gate_wiring=0.0, loads=NO_LOADS):
+    """Every predicted figure of the AVC at one corner, with the bias's operating point and the loads that
+    other circuits put on its nodes."""
     try:
-        idle = operating(corner, design, state, 0.0, conditions["gain_frequency"], gate_wiring)
+        idle = operating(corner, design, state, 0.0, conditions["gain_frequency"], gate_wiring, loads)
         points = {}
         for amplitude, frequency in conditions["tones"]:
-            points[(amplitude, frequency)] = operating(corner, design, state, amplitude, frequency, gate_wiring)
+            points[(amplitude, frequency)] = operating(corner, design, state, amplitude, frequency, gate_wiring,
+                                                       loads)
     except (TableError, ValueError) as error:
         raise ModelError(f"{corner.name}: {error}") from None
 
@@ -236,24 +256,25 @@ def predict(corner, design, state, conditions, gate_wiring=0.0):
                             ("flatness_200m_mv", conditions["headroom_amplitude"])):
         figures[name] = abs(points[(amplitude, first)].output - points[(amplitude, last)].output) * 1e3
     ripple_point = points[(conditions["ripple_amplitude"], conditions["ripple_frequency"])]
-    figures["ripple_mv"] = ripple(corner, design, ripple_point) * 1e3
-    figures["settling_us"] = settling(corner, design, conditions["settling_fraction"]) * 1e6
+    figures["ripple_mv"] = ripple(corner, design, ripple_point, output_load=loads.output) * 1e3
+    figures["settling_us"] = settling(corner, design, conditions["settling_fraction"],
+                                      output_load=loads.output) * 1e6
     figures["i_avc_ua"] = float(np.mean(points[(high, gain_frequency)].current)) * 1e6
     return figures, {"idle": idle, "points": points}
 
 
-def row_figures(corner, design, state, conditions, gate_wiring=0.0):
+def row_figures(corner, design, state, conditions, gate_wiring=0.0, loads=NO_LOADS):
     """The figures of the two mismatch rows: the conversion gain and the lowest output at the headroom
     amplitude over its frequencies."""
     try:
         low, high = conditions["gain_amplitudes"]
         frequency = conditions["gain_frequency"]
         headroom = conditions["headroom_amplitude"]
-        outputs = {tone: operating(corner, design, state, headroom, tone, gate_wiring).output
+        outputs = {tone: operating(corner, design, state, headroom, tone, gate_wiring, loads).output
                    for tone in conditions["headroom_frequencies"]}
-        small = operating(corner, design, state, low, frequency, gate_wiring).output
+        small = operating(corner, design, state, low, frequency, gate_wiring, loads).output
         large = outputs[frequency] if headroom == high and frequency in outputs else \
-            operating(corner, design, state, high, frequency, gate_wiring).output
+            operating(corner, design, state, high, frequency, gate_wiring, loads).output
     except (TableError, ValueError) as error:
         raise ModelError(f"{corner.name}: {error}") from None
     return {"cg_mv_per_db": (small - large) / (20 * math.log10(high / low)) * 1e3, "avc_min_v": min(outputs.values())}

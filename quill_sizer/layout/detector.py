@@ -1,4 +1,3 @@
-import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -6,33 +5,13 @@ from pathlib import Path
 import klayout.db as db
 
 from quill_sizer import netlist
-from quill_sizer.layout import layers, primitives
+from quill_sizer.layout import floorplans, layers, primitives
+from quill_sizer.layout.parts import Parts, Unit, device_kind
 
 DEFAULT_NETLIST = "netlists/detector.spice"
 DEFAULT_GDS = "build/gds/detector.gds"
 
-# Device kinds that we draw, by their name in the kit
-KINDS = {
-    "nfet_01v8_lvt": "mos",
-    "pfet_01v8_lvt": "mos",
-    "cap_mim_m3_1": "mim",
-    "res_xhigh_po": "resistor",
-}
 SUPPLIES = ("vdd", "vss")
-
-# Every nfet body and resistor substrate terminal taps the one substrate,
-# which is this net.
-SUBSTRATE = "vss"
-TERMINALS = {"mos": ("d", "g", "s", "b"), "mim": ("c0", "c1"), "resistor": ("r0", "r1", "sub")}
-
-# A resistor longer than this is drawn as a snake of legs about LEG long (um).
-STRAIGHT_LIMIT = 25.0
-LEG = 20.0
-
-# Legs tried when a row of resistors has to fit a width (nm)
-MINIMUM_LEG = 4000
-MAXIMUM_LEG = 30000
-LEG_STEP = 500
 
 # WIRING (nm)
 # Tracks run along the channels on met2, and columns on met3 carry each pin
@@ -60,263 +39,13 @@ ROW_GAP = 1300
 BLOCK_GAP = 1600
 
 
-# NETLIST DEVICES
-
-def device_kind(subcircuit, instance):
-    target = instance.target
-    name = target
-    for prefix in netlist.KIT_PREFIXES:
-        if name.startswith(prefix):
-            name = name[len(prefix):]
-    if not netlist.is_kit_device(target) or name not in KINDS:
-        raise ValueError(f"{subcircuit.name} {instance.name}: the layout generator does not draw "
-                         f"{target}")
-    kind = KINDS[name]
-    if len(instance.nodes) != len(TERMINALS[kind]):
-        raise ValueError(f"{subcircuit.name} {instance.name}: {target} takes {len(TERMINALS[kind])} "
-                         f"nodes, not {len(instance.nodes)}")
-    for key in ("w", "l"):
-        if key not in instance.params:
-            raise ValueError(f"{subcircuit.name} {instance.name}: {key} is missing")
-    unknown = set(instance.params) - {"w", "l"}
-    if unknown:
-        raise ValueError(f"{subcircuit.name} {instance.name}: the layout generator does not draw "
-                         f"parameter {', '.join(sorted(unknown))}")
-    if name == "nfet_01v8_lvt" or kind == "resistor":
-        body = instance.nodes[-1]
-        if body != SUBSTRATE:
-            raise ValueError(f"{subcircuit.name} {instance.name}: its substrate terminal is on {body}, "
-                             f"but every substrate tap is on {SUBSTRATE}")
-    return name, kind
-
-
-@dataclass
-class Unit:
-    instance: str
-    device: primitives.Device
-    nets: dict
-    x: int = 0
-    y: int = 0
-
-    @property
-    def trans(self):
-        box = self.device.box
-        return db.Trans(self.x - box.left, self.y - box.bottom)
-
-    @property
-    def box(self):
-        return self.device.box.transformed(self.trans)
-
-
-@dataclass
-class Row:
-    units: list
-    direction: str = "both"
-
-
-class Parts:
-    """The instances of one subcircuit, drawn as units on request."""
-
-    def __init__(self, layout, subcircuit, widened=()):
-        self.layout = layout
-        self.subcircuit = subcircuit
-        self.widened = set(widened)
-        self.instances = {instance.name: instance for instance in subcircuit.instances}
-        self.kinds = {name: device_kind(subcircuit, instance) for name, instance in self.instances.items()}
-        self.used = set()
-        self.units = {}
-        self.legs = {}
-
-    def _fail(self, instance, error):
-        raise ValueError(f"{self.subcircuit.name} {instance.name}: {error}") from None
-
-    def _nets(self, instance):
-        kind = self.kinds[instance.name][1]
-        return dict(zip(TERMINALS[kind], instance.nodes))
-
-    def _record(self, name, units):
-        self.used.add(name)
-        self.units.setdefault(name, []).extend(units)
-        return units
-
-    def take(self, *names):
-        units = []
-        for name in names:
-            if name in self.instances and name not in self.used:
-                units.extend(self._record(name, self._draw(self.instances[name])))
-        return units
-
-    def take_kind(self, kind):
-        names = [name for name in self.instances if self.kinds[name][1] == kind]
-        return self.take(*names)
-
-    def _draw(self, instance, fingers=None, dummies=0):
-        device, kind = self.kinds[instance.name]
-        w, l, m = instance.params["w"], instance.params["l"], instance.m
-        nets = self._nets(instance)
-        units = []
-        try:
-            if kind == "mos":
-                count = fingers or m
-                chunk = primitives.FINGER_LIMITS[1]
-                # A transistor found too narrow for its columns is drawn again
-                # with dummies, which widen its buses.
-                if instance.name in self.widened:
-                    dummies = (1, 1)
-                for start in range(0, count, chunk):
-                    part = primitives.mos(self.layout, device, w, l, min(chunk, count - start), dummies)
-                    units.append(Unit(instance.name, part, nets))
-            elif kind == "mim":
-                for _ in range(m):
-                    units.append(Unit(instance.name, primitives.mim_cap(self.layout, w, l), nets))
-            else:
-                for _ in range(m):
-                    legs = self.legs.get(instance.name)
-                    units.append(Unit(instance.name, _resistor(self.layout, w, l, legs), nets))
-        except ValueError as error:
-            self._fail(instance, error)
-        return units
-
-    def fit(self, names, width):
-        """Resistors as snakes of the shortest legs that fit in width (nm) side by side."""
-        names = [name for name in names if name in self.instances and name not in self.used]
-        scratch = db.Layout()
-        scratch.dbu = 0.001
-        for leg in range(MINIMUM_LEG, MAXIMUM_LEG + 1, LEG_STEP):
-            legs = {}
-            total = 0
-            for name in names:
-                instance = self.instances[name]
-                w, l = instance.params["w"], instance.params["l"]
-                count = max(3, math.ceil(l * 1000 / leg))
-                if count > primitives.SNAKE_LEG_LIMITS[1]:
-                    break
-                try:
-                    box = _resistor(scratch, w, l, count).box
-                except ValueError:
-                    break
-                legs[name] = count
-                total += instance.m * box.width() + instance.m * round(primitives.spacing(
-                    "res_xhigh_po", "res_xhigh_po") * 1000)
-            else:
-                if total <= width or leg == MAXIMUM_LEG:
-                    self.legs.update(legs)
-                    break
-        return self.take(*names)
-
-    def matched(self, main, reference, dummies=True):
-        """Main in fingers as wide as the reference, in halves on either side
-        of it, with dummies at the ends of the row."""
-        present = [name for name in (main, reference) if name in self.instances and name not in self.used]
-        ends = (1, 1) if dummies else 0
-        if len(present) < 2:
-            units = []
-            for name in present:
-                if self.kinds[name][1] != "mos":
-                    units.extend(self.take(name))
-                    continue
-                units.extend(self._record(name, self._draw(self.instances[name], dummies=ends)))
-            return units
-        first, second = self.instances[main], self.instances[reference]
-        for instance in (first, second):
-            if self.kinds[instance.name][1] != "mos":
-                self._fail(instance, "a matched pair is drawn from transistors only")
-        finger = second.params["w"]
-        count = first.params["w"] * first.m / finger
-        if abs(count - round(count)) > 1e-9:
-            self._fail(first, f"w = {first.params['w']:g} um, m = {first.m} is no whole number of "
-                              f"{finger:g} um fingers of {reference}")
-        count = round(count)
-        halves = [count - count // 2, count // 2]
-        fingers = Parts._as_fingers(first, finger)
-        reference_fingers = Parts._as_fingers(second, finger)
-        if halves[1]:
-            left = self._draw(fingers, fingers=halves[0], dummies=(1, 0) if dummies else 0)
-            middle = self._draw(reference_fingers, fingers=second.m)
-            right = self._draw(fingers, fingers=halves[1], dummies=(0, 1) if dummies else 0)
-        else:
-            left = self._draw(fingers, fingers=halves[0], dummies=(1, 0) if dummies else 0)
-            middle = self._draw(reference_fingers, fingers=second.m, dummies=(0, 1) if dummies else 0)
-            right = []
-        self._record(main, left + right)
-        self._record(reference, middle)
-        return left + middle + right
-
-    @staticmethod
-    def _as_fingers(instance, finger):
-        params = dict(instance.params)
-        params["w"] = finger
-        return netlist.Instance(instance.name, instance.nodes, instance.target, params, instance.m,
-                                instance.line)
-
-
-def _resistor(layout, w, l, legs=None):
-    if legs is None:
-        if l <= STRAIGHT_LIMIT:
-            return primitives.xhigh_po(layout, w, l)
-        legs = round(l / LEG)
-    # Three legs at least, so that a snake has only its first head and its tap
-    # at the bottom, under which both find a column.
-    return primitives.xhigh_po(layout, w, l, max(3, legs), snake=True)
-
-
-# FLOORPLANS
-# Rows run bottom to top. An instance that no floorplan names gets a row of
-# its own kind at the top, and an instance missing from the netlist is
-# skipped.
-
-def _bias_rows(parts):
-    leak = parts.take("xleak1", "xleak2", "xleak3", "xleak4")
-    mirror = parts.take("xreturn", "xmirror", "xoutput")
-    nfets = parts.matched("xwide", "xdiode", dummies=False) + parts.take("xsense", "xkick")
-    room = max(_width(leak), _width(mirror)) - _width(nfets)
-    return [Row(leak, "up"), Row(nfets + parts.fit(["xreference"], room)), Row(mirror, "down")]
-
-
-def _avc_rows(parts):
-    lower, upper = _split(parts.take_kind("mim"))
-    matched = parts.matched("xm1", "xreplica")
-    room = max(_width(lower), _width(upper)) - _width(matched)
-    resistors = parts.fit(["xload", "xrbias", "xrfilter", "xrout"], room)
-    return [Row(lower, "up"), Row(upper, "down"), Row(matched + resistors)]
-
-
-def _width(units):
-    total = 0
-    for previous, unit in zip([None] + units[:-1], units):
-        if previous is not None:
-            total += round(primitives.spacing(previous.device, unit.device) * 1000)
-        total += unit.device.box.width()
-    return total
-
-
-FLOORPLANS = {"bias": _bias_rows, "avc": _avc_rows}
-
-
-def _split(units):
-    # Two rows of nearly equal width, widest units first
-    rows = ([], [])
-    for unit in sorted(units, key=lambda unit: -unit.device.box.width()):
-        shorter = min(rows, key=lambda row: sum(other.device.box.width() for other in row))
-        shorter.append(unit)
-    return rows
-
-
-def _default_rows(parts):
-    rows = []
-    for kind in ("mim", "resistor", "mos"):
-        units = parts.take_kind(kind)
-        if units:
-            rows.append(Row(units))
-    return rows
-
-
 # BLOCKS
 
 class Crowded(Exception):
     def __init__(self, block, unit, terminal):
         super().__init__(f"{block}: no column for {unit.instance} {terminal}")
         self.unit = unit
+
 
 @dataclass
 class Pin:
@@ -351,16 +80,13 @@ class Channel:
 
 
 class Block:
-    def __init__(self, layout, subcircuit, port_lanes, first_lane, reach=None, widened=()):
+    def __init__(self, layout, subcircuit, port_lanes, reach=None, widened=()):
         self.layout = layout
         self.subcircuit = subcircuit
         self.parts = Parts(layout, subcircuit, widened)
-        plan = FLOORPLANS.get(subcircuit.name, _default_rows)
-        self.rows = [row for row in plan(self.parts) if row.units]
-        self.rows.extend(_default_rows(self.parts))
+        self.rows = floorplans.rows(self.parts)
         self.port_lanes = dict(port_lanes)
         self.reach = dict(reach or {})
-        self.first_lane = first_lane
         self.lanes = {}
         self._place_columns()
         self._place_rows()
@@ -411,13 +137,14 @@ class Block:
         trunk_nets = [net for net in self.subcircuit.ports]
         trunk_nets += sorted(net for net, found in channels_of.items()
                              if len(found) > 1 and net not in trunk_nets)
-        lane = self.first_lane
+        lane = 0
         for net in trunk_nets:
             if net in self.port_lanes:
                 self.lanes[net] = self.port_lanes[net]
             else:
                 self.lanes[net] = lane
                 lane += 1
+        self.own_lanes = lane
 
         for index, channel in enumerate(self.channels):
             spans = {}
@@ -617,10 +344,6 @@ def lane_x(lane):
     return -(LANE_MARGIN + COLUMN_WIDTH // 2 + lane * COLUMN_PITCH)
 
 
-def _snap(value):
-    return (value // primitives.GRID) * primitives.GRID
-
-
 def _snap_up(value):
     return -((-value) // primitives.GRID) * primitives.GRID
 
@@ -648,10 +371,6 @@ def generate(netlist_path):
     by_name = {subcircuit.name: subcircuit for subcircuit in subcircuits}
     top_circuit = _top_subcircuit(subcircuits)
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(top_circuit.name)
-
     # Every top-level net that reaches a block gets its own lane, so that
     # blocks stacked one over another join along their lanes.
     for instance in top_circuit.instances:
@@ -663,7 +382,6 @@ def generate(netlist_path):
     for net in top_circuit.ports + [node for instance in top_circuit.instances for node in instance.nodes]:
         if net not in nets:
             nets.append(net)
-    global_lanes = {net: lane for lane, net in enumerate(_interleaved(nets))}
 
     instances = []
     for instance in top_circuit.instances:
@@ -677,35 +395,21 @@ def generate(netlist_path):
                                  f"the top cell")
         instances.append((instance, subcircuit))
 
-    # Blocks are stacked in netlist order, bottom first.
-    blocks = {}
-    units = {}
-    placed = []
-    y = 0
-    for index, (instance, subcircuit) in enumerate(instances):
-        below = {node for other, _ in instances[:index] for node in other.nodes}
-        above = {node for other, _ in instances[index + 1:] for node in other.nodes}
-        port_lanes = {}
-        reach = {}
-        for port, node in zip(subcircuit.ports, instance.nodes):
-            port_lanes[port] = global_lanes[node]
-            reach[port] = (node in below, node in above)
-        widened = set()
-        while True:
-            try:
-                block = Block(layout, subcircuit, port_lanes, len(global_lanes), reach, widened)
-                break
-            except Crowded as crowded:
-                if crowded.unit.device.kind not in ("nfet_01v8_lvt", "pfet_01v8_lvt") or \
-                        crowded.unit.instance in widened:
-                    raise RuntimeError(str(crowded)) from None
-                widened.add(crowded.unit.instance)
-        blocks[subcircuit.name] = block
-        for name, found in block.parts.units.items():
-            units[(subcircuit.name, name)] = [unit.device for unit in found]
-        top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(0, y)))
-        placed.append((instance, subcircuit, block, y))
-        y += block.height + BLOCK_GAP
+    # A block's own lanes lie next to it and the top-level lanes outside
+    # them, so that the ports stay at the left edge. The blocks are drawn once
+    # to count their own lanes, and again with the top-level lanes moved out.
+    order = _interleaved(nets)
+    inner = 0
+    while True:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(top_circuit.name)
+        global_lanes = {net: inner + lane for lane, net in enumerate(order)}
+        blocks, units, placed = _stack(layout, top, instances, global_lanes)
+        needed = max((block.own_lanes for block in blocks.values()), default=0)
+        if needed <= inner:
+            break
+        inner = needed
 
     # Joins between the first and the last block of each shared net
     met3 = layers.index(layout, "met3")
@@ -740,6 +444,39 @@ def generate(netlist_path):
             if cell.cell_index() != top.cell_index():
                 layout.delete_cell(cell.cell_index())
     return Result(layout, top, blocks, units)
+
+
+def _stack(layout, top, instances, global_lanes):
+    # Blocks are stacked in netlist order, bottom first.
+    blocks = {}
+    units = {}
+    placed = []
+    y = 0
+    for index, (instance, subcircuit) in enumerate(instances):
+        below = {node for other, _ in instances[:index] for node in other.nodes}
+        above = {node for other, _ in instances[index + 1:] for node in other.nodes}
+        port_lanes = {}
+        reach = {}
+        for port, node in zip(subcircuit.ports, instance.nodes):
+            port_lanes[port] = global_lanes[node]
+            reach[port] = (node in below, node in above)
+        widened = set()
+        while True:
+            try:
+                block = Block(layout, subcircuit, port_lanes, reach, widened)
+                break
+            except Crowded as crowded:
+                if crowded.unit.device.kind not in ("nfet_01v8_lvt", "pfet_01v8_lvt") or \
+                        crowded.unit.instance in widened:
+                    raise RuntimeError(str(crowded)) from None
+                widened.add(crowded.unit.instance)
+        blocks[subcircuit.name] = block
+        for name, found in block.parts.units.items():
+            units[(subcircuit.name, name)] = [unit.device for unit in found]
+        top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(0, y)))
+        placed.append((instance, subcircuit, block, y))
+        y += block.height + BLOCK_GAP
+    return blocks, units, placed
 
 
 def _interleaved(nets):

@@ -38,6 +38,10 @@ CELLS = {
     "prim_nfet_w1_l2_nf8": _alone(lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 2.0, 8)),
     "prim_nfet_w0p5_l1p48_nf3_dummy01": _alone(
         lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 0.5, 1.48, 3, (0, 1))),
+    "prim_nfet_w1_l8_nf2_dummy": _alone(lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 8.0, 2, 1)),
+    "prim_nfet_w1_l12p5_nf3_dummy10": _alone(
+        lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 12.5, 3, (1, 0))),
+    "prim_nfet_w1_l20_nf1": _alone(lambda layout: primitives.mos(layout, "nfet_01v8_lvt", 1.0, 20.0, 1)),
     "prim_pfet_w0p42_l4_nf1": _alone(lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.42, 4.0, 1)),
     "prim_pfet_w0p42_l20_nf1": _alone(lambda layout: primitives.mos(layout, "pfet_01v8_lvt", 0.42, 20.0, 1)),
     "prim_mim_w20_l20": _alone(lambda layout: primitives.mim_cap(layout, 20.0, 20.0)),

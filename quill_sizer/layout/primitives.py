@@ -9,7 +9,7 @@ GRID = 5
 
 # SIZE LIMITS (nm)
 MOS_LIMITS = {
-    "nfet_01v8_lvt": {"w": (420, 2000), "l": (500, 4000)},
+    "nfet_01v8_lvt": {"w": (420, 2000), "l": (500, 20000)},
     "pfet_01v8_lvt": {"w": (420, 1000), "l": (350, 20000)},
 }
 FINGER_LIMITS = (1, 16)
