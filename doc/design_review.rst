@@ -415,3 +415,106 @@ issue that builds it and keeps an ``unbuilt:review`` row until then.
      - Not built yet (unbuilt:review/T5). The datasheet issue adds the
        comparison with its own tests, a case just past each tolerance and
        a garbled input.
+
+Review of the peak detector
+---------------------------
+
+One reviewer read the specification, the plan of the peak detector in
+the architecture, its Peak detector section in "Detector" and the
+netlist, and nothing else, and tried to break it. Each case was worked on
+the schematic with ngspice at the corners it names, with the tool's corner
+headers, in runs of the reviewer's own. The netlist then had Cs at 2 pF
+with three fingers of limit. The findings and what became of each are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - After reset the stack charges at its limit until the loop turns
+       round, and the hold overshoots the tone's level by 8 mV to 19 mV at
+       14 of 15 corners with a 20 mV tone, 28 mV at worst over 40 samples.
+       On the extracted netlist at tt_room it overshot by 37 mV and the
+       peak bench's later maximum never charged the hold.
+     - blocks sign-off
+     - Cs is the most of its range, 4 pF, and the limit gives the hold
+       7.5 mV/us at the slowest corner. The reviewer's run with Cs at
+       4 pF overshot by at most 0.8 mV at the fifteen corners.
+     - studies/peak_loop.py on the sized netlist, where the hold stays
+       below the tone's level after reset at its six corners, and
+       tracking_error at fifteen corners, whose maximum comes after the
+       hold has acquired the tone.
+   * - P2
+     - A 3 mV/us ramp that stops at 1.15 V overshoots by 9.7 mV to 15 mV
+       at nine corners.
+     - degrades a margin
+     - As P1. The reviewer's run with Cs at 4 pF gave at most 0.5 mV, and
+       5.5 mV at sf_cold.
+     - Not run again on the sized netlist; the peak bench's rise runs at
+       1 mV/us.
+   * - P3
+     - The linearised loop has a phase margin of -44 to +14 degrees over
+       most of its tracking range, and at the slowest slope near 0.7 V it
+       cycles with a period of about 10 us, 4 mV to 7 mV of tracking
+       wobble.
+     - degrades a margin
+     - Cs at 4 pF. The reviewer's run with Cs at 4 pF and a 10 um Miller
+       capacitor removed the cycle at five corners; the 10 um Miller
+       capacitor is not taken, since it lets the hold overshoot after
+       reset in studies/peak_loop.py.
+     - Open. No loop-gain check of our own is built; the peak bench and
+       the loop study show continuous tracking near 1.1 V.
+   * - P4
+     - Near vdd the follower's tail takes what the limit and the upper
+       pfet can still pass, and at sf_cold the hold stops at 1.164 V, 15 mV
+       above the highest nominal AVC output there.
+     - degrades a margin
+     - Count the stack and the follower in the ceiling budget, or keep the
+       follower from sinking the charging current.
+     - Open (unbuilt:review/P4). The tool's ceiling budget counts the OTA
+       alone.
+   * - P5
+     - At fs_hot the hold leaks 9.6 pA at 1.15 V and 19.6 pA with the
+       follower 6 mV off, up to 73 pA at 1.18 V, since the follower's
+       output falls short of the hold near vdd.
+     - degrades a margin
+     - The tool counts the follower's shortfall near the top and its
+       mismatch in the leakage budget, at the highest AVC output.
+     - The tool's leakage budget (19.4 pA at fs_hot) and leak_pa in the
+       prediction check at ff_hot.
+   * - P6
+     - At each edge of ``peak`` the inverter's input sits mid-rail for
+       1.5 us to 2.6 us and the supply rises to 5.03 uA at ff_hot with a
+       200 mV tone.
+     - note
+     - supply_current averages over settled windows, where ``peak`` does
+       not switch.
+     - The amplitude bench's idd_ua at fifteen corners.
+   * - P7
+     - Over 40 samples of the schematic at tt_room the OTA's offset sigma
+       is 4.4 mV.
+     - degrades a margin
+     - The schematic draws one mismatch for all fingers of an instance;
+       the extracted netlist draws each finger apart, as the tool's
+       prediction does.
+     - The sigma check of the tracking error against the sign-off's 40
+       samples on the extracted netlist.
+   * - P8
+     - At 0.3 mV/us ``peak`` rises 23 us to 38 us after avc_out passes the
+       hold and falls 17 us to 41 us after the top.
+     - note
+     - The lag is stated with the peak bench's results.
+     - peak_lag_us in the peak bench at fifteen corners.
+   * - P9
+     - The hold rises after reset at the limit current less the follower's
+       tail, about 210 us to reach 1.15 V at ss_cold.
+     - note
+     - The Reset section says that the hold takes the limit's slope only
+       at the start; the bench gives it 260 us.
+     - The peak bench at ss_cold.

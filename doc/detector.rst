@@ -671,11 +671,16 @@ Normal operation
   drives their midpoint to the hold voltage, so that the lower pfet sees
   almost no drain voltage and leaks picoamperes. The follower is a
   five-transistor OTA in unity gain. Its tail sinks the upper pfet's
-  leakage into the midpoint.
+  leakage into the midpoint. The comparator's node switches the tail off
+  while the loop charges, so that near vdd the follower does not take the
+  current that the stack can still pass.
 * Rz in series with Cs adds a zero to the loop. At the limit current it
   drops the input at which the pair steers 90 % of its tail, so the OTA
-  turns the stack off before the hold reaches avc_out and the hold does
-  not overshoot after reset.
+  turns the stack off before the hold reaches avc_out.
+* Cs is the most of its range, 4 pF, and the limit lets the hold rise at
+  7.5 mV/us at the slowest corner. Both keep the hold from overshooting
+  the tone's level after reset, where the stack charges at its limit until
+  the loop turns round.
 * ``peak`` comes from out1, which sets the stack's current through the
   second stage. While the loop charges, out1 sits where the second stage's
   pfet carries its sink's current, and the comparator, a weaker pfet at
@@ -698,7 +703,10 @@ vopa at vdd and the stack stays off. ``rst`` stays high until the channel
 is selected and the starting tone has settled at the input, about 50 us,
 since the idle level of avc_out lies above every level that a tone gives.
 When ``rst`` falls, avc_out rises to the tone's level through the AVC's
-filter and the hold follows it up at the limit's slope.
+filter and the hold follows it up. It rises most slowly near vdd at
+ss_cold, where the drop across Rz leaves the stack little room and the
+follower's tail takes part of the limit's current. The peak bench gives
+it 260 us before the tone moves.
 
 Budgets
 ~~~~~~~

@@ -121,13 +121,13 @@ xina, xinb
 8 x 1/4 um each.
 
 * Chosen: gm/ID 22.3 /V at tt_room, offset sigma 2.96 mV (pair 1.42 mV, sources 2.27 mV, fold mirror 1.24 mV).
-* Set by: the least gate area of pair, sources and fold mirror whose offset sigma meets the budget of 3 mV, among 324 candidates scored on the first cut's currents; the sigma sums the pair, the sources and the fold mirror, each referred to the input by its gm over the pair's, with every finger drawn apart as in the extracted netlist.
-* Rejected: 2 x 1/2 um pair with 2 source and 1 x 1/8 um fold fingers: sigma 5.63 mV, over the budget.
-* Rejected: 4 x 1/2 um pair with 2 source and 1 x 1/8 um fold fingers: sigma 4.65 mV, over the budget.
-* Rejected: 2 x 1/4 um pair with 2 source and 1 x 1/8 um fold fingers: sigma 5.24 mV, over the budget.
-* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/12 um fold fingers: sigma 2.99 mV, 280 um2 of gate, larger.
-* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/16 um fold fingers: sigma 2.91 mV, 312 um2 of gate, larger.
-* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/20 um fold fingers: sigma 2.87 mV, 344 um2 of gate, larger.
+* Set by: the fewest fingers of pair, sources and fold mirror, then the least gate area, whose offset sigma meets the budget of 3 mV, among 768 candidates scored on the first cut's currents, since each finger is a device that the benches evaluate on the extracted netlist; the sigma sums the pair, the sources and the fold mirror, each referred to the input by its gm over the pair's, with every finger drawn apart as in the extracted netlist.
+* Rejected: 1 x 1/2 um pair with 1 source and 1 x 1/8 um fold fingers: sigma 7.23 mV, over the budget.
+* Rejected: 1 x 1/4 um pair with 1 source and 1 x 1/8 um fold fingers: sigma 6.52 mV, over the budget.
+* Rejected: 1 x 1/2 um pair with 1 source and 1 x 1/12 um fold fingers: sigma 6.92 mV, over the budget.
+* Rejected: 4 x 1/8 um pair with 4 source and 4 x 1/20 um fold fingers: sigma 2.96 mV, 28 devices and 464 um2 of gate, more.
+* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/12 um fold fingers: sigma 2.99 mV, 30 devices and 280 um2 of gate, more.
+* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/16 um fold fingers: sigma 2.91 mV, 30 devices and 312 um2 of gate, more.
 * Predicted offset sigma, tt_room: 2.96 mV (budget 3 mV).
 * Predicted input ceiling, least margin: 145 mV over the highest AVC output at ff_hot (budget 50 mV).
 
@@ -184,10 +184,10 @@ xdrive 1/4 um, xsink 2 x 1/2.4 um, xmiller cap_mim_m3_1 5 um.
 xlimit
 ------
 
-3 x 1/20 um.
+4 x 1/20 um.
 
-* Chosen: 48.4 nA at tt_room.
-* Set by: the fewest fingers that let the hold follow 10 mV/us at the corner with the least current (22.7 nA); the limit also bounds the charge that the stack delivers before the loop turns round.
+* Chosen: 64.6 nA at tt_room.
+* Set by: the fewest fingers that let the hold follow 7.5 mV/us at the corner with the least current (33.8 nA); the limit also bounds the charge that the stack delivers before the loop turns round.
 
 xch1, xftail
 ------------
@@ -204,27 +204,27 @@ xch2, xfa, xfb, xfma, xfmb
 xch2 1/16 um, follower 8 x 1/4 um with mirror 8 x 1/8 um.
 
 * Chosen: follower error 3 sigma 5.9 mV at tt_room.
-* Set by: the shortest lower pfet, then the follower of least gate area, among 132, whose leakage into the hold at 3 sigma of the follower's error, with the shortest reset device that closes the budget, stays within 20 pA at fs_hot and sf_hot; the follower's shortfall near the top of its range counts too.
-* Predicted hold leakage, fs_hot: 19.76 pA.
-* Predicted hold leakage, sf_hot: 5.31 pA.
+* Set by: the shortest lower pfet, then the follower of fewest fingers and least gate area, among 192, whose leakage into the hold at 3 sigma of the follower's error, with the shortest reset device that closes the budget, stays within 20 pA at fs_hot and sf_hot; the follower's shortfall near the top of its range counts too.
+* Predicted hold leakage, fs_hot: 19.56 pA.
+* Predicted hold leakage, sf_hot: 2.87 pA.
 
 xzero
 -----
 
-res_xhigh_po 0.35 x 457.9 um.
+res_xhigh_po 0.35 x 343.4 um.
 
-* Chosen: 3.38 Mohm at tt_room.
-* Set by: drops at the limit current (34.7 nA at sf_cold) the input at which the pair steers 90 % of its tail (117 mV there), a zero that turns the stack off before the hold reaches its input; sf_cold needs the longest resistor.
+* Chosen: 2.53 Mohm at tt_room.
+* Set by: drops at the limit current (46.2 nA at sf_cold) the input at which the pair steers 90 % of its tail (117 mV there), a zero that turns the stack off before the hold reaches its input; sf_cold needs the longest resistor.
 
 xcs
 ---
 
-cap_mim_m3_1 2 x 22.3 um.
+cap_mim_m3_1 3 x 25.7 um.
 
-* Chosen: 2.02 pF at tt_room.
-* Set by: the least of its range (2 pF), since the worst leakage (19.93 pA) over a 4.5 ms sweep drifts less than 45 mV on 1.99 pF.
-* Predicted droop over 200 us, fs_hot: 1.977 mV.
-* Predicted droop over 200 us, sf_hot: 0.527 mV.
+* Chosen: 4.01 pF at tt_room.
+* Set by: the most of its range (4 pF), since the hold's overshoot after reset and the kick that the OTA's pair gives it when avc_out falls both shrink as Cs grows; the worst leakage (19.41 pA) over a 4.5 ms sweep would drift 45 mV on 1.94 pF.
+* Predicted droop over 200 us, fs_hot: 0.968 mV.
+* Predicted droop over 200 us, sf_hot: 0.143 mV.
 
 xcompare, xcompload, xinvp, xinvn
 ---------------------------------
@@ -237,9 +237,9 @@ xcompare 1/16 um, xcompload 2 x 1/2.4 um, inverter 1/1 um.
 xrhold, xravc, xrout1
 ---------------------
 
-xrhold 1/8 um, xravc 1/1 um, xrout1 1/2 um.
+xrhold 1/16 um, xravc 1/1 um, xrout1 1/2 um.
 
-* Chosen: xrhold leaks 5.28 pA at sf_hot.
+* Chosen: xrhold leaks 2.84 pA at sf_hot.
 * Set by: xrhold is the shortest that keeps the hold node within its leakage budget with the stack; xravc pulls the AVC's output far below its filter resistor; xrout1 pulls out1 low, so that the second stage holds vopa at vdd while rst is high.
 * Predicted highest AVC output, fs_hot: 1.145 V.
 * Predicted highest AVC output, sf_hot: 1.147 V.
@@ -299,21 +299,21 @@ The OTA's budgets at each corner from the tables, with its input at the highest 
 =======  ==============  ===========  ===============  ==============  ============  ===================  ============
 corner   highest in (V)  ceiling (V)  lowest vopa (V)  overdrive (mV)  leakage (pA)  follower error (mV)  current (uA)
 =======  ==============  ===========  ===============  ==============  ============  ===================  ============
-tt_room  1.156           1.389        0.050            670             0.15          5.9                  0.297
+tt_room  1.156           1.389        0.050            670             0.09          5.9                  0.297
 tt_cold  1.166           1.465        0.050            547             0.00          5.8                  0.239
-tt_hot   1.146           1.318        0.050            776             3.19          6.0                  0.351
-ss_room  1.157           1.414        0.050            579             0.07          5.9                  0.249
+tt_hot   1.146           1.318        0.050            776             2.06          6.0                  0.351
+ss_room  1.157           1.414        0.050            579             0.04          5.9                  0.249
 ss_cold  1.168           1.487        0.050            455             0.00          5.8                  0.198
-ss_hot   1.148           1.355        0.050            685             1.47          6.1                  0.295
-ff_room  1.154           1.362        0.050            761             0.45          5.8                  0.362
+ss_hot   1.148           1.355        0.050            685             0.85          6.1                  0.295
+ff_room  1.154           1.362        0.050            761             0.33          5.8                  0.362
 ff_cold  1.164           1.440        0.050            638             0.00          5.8                  0.295
-ff_hot   1.144           1.290        0.050            866             9.35          6.0                  0.425
-sf_room  1.156           1.370        0.050            515             0.34          6.0                  0.289
+ff_hot   1.144           1.290        0.050            866             7.30          6.0                  0.425
+sf_room  1.156           1.370        0.050            515             0.18          6.0                  0.289
 sf_cold  1.167           1.443        0.050            392             0.00          5.8                  0.231
-sf_hot   1.147           1.301        0.050            621             5.31          6.1                  0.343
-fs_room  1.155           1.405        0.050            831             1.10          5.8                  0.305
+sf_hot   1.147           1.301        0.050            621             2.87          6.1                  0.343
+fs_room  1.155           1.405        0.050            831             1.07          5.8                  0.305
 fs_cold  1.165           1.484        0.050            708             0.00          5.7                  0.247
-fs_hot   1.145           1.343        0.050            937             19.93         5.9                  0.360
+fs_hot   1.145           1.343        0.050            937             19.41         5.9                  0.360
 =======  ==============  ===========  ===============  ==============  ============  ===================  ============
 
 Output against amplitude

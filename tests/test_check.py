@@ -277,8 +277,8 @@ def values_with(tmp_path, edit):
 def test_samples_of_both_mismatch_rows_are_read(sampled):
     samples = check.read_samples(VALUES, sampled, "tt_room")
     assert {name: len(values) for name, values in samples.items()} == {
-        "conversion_gain_mismatch": 40, "avc_headroom_mismatch": 40}
-    assert min(samples["avc_headroom_mismatch"]) == pytest.approx(0.692081)
+        "conversion_gain_mismatch": 40, "avc_headroom_mismatch": 40, "tracking_error_mismatch": 40}
+    assert min(samples["avc_headroom_mismatch"]) == pytest.approx(0.668183)
 
 
 def test_a_missing_sample_table_fails(tmp_path, sampled):
@@ -303,7 +303,7 @@ def keep_samples(count):
 def test_any_count_of_two_or_more_samples_is_read_when_not_exact(tmp_path, sampled):
     samples = check.read_samples(values_with(tmp_path, keep_samples(2)), sampled, "tt_room", exact=False)
     assert {name: len(values) for name, values in samples.items()} == {
-        "conversion_gain_mismatch": 2, "avc_headroom_mismatch": 2}
+        "conversion_gain_mismatch": 2, "avc_headroom_mismatch": 2, "tracking_error_mismatch": 2}
 
 
 def test_one_sample_is_refused_when_not_exact(tmp_path, sampled):
@@ -367,12 +367,12 @@ def fixture_sigma(sampled, name):
 
 def test_sample_sigma_is_the_n_minus_one_deviation(sampled):
     samples = check.read_samples(VALUES, sampled, "tt_room")
-    tolerances = {"cg_mv_per_db": 0.4, "avc_min_v": 0.4}
-    predicted = {"cg_mv_per_db": 1.0, "avc_min_v": 0.025}
+    tolerances = {"cg_mv_per_db": 0.4, "avc_min_v": 0.4, "tracking_mv": 0.4}
+    predicted = {"cg_mv_per_db": 1.0, "avc_min_v": 0.025, "tracking_mv": 3.0}
     results = {result.figure: result for result in
                check.compare_sigma("tt_room", predicted, samples, sampled, tolerances)}
     assert results["sigma_avc_min_v"].measured == pytest.approx(fixture_sigma(sampled, "avc_headroom_mismatch"))
-    assert results["sigma_avc_min_v"].measured == pytest.approx(0.02506, rel=2e-3)
+    assert results["sigma_avc_min_v"].measured == pytest.approx(0.03170, rel=2e-3)
 
 
 @pytest.mark.parametrize("factor, passed", [(1.39, True), (1.41, False), (0.61, True), (0.59, False),
@@ -380,8 +380,9 @@ def test_sample_sigma_is_the_n_minus_one_deviation(sampled):
 def test_predicted_sigma_passes_inside_and_fails_just_past(sampled, factor, passed):
     samples = check.read_samples(VALUES, sampled, "tt_room")
     measured = fixture_sigma(sampled, "conversion_gain_mismatch")
-    results = check.compare_sigma("tt_room", {"cg_mv_per_db": factor * measured, "avc_min_v": 0.025}, samples,
-                                  sampled, {"cg_mv_per_db": 0.4, "avc_min_v": 0.4})
+    results = check.compare_sigma("tt_room", {"cg_mv_per_db": factor * measured, "avc_min_v": 0.025,
+                                              "tracking_mv": 3.0}, samples, sampled,
+                                  {"cg_mv_per_db": 0.4, "avc_min_v": 0.4, "tracking_mv": 0.4})
     gain = next(result for result in results if result.figure == "sigma_cg_mv_per_db")
     assert gain.passed is passed
 

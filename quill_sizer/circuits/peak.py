@@ -26,10 +26,14 @@ QUIET_SIDE = 20.0
 QUIET_ATTENUATION = 10
 
 # The Miller capacitor across the second stage is the least MIM square that the layout draws. Without
-# it the loop charges the hold in bursts of about 15 mV, and a larger one turns the loop round later
-# after reset (studies/peak_loop.py).
+# it the loop charges the hold in bursts, and a 10 um one lets the hold overshoot by up to 24 mV after
+# reset (studies/peak_loop.py).
 MILLER_SIDE = 5.0
 AVC_RESET_LENGTH = 1.0
+
+# The follower's tail is switched off by the comparator while the loop charges, so that near vdd it does
+# not take the current that the stack can still pass. Its switch is a short nfet.
+FOLLOWER_GATE_LENGTH = 1.0
 OUT1_RESET_LENGTH = 2.0
 
 # Hold times that the budgets and predictions are stated over (s)
@@ -406,7 +410,7 @@ LEAKAGE_CORNERS = ("fs_hot", "sf_hot")
 
 SUBCIRCUIT = "peak_detector"
 MODELS = {name: NFET for name in ("xbiasn", "xcascn", "xtail", "xina", "xinb", "xmira", "xmirb", "xsink", "xftail",
-                                   "xfa", "xfb", "xcompload", "xinvn", "xrout1", "xrhold", "xravc")}
+                                   "xfa", "xfb", "xfgate", "xcompload", "xinvn", "xrout1", "xrhold", "xravc")}
 MODELS.update({name: PFET for name in ("xbiasp", "xcascp", "xsrca", "xsrcb", "xcasa", "xcasb", "xdrive", "xlimit",
                                        "xch1", "xch2", "xfma", "xfmb", "xcompare", "xinvp")})
 MODELS["xzero"] = MODELS["xrquiet"] = "res_xhigh_po"
@@ -450,7 +454,8 @@ def subcircuit(design):
         capacitor("xcs", "hold vss", d.hold_side, d.hold_count),
         "",
         "* MIDPOINT FOLLOWER",
-        fet("xftail", "ftail quiet vss vss", NFET, d.follower_tail_length),
+        fet("xftail", "fsink quiet vss vss", NFET, d.follower_tail_length),
+        fet("xfgate", "ftail sensed fsink vss", NFET, FOLLOWER_GATE_LENGTH),
         fet("xfa", "mg hold ftail vss", NFET, d.follower_length, d.follower_fingers),
         fet("xfb", "mid mid ftail vss", NFET, d.follower_length, d.follower_fingers),
         fet("xfma", "mg mg vdd vdd", PFET, d.follower_mirror_length, d.follower_fingers),

@@ -56,16 +56,17 @@ def records(design, notes, contexts, budgets):
         "xina, xinb",
         f"{d.pair_fingers} x 1/{d.pair_length:g} um each",
         f"gm/ID {stage.gm_id['pair']:.1f} /V at tt_room, offset sigma {sigma * 1e3:.2f} mV ({part_text})",
-        f"the least gate area of pair, sources and fold mirror whose offset sigma meets the budget of "
-        f"{budgets['offset_sigma_mv']:g} mV, among {count} candidates scored on the first cut's currents; the "
+        f"the fewest fingers of pair, sources and fold mirror, then the least gate area, whose offset sigma meets "
+        f"the budget of {budgets['offset_sigma_mv']:g} mV, among {count} candidates scored on the first cut's "
+        f"currents, since each finger is a device that the benches evaluate on the extracted netlist; the "
         f"sigma sums the pair, the sources and the fold mirror, each referred to the input by its gm over the "
         f"pair's, with every finger drawn apart as in the extracted netlist",
         [f"{option.pair_fingers} x 1/{option.pair_length:g} um pair with {option.source_fingers} source and "
          f"{option.fold_fingers} x 1/{option.fold_length:g} um fold fingers: sigma {value * 1e3:.2f} mV, over the "
-         f"budget" for _, value, option in rejected]
+         f"budget" for _, _, value, option in rejected]
         + [f"{option.pair_fingers} x 1/{option.pair_length:g} um pair with {option.source_fingers} source and "
            f"{option.fold_fingers} x 1/{option.fold_length:g} um fold fingers: sigma {value * 1e3:.2f} mV, "
-           f"{area:.0f} um2 of gate, larger" for area, value, option in runners_up],
+           f"{devices} devices and {area:.0f} um2 of gate, more" for devices, area, value, option in runners_up],
         {"offset sigma, tt_room": f"{sigma * 1e3:.2f} mV (budget {budgets['offset_sigma_mv']:g} mV)",
          "input ceiling, least margin": f"{ceiling_margin * 1e3:.0f} mV over the highest AVC output at "
                                         f"{ceiling_corner} (budget {budgets['ceiling_gap_v'] * 1e3:g} mV)"}))
@@ -150,7 +151,8 @@ def records(design, notes, contexts, budgets):
         f"xch2 1/{d.lower_length:g} um, follower {d.follower_fingers} x 1/{d.follower_length:g} um with mirror "
         f"{d.follower_fingers} x 1/{d.follower_mirror_length:g} um",
         f"follower error {ERROR_SIGMAS} sigma {ERROR_SIGMAS * typical.follower_error * 1e3:.1f} mV at tt_room",
-        f"the shortest lower pfet, then the follower of least gate area, among {count}, whose leakage into the "
+        f"the shortest lower pfet, then the follower of fewest fingers and least gate area, among {count}, whose "
+        f"leakage into the "
         f"hold at {ERROR_SIGMAS} sigma of the follower's error, with the shortest reset device that closes the "
         f"budget, stays within {budgets['hold_leakage_pa']:g} pA at {' and '.join(LEAKAGE_CORNERS)}; the "
         f"follower's shortfall near the top of its range counts too",
@@ -172,8 +174,9 @@ def records(design, notes, contexts, budgets):
         "xcs",
         f"cap_mim_m3_1 {d.hold_count} x {d.hold_side:g} um",
         f"{contexts[TYPICAL].passives.capacitor(d.hold_side, d.hold_count) * 1e12:.2f} pF at tt_room",
-        f"the least of its range ({budgets['hold_cap_least_pf']:g} pF), since the worst leakage "
-        f"({worst * 1e12:.2f} pA) over a {peak.SWEEP_TIME * 1e3:g} ms sweep drifts less than "
+        f"the most of its range ({budgets['hold_cap_most_pf']:g} pF), since the hold's overshoot after reset and "
+        f"the kick that the OTA's pair gives it when avc_out falls both shrink as Cs grows; the worst leakage "
+        f"({worst * 1e12:.2f} pA) over a {peak.SWEEP_TIME * 1e3:g} ms sweep would drift "
         f"{budgets['drift_mv']:g} mV on {needed * 1e12:.2f} pF",
         [],
         {f"droop over {peak.DROOP_TIME * 1e6:.0f} us, {name}":

@@ -12,16 +12,16 @@ from quill_sizer.sizing import RESISTOR_STEP, TYPICAL, SizingError, round_to, sq
 
 # SEARCH RANGES
 
-PAIR_LENGTHS = (2.0, 4.0, 8.0)
-PAIR_FINGERS = (2, 4, 8)
-SOURCE_FINGERS = (2, 4, 8)
+PAIR_LENGTHS = (2.0, 4.0, 8.0, 16.0)
+PAIR_FINGERS = (1, 2, 4, 8)
+SOURCE_FINGERS = (1, 2, 4, 8)
 FOLD_LENGTHS = (8.0, 12.0, 16.0, 20.0)
 FOLD_FINGERS = (1, 2, 4)
 CASCODE_LENGTHS = (0.5, 1.0, 2.0, 4.0)
 DRIVE_LENGTHS = (1.0, 2.0, 4.0, 8.0)
 UPPER_LENGTHS = (2.0, 4.0, 8.0, 16.0)
 LOWER_LENGTHS = (4.0, 8.0, 16.0, 20.0)
-FOLLOWER_LENGTHS = (2.0, 4.0, 8.0)
+FOLLOWER_LENGTHS = (2.0, 4.0, 8.0, 16.0)
 FOLLOWER_MIRROR_LENGTHS = (4.0, 8.0, 16.0)
 FOLLOWER_FINGERS = (1, 2, 4, 8)
 FOLLOWER_TAIL_LENGTHS = (2.4, 4.0, 8.0, 16.0)
@@ -62,8 +62,9 @@ def _offset_parts(corner, design, stage, coefficients, pair_gm):
 
 
 def offset_step(corner, design, vin, vb, coefficients, budget):
-    """The least gate area of pair, sources and fold mirror whose offset sigma meets the budget. Each
-    part is scored on the first cut's currents, and the chosen design is then solved whole."""
+    """The fewest fingers of pair, sources and fold mirror, then the least gate area, whose offset sigma
+    meets the budget. Each finger is a device that the benches evaluate on the extracted netlist. Each part
+    is scored on the first cut's currents, and the chosen design is then solved whole."""
     stage = first_stage(corner, design, vb, vin)
     pairs = {}
     for length in PAIR_LENGTHS:
@@ -80,18 +81,19 @@ def offset_step(corner, design, vin, vb, coefficients, budget):
                                        fold_length=fold_length, fold_fingers=fold_fingers)
                     parts, _ = _offset_parts(corner, trial, stage, coefficients, pair_gm)
                     sigma = math.sqrt(pair_part ** 2 + parts["sources"] ** 2 + parts["fold mirror"] ** 2)
+                    devices = 2 * fingers + 3 * source_fingers + 2 * fold_fingers
                     area = FINGER * (2 * fingers * length + 3 * source_fingers * SOURCE_LENGTH
                                      + 2 * fold_fingers * fold_length)
-                    options.append((area, sigma, trial))
-    meeting = sorted((option for option in options if option[1] <= budget), key=lambda option: option[:2])
+                    options.append((devices, area, sigma, trial))
+    meeting = sorted((option for option in options if option[2] <= budget), key=lambda option: option[:3])
     if not meeting:
-        least = min(options, key=lambda option: option[1])
+        least = min(options, key=lambda option: option[2])
         raise SizingError(f"no OTA in the search meets the offset budget of {budget * 1e3:g} mV: the least sigma "
-                          f"is {least[1] * 1e3:.2f} mV")
-    chosen = meeting[0][2]
+                          f"is {least[2] * 1e3:.2f} mV")
+    chosen = meeting[0][3]
     stage = first_stage(corner, chosen, vb, vin)
     sigma, parts = offset_sigma(stage, chosen, coefficients)
-    rejected = [option for option in sorted(options, key=lambda option: option[:2]) if option[1] > budget]
+    rejected = [option for option in sorted(options, key=lambda option: option[:3]) if option[2] > budget]
     return chosen, sigma, parts, len(options), meeting[1:4], rejected[:3]
 
 
@@ -158,8 +160,8 @@ def leakage_at(corner, design, given, coefficients):
 def leakage_step(contexts, design, inputs, coefficients, budget):
     """The stack's lower pfet, the follower and the hold's reset device that keep the hold node's leakage
     within its budget at the leakage corners. The shortest lower pfet is taken first, since its gate loads
-    vopa and the loop turns round later on a larger one, then the follower of least gate area, then the
-    shortest reset device that closes the budget with them."""
+    vopa and the loop turns round later on a larger one, then the follower of fewest fingers and least gate
+    area, then the shortest reset device that closes the budget with them."""
     resets = {length: {name: abs(hold_leakage(contexts[name], design.but(reset_length=length), inputs[name].highest,
                                               0.0, None)["reset"])
                        for name in LEAKAGE_CORNERS}
@@ -176,15 +178,15 @@ def leakage_step(contexts, design, inputs, coefficients, budget):
                      for name in LEAKAGE_CORNERS}
         except ModelError:
             continue
-        options.append((lower, FINGER * 2 * fingers * (follower + mirror_length), stack, trial))
-    options.sort(key=lambda option: option[:2])
-    for _, _, stack, trial in options:
+        options.append((lower, fingers, FINGER * 2 * fingers * (follower + mirror_length), stack, trial))
+    options.sort(key=lambda option: option[:3])
+    for _, _, _, stack, trial in options:
         for length in RESET_LENGTHS:
             totals = {name: stack[name] + resets[length][name] for name in LEAKAGE_CORNERS}
             if max(totals.values()) <= budget:
                 return trial.but(reset_length=length), len(options), totals
     least = min(max(stack[name] + resets[RESET_LENGTHS[-1]][name] for name in LEAKAGE_CORNERS)
-                for _, _, stack, _ in options)
+                for _, _, _, stack, _ in options)
     raise SizingError(f"no stack, follower and reset device keep the hold node's leakage within "
                       f"{budget * 1e12:g} pA: the least is {least * 1e12:.1f} pA, with the hold at "
                       f"{max(inputs[name].highest for name in LEAKAGE_CORNERS):.3f} V")
@@ -218,13 +220,14 @@ def follower_tail_step(contexts, design, inputs, budget):
 
 
 def hold_step(typical, worst_leakage, budgets):
-    """Cs: the least of its range, or more if the worst leakage would drift further over a sweep."""
-    least, most = budgets["hold_cap_least_pf"] * 1e-12, budgets["hold_cap_most_pf"] * 1e-12
+    """Cs: the most of its range. The hold's overshoot after reset, where the stack charges at its limit
+    until the loop turns round, and the kick that the OTA's pair gives the hold when avc_out falls both
+    shrink as Cs grows. The worst leakage must still drift less than its budget over a sweep."""
+    most = budgets["hold_cap_most_pf"] * 1e-12
     needed = worst_leakage * SWEEP_TIME / (budgets["drift_mv"] * 1e-3)
-    farads = max(least, needed)
-    if farads > most:
-        raise SizingError(f"the hold capacitor would need {farads * 1e12:.2f} pF, above its range")
-    count, side = squares(typical.passives, farads)
+    if needed > most:
+        raise SizingError(f"the hold capacitor would need {needed * 1e12:.2f} pF, above its range")
+    count, side = squares(typical.passives, most)
     return count, side, needed
 
 
@@ -309,9 +312,13 @@ def size(contexts, design, inputs, budgets, coefficients, report, frequency):
     design = design.but(drive_length=length)
     notes["drive"] = scores
 
-    design, count, totals = leakage_step(contexts, design, inputs, coefficients, budgets["hold_leakage_pa"] * 1e-12)
+    # The follower's tail sets its error, and the follower's sizes set its gm/ID, so the two steps run
+    # twice, the second time from the first's result.
+    budget = budgets["hold_leakage_pa"] * 1e-12
+    for _ in range(2):
+        design, count, totals = leakage_step(contexts, design, inputs, coefficients, budget)
+        design, errors = follower_tail_step(contexts, design, inputs, FOLLOWER_OWN_ERROR)
     notes["leakage"] = (count, totals)
-    design, errors = follower_tail_step(contexts, design, inputs, FOLLOWER_OWN_ERROR)
     notes["follower_tail"] = errors
     report(f"size: stack 1/{design.upper_length:g} um over 1/{design.lower_length:g} um, follower "
            f"{design.follower_fingers} x 1/{design.follower_length:g} um with mirror "

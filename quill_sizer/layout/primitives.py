@@ -31,6 +31,9 @@ CORNER_CHOP = 0.5
 TAP_KINDS = ("ptap", "ntap")
 TAP_MINIMUM = (410, 290)
 
+# Space between the contacts of a tap strip (nm)
+TAP_CONTACT_SPACE = 1830
+
 # Cut size, spacing and enclosure
 CUTS = {
     "mcon": (170, 190, 60),
@@ -175,14 +178,16 @@ class _Canvas:
                 self.box(layer, x, y, x + size, y + size)
 
     def tap_strip(self, x0, x1, centre):
-        # Contacted strip, 0.33 um high
+        # Contacted strip, 0.33 um high. Its contacts stand 2 um apart, each licon under an mcon: Magic's
+        # resistance extraction makes a node of every contact, and the simulation of a whole block slows
+        # with the nodes of its body taps.
         self.box("tap", x0, centre - 165, x1, centre + 165)
-        contacts = _cuts(x0 + 120, x1 - 120, 170, 170)
+        contacts = _cuts(x0 + 120, x1 - 120, 170, TAP_CONTACT_SPACE) or _cuts(x0 + 120, x1 - 120, 170, 170)
         for x in contacts:
             self.box("licon", x, centre - 85, x + 170, centre + 85)
         li_x0, li_x1 = contacts[0] - 80, contacts[-1] + 250
         self.box("li1", li_x0, centre - 85, li_x1, centre + 85)
-        for x in _cuts(li_x0 + 60, li_x1 - 60, 170, 190):
+        for x in contacts:
             self.box("mcon", x, centre - 85, x + 170, centre + 85)
         return self.box("met1", li_x0, centre - 145, li_x1, centre + 145)
 

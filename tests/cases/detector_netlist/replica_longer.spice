@@ -66,14 +66,15 @@ xmiller vopa out1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsink vopa quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 m=2
 
 * CHARGING STACK
-xlimit top psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=3
+xlimit top psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4
 xch1 mid vopa top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
 xch2 charge vopa mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16
-xzero charge hold vss sky130_fd_pr__res_xhigh_po w=0.35 l=457.9
-xcs hold vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2
+xzero charge hold vss sky130_fd_pr__res_xhigh_po w=0.35 l=343.4
+xcs hold vss sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7 m=3
 
 * MIDPOINT FOLLOWER
-xftail ftail quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xftail fsink quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
+xfgate ftail sensed fsink vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 xfa mg hold ftail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=8
 xfb mid mid ftail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=8
 xfma mg mg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8
@@ -87,7 +88,7 @@ xinvn peak sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 
 * RESET
 xrout1 out1 rst vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
-xrhold hold rst vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+xrhold hold rst vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16
 xravc avc_out rst vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 .ends
 

@@ -1,0 +1,97 @@
+* Peak bench: reset, a dip in the tone's amplitude, then 200 us of hold
+
+.param ton=10u trel=40u tmid=300u tslow=330u ttop=380u tfall=395u tlow=405u thold=410u tend=610u
+.param frequency=1e6 lag=20u window=20u
+.csparam ton={ton} trel={trel} tmid={tmid} tslow={tslow} ttop={ttop} tfall={tfall} tlow={tlow}
+.csparam thold={thold} tend={tend} lag={lag} window={window}
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vrst rst 0 pwl(0 0 10u {vdd} {trel} {vdd} {trel+100n} 0)
+xdut vdd 0 in rst avc_out hold peak detector
+
+* The hold drives a defined load, as the stage after it would: 40 Gohm takes
+* about 28 pA, which moves 2 pF by 2.8 mV over the 200 us of hold. With the
+* hold capacitor open it moves the hold node's own few hundred femtofarads by
+* tens of millivolts, where the leakage alone does not.
+rload hold 0 40G
+
+* Envelope
+* The source carries the tone's power, the amplitude squared, to which the AVC
+* output is nearly proportional near the top of its range. The amplitude is
+* 79.8 mV through reset and until tmid, while the hold charges from 0 V. That
+* is slowest at ss_cold, where the hold nears vdd and the drop across Rz
+* leaves the stack little room. The
+* output then rises by about 30 mV at 1 mV/us, which overcomes the overshoot
+* of that charge, so that the loop tracks when the slow segment begins. In the
+* slow segment it rises at 0.3 mV/us at tt_room, to the top at 20 mV, and
+* falls at the same rate to 31.6 mV at tfall. Through the hold the amplitude is
+* 200 mV, the largest of the specification.
+venv power 0 pwl(0 6.37e-3 {tmid} 6.37e-3 {tslow} 2.36e-3 {ttop} 4e-4 {tfall} 1e-3 {tlow} 0.04)
+bin in 0 v = v(vdd)/2 + (time < ton ? 0 : sqrt(max(v(power), 0))*sin(2*pi*frequency*(time-ton)))
+
+* With the default reltol the hold drifts by 1 mV to 3 mV over 200 us at
+* tt_room, and by under 0.4 mV at 1e-4, against none with 1e-5 and a 10 ns
+* step. At fs_hot and sf_hot 1e-4 reads the droop within 0.15 mV of that
+* reference.
+.options reltol=1e-4
+
+.control
+* The step is left to the truncation error, which takes about 12 points a
+* period of the tone, and bounded at 150 ns.
+tran 50n $&tend 0 150n uic
+
+* Run's end
+* meas reads 0 from a window past the last point, so a run that ends before
+* the hold does is stopped here.
+let hold_end = thold + 200u
+let last_time = vecmax(time)
+if last_time lt hold_end
+  echo "Error: the run ends at $&last_time s, before the hold ends at $&hold_end s"
+  quit 1
+end
+
+* Highest output and the held level at the end of the maximum's segment
+let held_from = tfall - 1u
+meas tran avc_high_v max v(avc_out) from=$&trel to=$&tfall
+meas tran held_v avg v(hold) from=$&held_from to=$&tfall
+
+* Hold over 200 us, each end averaged over one period of the tone
+let first_end = thold + 1u
+let last_start = hold_end - 1u
+meas tran hold_start_v avg v(hold) from=$&thold to=$&first_end
+meas tran hold_end_v avg v(hold) from=$&last_start to=$&hold_end
+
+* Slope of the output in the slow segment, after the AVC's lag
+let slope_from = tslow + lag
+let slope_from_end = slope_from + 1u
+let slope_to_start = ttop - 1u
+meas tran avc_slope_start_v avg v(avc_out) from=$&slope_from to=$&slope_from_end
+meas tran avc_slope_end_v avg v(avc_out) from=$&slope_to_start to=$&ttop
+
+* Peak output
+* It must be high while the output rises at the steady slope, and its last
+* falling edge must come no earlier than the highest output and at most
+* window later.
+let half = vecmax(v(vdd)) / 2
+let high = v(peak) gt half
+let steady = (time ge slope_from) * (time le ttop)
+let high_steady = vecmax(steady * high)
+let after = (time ge tslow) * (time le tend)
+let last_high = vecmax(after * high * time)
+let top = vecmax(v(avc_out) * (time ge trel) * (time le tfall))
+let top_time = vecmax((v(avc_out) ge top) * (time ge trel) * (time le tfall) * time)
+let fell = (last_high ge top_time) * (last_high le top_time + window)
+
+let tracking = abs(held_v - avc_high_v) * 1000
+let droop = abs(hold_end_v - hold_start_v) * 1000
+let slope = (avc_slope_end_v - avc_slope_start_v) / (ttop - slope_from - 1u)
+let peak_lag = (last_high - top_time) * 1e6
+let follows = high_steady * fell
+echo "tracking_mv = $&tracking"
+echo "droop_mv = $&droop"
+echo "peak_follows = $&follows"
+echo "peak_lag_us = $&peak_lag"
+echo "slope_mv_per_ms = $&slope"
+.endc
+
+.end

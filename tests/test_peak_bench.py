@@ -1,0 +1,120 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from quill_sizer import netlist, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "peak.sp"
+TOP = 1.137
+
+
+def parameters():
+    found = {}
+    for line in BENCH.read_text().splitlines():
+        if line.startswith(".param "):
+            found.update((name, netlist.value(text)) for name, text in re.findall(r"(\w+)=(\S+)", line))
+    return found
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in points) + ")"
+
+
+def standin(top_delay=5e-6, gap=2e-3, droop=1e-3, rise=30e-6, lag=10e-6, glitch=False, bump=None):
+    """A detector of ideal sources: an output that peaks at TOP top_delay after ttop, a hold that ends gap
+    below it and moves by droop over the hold, and a peak output high from rise after tslow to lag after
+    the top. A glitch sets the peak output high in the hold, and a bump (height) adds a maximum at tmid."""
+    found = parameters()
+    top = found["ttop"] + top_delay
+    avc = [(0, 0), (found["trel"], 0), (found["trel"] + 1e-6, 1.09), (found["tslow"], 1.12), (top, TOP),
+           (found["tfall"], TOP - 4.5e-3), (found["tlow"], 0.75)]
+    if bump is not None:
+        avc[3:3] = [(found["tmid"] - 1e-6, 1.1), (found["tmid"], TOP + bump), (found["tmid"] + 1e-6, 1.1)]
+    held = TOP - gap
+    hold = [(0, 0), (found["trel"], 0), (found["trel"] + 20e-6, 1.09), (found["tslow"], 1.115), (top, held),
+            (found["thold"], held), (found["thold"] + 200e-6, held + droop)]
+    fall = top + lag
+    peak = [(0, 0), (found["tslow"] + rise, 0), (found["tslow"] + rise + 1e-9, 1.2), (fall, 1.2),
+            (fall + 1e-9, 0)]
+    if glitch:
+        middle = found["thold"] + 100e-6
+        peak += [(middle, 0), (middle + 1e-9, 1.2), (middle + 1e-6, 1.2), (middle + 1e-6 + 1e-9, 0)]
+    return "\n".join([
+        ".subckt detector vdd vss in rst avc_out hold peak",
+        f"vavc avc_out vss {pwl(avc)}",
+        f"vhold hold vss {pwl(hold)}",
+        f"vpeak peak vss {pwl(peak)}",
+        ".ends",
+    ])
+
+
+def run(tmp_path, bench=None, **changes):
+    lines = (bench or BENCH.read_text()).splitlines()
+    deck = "\n".join(["* Peak bench on a stand-in", ".param vdd=1.2", standin(**changes), *lines[1:]]) + "\n"
+    log = ngspice.run(deck, tmp_path, "peak.sp")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) +=  ?(\S+)", log, re.MULTILINE)}
+
+
+# FIGURES
+def test_a_detector_that_follows_meets_every_figure(tmp_path):
+    found = run(tmp_path)
+    assert found["avc_high_v"] == pytest.approx(TOP, abs=1e-6)
+    assert found["tracking_mv"] == pytest.approx(2, abs=1e-3)
+    assert found["droop_mv"] == pytest.approx(1, abs=0.01)
+    assert found["peak_follows"] == 1
+    assert found["peak_lag_us"] == pytest.approx(10, abs=0.01)
+
+
+@pytest.mark.parametrize("gap", [3e-3, -3e-3])
+def test_tracking_is_a_magnitude_either_side_of_the_top(tmp_path, gap):
+    assert run(tmp_path, gap=gap)["tracking_mv"] == pytest.approx(3, abs=1e-3)
+
+
+@pytest.mark.parametrize("droop", [2e-3, -2e-3])
+def test_droop_is_a_magnitude_either_way(tmp_path, droop):
+    # Each end of the hold is averaged over one period of the tone, 1 us of the 200 us ramp
+    assert run(tmp_path, droop=droop)["droop_mv"] == pytest.approx(2 * 199 / 200, abs=0.002)
+
+
+# PEAK OUTPUT
+@pytest.mark.parametrize("lag, follows", [(19.9e-6, 1), (20.1e-6, 0), (-0.1e-6, 0)])
+def test_the_last_falling_edge_either_side_of_its_window(tmp_path, lag, follows):
+    found = run(tmp_path, lag=lag)
+    assert found["peak_follows"] == follows
+    assert found["peak_lag_us"] == pytest.approx(lag * 1e6, abs=0.01)
+
+
+def test_a_peak_output_low_while_the_output_rises_steadily_fails(tmp_path):
+    found = parameters()
+    assert run(tmp_path, rise=found["ttop"] - found["tslow"] + 1e-6)["peak_follows"] == 0
+
+
+def test_a_peak_output_high_just_before_the_slope_ends_passes(tmp_path):
+    found = parameters()
+    assert run(tmp_path, rise=found["ttop"] - found["tslow"] - 1e-6)["peak_follows"] == 1
+
+
+def test_a_peak_output_high_again_in_the_hold_fails(tmp_path):
+    assert run(tmp_path, glitch=True)["peak_follows"] == 0
+
+
+@pytest.mark.parametrize("bump, follows", [(1e-3, 0), (-1e-3, 1)])
+def test_the_highest_output_is_taken_wherever_it_lies(tmp_path, bump, follows):
+    found = run(tmp_path, bump=bump)
+    assert found["avc_high_v"] == pytest.approx(max(TOP, TOP + bump), abs=1e-6)
+    assert found["peak_follows"] == follows
+
+
+# BAD RUNS
+def test_a_run_too_short_for_the_hold_fails(tmp_path):
+    found = parameters()
+    end = f"tend={found['tend'] * 1e6:g}u"
+    short = f"tend={found['tend'] * 1e6 - 10:g}u"
+    bench = BENCH.read_text().replace(end, short)
+    assert short in bench
+    with pytest.raises(ngspice.SpiceError, match="exited with 1"):
+        run(tmp_path, bench=bench)
+    hold_end = found["thold"] + 200e-6
+    assert f"before the hold ends at {hold_end:g} s" in (tmp_path / "peak.log").read_text()

@@ -8,10 +8,10 @@ ahead of a detector (amplitude-to-voltage converter, peak detector and
 bias).
 
 The tool builds its gm/ID lookup tables from ngspice at all fifteen
-corners of the specification. The detector's amplitude-to-voltage
-converter and its bias are built so far. The tool sizes them, writes their
-netlist and a decision record for every device, and checks its
-predictions against ngspice on that netlist. The layout is generated from
+corners of the specification. The detector is built: its
+amplitude-to-voltage converter, its peak detector and its bias. The tool
+sizes them, writes their netlist and a decision record for every device,
+and checks its predictions against ngspice on that netlist. The layout is generated from
 the netlist. The AVC's load is a res_xhigh_po resistor and not the
 specification's triode pfet, which is out of reach at 1.2 V, as the
 pending list says. What is not built or not met yet is listed in
@@ -68,7 +68,7 @@ is on the pending list.
 | Folder | Contents |
 |---|---|
 | quill_sizer/ | the tool's shared code: symbolic derivation, corners, ngspice runner, lookup tables, passives, corner contexts, the search's margins and records, the mismatch stage, prediction check, netlists, layout |
-| quill_sizer/circuits/ | one module for each circuit, the AVC and the bias: its sizes, its model from the tables, its sizing steps, its records and its subcircuit |
+| quill_sizer/circuits/ | one module for each circuit, the AVC, the bias and the peak detector: its sizes, its model from the tables, its sizing steps, its records and its subcircuit (the peak detector's sizing steps and records sit in modules of their own beside it) |
 | blocks/ | one file for each block (kit, top cell, netlist, limits, row conditions, budgets and tolerances), and beside it the block layer that orders the block's circuits and holds its joint steps, budgets and check deck |
 | netlists/ | the detector's netlist, written by `quill-sizer size` |
 | benches/ | ngspice decks that signoff runs |
@@ -84,7 +84,7 @@ is on the pending list.
 quill-sizer derive             # the AVC equations derived in sympy
 quill-sizer tables detector    # build the gm/ID tables at the detector's corners
 quill-sizer tables detector --corner tt_room --mat   # one corner, with the starter kit's .mat files
-quill-sizer size detector      # size the AVC and bias, write build/sizing/ (--update: netlists/ and doc/)
+quill-sizer size detector      # size the detector, write build/sizing/ (--update: netlists/ and doc/)
 quill-sizer check detector     # predicted against simulated figures at tt_room, ss_cold and ff_hot
 quill-sizer check detector --samples build/signoff/detector/spec/values.csv
                                # predicted sigma against the sign-off's 40 mismatch samples
