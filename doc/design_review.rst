@@ -27,8 +27,11 @@ First review of the plan
      - blocks sign-off
      - nfet_01v8_lvt input pair, with the OTA budget checked at ss_cold and
        fs_hot
-     - Not built yet. The tool's OTA budget check and the peak bench come
-       with the peak detector (unbuilt:review/R1).
+     - The tool checks the OTA's ceiling and the stack's overdrive at all
+       fifteen corners (tests/test_peak.py holds a case just past each),
+       and tracking_error holds at fifteen corners on the extracted
+       netlist, 4.54 mV at worst (ss_cold), in the sign-off run at commit
+       1e2b07c.
    * - R2
      - M1 four times wider raises equation 4, so conversion_gain passes
        while the output collapses.
@@ -124,7 +127,9 @@ doc/detector.rst or doc/mux.rst and the case waits in the pending list.
      - Drive ``peak`` from a wider copy of the charging pfet against a
        small current sink, and make the peak bench fail unless ``peak``
        rises and then falls at the slowest sweep slope.
-     - Not built yet (unbuilt:review/S1).
+     - ``peak`` is taken from the OTA's first stage, which sets the
+       stack's current, and the peak bench's peak_follows holds at fifteen
+       corners in the sign-off run at commit 1e2b07c.
    * - S2
      - Hold drift of 50 mV/ms meets hold_droop but, over a 4.5 ms sweep,
        hides a resonance near 9 MHz or gives a false late edge.
@@ -132,14 +137,19 @@ doc/detector.rst or doc/mux.rst and the case waits in the pending list.
      - Budget the drift in both directions over the longest sweep, below
        the smallest resonance step in avc_out, and sweep with resonances
        near 1 MHz and 10 MHz.
-     - Not built yet (unbuilt:review/S2).
+     - The tool budgets the drift over 4.5 ms at 20 pA of leakage on Cs,
+       and studies/hold_drift.py prints it at fs_hot and sf_hot. The sweep
+       bench with two resonances comes with the readout
+       (unbuilt:review/S2).
    * - S3
      - Releasing reset before the tone stores the idle level, which lies
        above every later level, so no edge marks the resonance.
      - blocks the readout
      - rst stays high until the channel is selected and the starting tone
        has settled, in the port table, the sweep bench and the datasheet.
-     - Not built yet (unbuilt:review/S3).
+     - The port table states the sequence, and the peak bench releases
+       ``rst`` once the tone has settled. The sweep bench and the datasheet
+       come later (unbuilt:review/S3).
    * - S4
      - A deselected native switch conducts when its pin swings below
        ground, which a DC-coupled sensor centred on 0 V does.
@@ -202,7 +212,10 @@ the case where a simulation could decide it.
      - blocks the planned OTA budget
      - Held in substance. The sign-off run gives 62 mV below vdd at
        ss_cold. The rule is written into the planned peak detector.
-     - Not built yet (unbuilt:review/C3).
+     - The folded first stage's ceiling is 1.29 V at worst (ff_hot)
+       against a highest AVC output of 1.144 V there in the tool's
+       budgets, and tracking_error holds at ss_cold, 4.54 mV, in the
+       sign-off run at commit 1e2b07c.
    * - C4
      - The text put the filter's three poles near 1.7 us. The ladder's
        time constants are 0.58 us, 1.37 us and 6.11 us, which settle to
@@ -300,14 +313,20 @@ project took over the changed lock at commit c55f3c4.
      - blocks sign-off
      - Two charging pfets in series with their midpoint driven to the hold
        voltage, and ``peak`` taken from the stack's charging current.
-     - Not built yet (unbuilt:review/F1).
+     - The stack is built with its follower, and the tool holds the hold
+       node's leakage at 20 pA at fs_hot and sf_hot. ``peak`` is taken from
+       the OTA's first stage, not from the stack's current
+       (unbuilt:review/F1). hold_droop holds at fifteen corners, 11.29 mV
+       at worst, and the opened capacitor fails it, in the sign-off run at
+       commit 1e2b07c.
    * - F2
      - The OTA's headroom is worst at sf_cold, not ss_cold.
      - blocks sign-off
      - The tool checks both OTA budgets at all fifteen corners from the
        tables, and simulates sf_cold and ss_cold.
-     - Not built yet (unbuilt:review/F2). The tables that the check will
-       read are built at all fifteen corners.
+     - The tool checks both budgets at all fifteen corners, and
+       tracking_error holds at sf_cold (1.81 mV) and ss_cold (4.54 mV) in
+       the sign-off run at commit 1e2b07c.
    * - F3
      - Growing M1 and its replica alone cuts the spread only to 30 mV and
        divides the tone on Cc.
@@ -327,13 +346,17 @@ project took over the changed lock at commit c55f3c4.
      - blocks sign-off
      - The budget sums the pair, the mirror and any level shift, and the
        stability check includes the mirror's pole.
-     - Not built yet (unbuilt:review/F4).
+     - The tool's offset sums the pair, the sources and the fold mirror,
+       2.91 mV against 3.16 mV over the sign-off's 40 samples. The loop's
+       stability check is not built (unbuilt:review/F4, finding P3).
    * - F5
      - A literal 1 ms ramp at the slowest slope pushes CI past 60 minutes.
      - blocks CI
      - The peak bench holds about 350 us of tone with a short segment at
        the slowest slope, and the full ramp runs as a study.
-     - Not built yet (unbuilt:review/F5).
+     - benches/peak.sp holds 610 us with a 50 us segment at the slowest
+       slope, and studies/peak_ramp.py runs the full 1 ms ramp outside
+       CI.
 
 Third review of the plan
 ------------------------
@@ -362,9 +385,10 @@ issue that builds it and keeps an ``unbuilt:review`` row until then.
        a folded cascode with pfet current sources, and the tool checks the
        ceiling at all fifteen corners against the AVC's highest output
        plus 50 mV.
-     - Not built yet (unbuilt:review/T1). The peak detector's issue adds
-       the tool's OTA budget check with a case just past the ceiling, and
-       tracking_error at sf_cold and ss_cold.
+     - The first stage is a folded cascode with pfet sources, the tool
+       checks its ceiling at fifteen corners with a case just past it in
+       tests/test_peak.py, and tracking_error holds at sf_cold and ss_cold
+       in the sign-off run at commit 1e2b07c.
    * - T2
      - With the peak detector, the views, the mux and the readout sweep,
        CI comes to about 51 minutes even with the amplitude run at 20 s,

@@ -732,3 +732,90 @@ follower's mismatch off the hold, in the worse sense, plus the follower's
 shortfall near the top of its range, where its output pfet runs with a
 VSD of a few thermal voltages, and the hold's reset nfet.
 
+
+Peak bench
+~~~~~~~~~~
+
+benches/peak.sp ramps the supply from 0 V, holds ``rst`` high while a
+1 MHz tone of 79.8 mV settles, and releases it at 40 us. The hold then
+has 260 us to reach the tone's level. The amplitude then falls so that
+avc_out rises by about 30 mV at 1 mV/us and for 50 us at the slowest
+sweep slope, 0.3 mV/us, to its maximum at the 20 mV level, and falls
+again. Through the last 200 us the tone is 200 mV and the hold holds. A
+40 Gohm load on ``hold`` stands for the stage after it.
+
+========================  ==================================================
+Figure                    Meaning
+========================  ==================================================
+tracking_mv               held level at the end of the maximum's segment
+                          less the highest avc_out, as a magnitude
+droop_mv                  change of the hold over the 200 us of hold
+peak_follows              1 only if ``peak`` is high while avc_out rises at
+                          the slowest slope and falls within 20 us after
+                          its maximum
+peak_lag_us               last fall of ``peak`` after the maximum
+slope_mv_per_ms           avc_out's slope in the slow segment
+========================  ==================================================
+
+Sign-off
+~~~~~~~~
+
+The detector was signed off whole, on its C-extracted netlist, by
+``signoff run signoff/detector.toml`` on the netlist, layout and benches
+of commit 1e2b07c. The
+RC-extracted netlist simulates about four times slower, and the pending
+list holds the RC sign-off with the measured times. The table gives each
+row's worst corner and the worst of the 40 samples at tt_room.
+
+========================  ==========  ========================  ======================
+Row                       Limit       Worst corner              Worst of 40 samples
+========================  ==========  ========================  ======================
+tracking_error            15 mV       4.54 mV, ss_cold          15.90 mV, unmet
+hold_droop                20 mV       11.29 mV, sf_cold
+peak_follows              1           1 at every corner
+supply_current            5 uA        2.18 uA, ff_cold
+conversion_gain           15 mV/dB    16.07 mV/dB, ff_hot       17.68 mV/dB
+avc_headroom              0.6 V       0.647 V, ss_cold          0.668 V
+frequency_flatness        10 mV       6.29 mV, ss_cold
+ripple                    5 mV        3.46 mV, ff_cold
+========================  ==========  ========================  ======================
+
+The five planted faults were caught in the same run, among them the
+opened hold capacitor (hold_droop) and the shorted OTA inputs
+(tracking_error). The layout's bounding box is 38,392 um2.
+
+One sample of the tracking error misses. The AVC's output tops out at
+1.150 V in sample 19, and the hold stops about 16 mV short of it, since
+near vdd the limit, the stack and the drop across Rz leave the charging
+current little room. The other 39 samples lie within 11.9 mV, and the
+signed error of the 40 has a mean of -3.5 mV and a sigma of 3.56 mV.
+``peak`` falls 16.7 us to 19.4 us after the maximum, close to the 20 us
+that peak_follows allows.
+
+The droop is largest at the cold corners, where the hold moves by a few
+millivolts in the first tens of microseconds after avc_out falls, as the
+OTA's tail settles and its pair's gates kick the hold node. Leakage adds
+under 1 mV there.
+
+Hand checks
+~~~~~~~~~~~
+
+Offset. The kit's pair coefficients from the tool's mismatch run are
+7.98 mV um for nfet_01v8_lvt and 15.33 mV um for pfet_01v8_lvt. The
+input pair, eight fingers of 1/4 um, gives 7.98 / sqrt(32) = 1.41 mV. The
+sources, two fingers of 1/20 um, give 15.33 / sqrt(40) = 2.42 mV,
+referred to the input by their gm over the pair's, (12.0 x 31.6 nA) /
+(22.3 x 16.4 nA) = 1.04, which is 2.51 mV. The fold mirror, two fingers
+of 1/20 um, gives 7.98 / sqrt(40) = 1.26 mV times 0.96, 1.21 mV. Together
+they make 3.12 mV. The tool counts the sources' current factor too, which
+the kit draws in step with the threshold and which takes them down to
+2.27 mV, and predicts 2.91 mV at the check's hold level. The sigma of the
+40 tracking errors in the sign-off run is 3.16 mV, and ``quill-sizer
+check detector --samples`` holds the prediction within its 40 %.
+
+Droop at fs_hot. The bench's load takes 1.12 V / 40 Gohm = 28.0 pA from
+the hold. An operating point of the sized netlist at fs_hot with the hold
+forced to 1.12 V and avc_out below it gives 1.78 pA into the hold. The
+net 26.2 pA moves Cs, 4.01 pF, by 1.31 mV in 200 us. The sign-off run
+reads 1.74 mV at fs_hot on the extracted netlist, where the settling
+after avc_out falls adds the rest.
