@@ -819,3 +819,23 @@ forced to 1.12 V and avc_out below it gives 1.78 pA into the hold. The
 net 26.2 pA moves Cs, 4.01 pF, by 1.31 mV in 200 us. The sign-off run
 reads 1.74 mV at fs_hot on the extracted netlist, where the settling
 after avc_out falls adds the rest.
+
+Studies
+~~~~~~~
+
+Three studies run the schematic outside CI, each at commit 00dd643.
+
+* ``studies/peak_ramp.py`` runs the full slowest ramp, avc_out rising at
+  298.6 mV/ms for 1 ms at tt_room. ``peak`` stays high through the ramp and
+  falls 8.1 us after the highest output, and the tracking error is
+  1.80 mV.
+* ``studies/hold_drift.py`` holds the top level and a level near 0.7 V for
+  4.5 ms at fs_hot and sf_hot. The largest drift is -5.91 mV, at sf_hot at
+  the top, against the 45 mV of the smallest resonance step.
+* ``studies/peak_loop.py --jobs 3`` runs a stand-in for the AVC's output at
+  six corners with the sized netlist and with the Miller capacitor and Rz
+  changed. The sized netlist tracks within -5.8 mV and the hold stays below
+  the tone's level after reset at all six. Without the Miller capacitor
+  ``peak`` rises two to five times where it should rise once. With a 10 um
+  Miller capacitor, half of Rz or no Rz the hold overshoots after reset by
+  up to 24 mV, 29 mV and 85 mV.

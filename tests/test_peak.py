@@ -155,3 +155,25 @@ def test_the_budget_table_has_a_row_a_corner_and_every_column():
     rows = peak_records.budget_rows({name: figures() for name in CONTEXTS})
     assert [row[0] for row in rows] == list(CONTEXTS)
     assert all(len(row) == len(peak_records.BUDGET_COLUMNS) for row in rows)
+
+
+# PREDICTION CHECK TOLERANCES
+@pytest.fixture(scope="module")
+def tolerances():
+    from quill_sizer import specification
+    return specification.read(block.load("detector", ROOT), ROOT).tolerances
+
+
+@pytest.mark.parametrize("figure", ["i_ota_ua", "i_output_ua", "i_follower_ua"])
+@pytest.mark.parametrize("factor, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False), (2.0, False)])
+def test_each_branch_current_is_held_within_its_tolerance(tolerances, figure, factor, passed):
+    from quill_sizer import check
+    results, missing = check.compare("ff_hot", {figure: 0.2 * factor}, {figure: 0.2}, {figure: tolerances[figure]})
+    assert not missing and results[0].passed is passed
+
+
+@pytest.mark.parametrize("measured, passed", [(-17.99, True), (-18.01, False), (-7.99, False), (-26.0, False)])
+def test_the_leakage_is_held_within_5_pa_which_catches_a_factor_of_2_at_ff_hot(tolerances, measured, passed):
+    from quill_sizer import check
+    results, _ = check.compare("ff_hot", {"leak_pa": -13.0}, {"leak_pa": measured}, {"leak_pa": tolerances["leak_pa"]})
+    assert results[0].passed is passed

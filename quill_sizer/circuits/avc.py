@@ -57,6 +57,8 @@ def gate_capacitance(corner, design, vb, drain, amplitude=0.0):
     m1 = corner.device("m1")
     parts = [m1.curve(quantity, design.m1_length, gate, drain) for quantity in ("cgg", "cgso", "cgdo", "cgbo")]
     return FINGER * design.m1_fingers * float(np.mean(sum(parts)))
+
+
 @dataclass(frozen=True)
 class Loads:
     """What other circuits hang on the AVC's nodes: on the replica's node a capacitance behind a series
