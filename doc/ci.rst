@@ -13,36 +13,38 @@ step fails, and the sign-off step fails on SIGNOFF FAIL or ERROR.
 Measured times
 --------------
 
-The times below are from ``.ci/run`` on a clean clone at commit c3a4165,
-with an empty HOME and the run held to two cores with ``taskset -c 0,1``,
-on a machine that ran nothing else of ours at the time. It ended SIGNOFF
-OPEN with exit 0.
+The times below are from ``.ci/run`` on a clean clone at commit 00dd643,
+the detector with its peak detector, with an empty HOME and the run held
+to two cores with ``taskset -c 0,1``, on a machine that ran nothing else
+of ours on those cores. It ended SIGNOFF OPEN with exit 0. The detector is
+signed off on its C-extracted netlist, since the RC-extracted whole
+detector simulates three to four times slower (see the pending row
+unbuilt:signoff/rc-extraction).
 
 =================  =====================================  ===========
 Step               What it runs                           Time (s)
 =================  =====================================  ===========
-setup              Python environment from PyPI           40
-tables             gm/ID tables at 15 corners and the     93
+setup              Python environment from PyPI           44
+tables             gm/ID tables at 15 corners and the     94
                    mismatch coefficients
-test               pytest suite                           35
-size               sizing from the tables, 15 corners,    95
-                   and the mismatch stage
-check              prediction check at 3 corners          29
-primitives         drc, lvs and pex of 10 test cells      9
-layout             detector layout from the netlist       1
-signoff            drc, lvs and RC extraction of the      10
+test               pytest suite                           55
+size               sizing from the tables, 15 corners,    130
+                   the mismatch stage and the peak
                    detector
-                   amplitude bench at 15 corners and      198
-                   40 mismatch samples
-                   three planted faults                   155
-sigma              predicted sigma against the samples    4
-total                                                     659
+check              prediction check at 3 corners          66
+primitives         drc, lvs and pex of 13 test cells      9
+layout             detector layout from the netlist       2
+signoff            drc, lvs and C extraction of the       13
+                   detector
+                   amplitude and peak benches at 15       786
+                   corners and 40 mismatch samples each
+                   five planted faults                    438
+sigma              predicted sigma against the samples    6
+total                                                     1632
 =================  =====================================  ===========
 
-The same run took 859 s at commit 4739b44, with the circuit split and the
-former amplitude deck (spec 318 s, faults 283 s), while other work of ours
-ran on the machine's other cores. The run at commit db3e747, before the
-split, took 1081 s.
+The run at commit c3a4165, with the AVC and the bias alone on their
+RC-extracted netlist, took 659 s.
 
 Costs a run
 -----------
@@ -53,15 +55,16 @@ machine, whose speed drifts by up to half between runs of the same deck.
 ==================================================  ===========  ==============================
 Run                                                 Cost         Measured by
 ==================================================  ===========  ==============================
-amplitude bench, RC-extracted AVC and bias,         7.8 s        studies/bench_time.py, ten
-tt_room, one core, median (6.5 s to 10.7 s)                      runs at commit bfa7805
-the former amplitude deck in the same runs,         12.1 s       the same runs
-median (9.9 s to 13.1 s)
-amplitude run within the sign-off's spec check,     7.2 s        spec check's 198 s on two
-one core                                                         cores for 55 runs, c3a4165
-planted fault on the layout: patch, layout,         69 s         faults check of the run at
-extraction and its row at 15 corners, two cores                  c3a4165, two faults at once
-planted fault on the prediction check at tt_room    16 s         the same check
+amplitude bench, C-extracted whole detector,        15.6 s       studies/bench_time.py, three
+tt_room, one core, median (15.1 s to 18.0 s)                     runs at commit 1e2b07c
+peak bench in the same runs, median (12.3 s to      12.3 s       the same runs
+14.0 s)
+amplitude and peak benches, RC-extracted whole      52 s, 50 s   signoff sim, two at once on an
+detector, tt_room                                                idle machine, commit 1e2b07c
+amplitude or peak run within the sign-off's spec    14.3 s       spec check's 786 s on two
+check, one core                                                  cores for 110 runs, 00dd643
+five planted faults: patch, layout, extraction and  438 s        faults check of the run at
+their rows at 15 corners, two cores                              00dd643
 prediction check deck at one corner, schematic,     13 s         studies/bench_time.py, three
 two transients, one core (11.5 s to 13.7 s)                      runs each at tt_room and
                                                                  ss_cold, commit c3a4165
@@ -74,29 +77,16 @@ which runs the detector through its tones on the schematic at one corner.
 Plan for the finished readout
 -----------------------------
 
-The readout's CI adds the peak detector, the views, the Verilog-A model,
-the datasheet, the mux and the readout. We count the amplitude bench at
-10 s a run, its budget, since its cell becomes the whole detector. The
-peak bench is counted at 15 s, the most that the peak detector's issue
-allows it. Each planted fault on the layout costs its 15 runs and 15 s for
-its patch, layout and extraction, as measured above.
+The detector's steps are now measured, 27.2 minutes on two cores in the
+run above. The rest of the readout adds the views, the Verilog-A model,
+the datasheet, the mux and the readout, counted as in the plan before the
+peak detector landed.
 
 ==========================================  ============  ==============
 Step                                        ngspice runs  2 cores (min)
 ==========================================  ============  ==============
-setup and tests, with the tests of the                    1.8
-views, the model and the datasheet
-lookup tables and mismatch, 15 corners      23            1.6
-sizing with the peak detector, prediction   24            3.0
-check at 3 corners, sigma check
-primitives, layout, views, symbol netlist   a few         0.5
-detector drc, lvs and pex                                 0.4
-detector spec: amplitude bench (10 s) and   110           11.5
-peak bench (15 s) at 15 corners and 40
-samples each
-detector faults: 2 amplitude and 2 peak     61            7.5
-rows at 15 corners after their own
-extraction, and the prediction check
+the detector as measured at commit 00dd643  about 200     27.2
+views and the symbol netlist                a few         0.5
 Verilog-A: characterisation at 15 corners,  21            2.1
 compile, tracking at 3 corners
 datasheet: characterisation sweeps at 3     6             0.8
@@ -106,12 +96,12 @@ corners (10 s), guard ring check and its
 fault
 readout: drc, lvs, pex, sweep at 3          3             2.3
 corners at most 60 s a run
-total                                                     34.5
-reserve within 60 minutes                                 25.5
+total                                                     35.9
+reserve within 60 minutes                                 24.1
 ==========================================  ============  ==============
 
-The detector's spec and faults hold more than half of the total. Each
-bench runs 85 times, in the spec and in its two faults, so each second of
-a bench's run costs about 0.7 minutes of CI on two cores. The plan keeps 25.5 minutes of
-reserve, more than the architecture's 10, so a bench may miss its budget
-by some seconds before the plan is in danger.
+The detector's spec and faults take 20.4 minutes of it. Each bench runs 85
+times, in the spec and in its two faults, so each second of a bench's run
+costs about 0.7 minutes of CI on two cores. The RC-extracted whole
+detector would take about 50 s a run, some 60 minutes for these runs
+alone, which is why it is not signed off in CI.
