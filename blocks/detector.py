@@ -261,7 +261,7 @@ def spread_at(context, design, specification, coefficients, jobs=1):
 
 def highest_outputs(contexts, design, figures, specification, coefficients, jobs):
     """The highest AVC output that the OTA must take at each corner: the output at the smallest gain
-    amplitude there, raised by the mismatch stage's count of sigma of its spread at tt_room, which stands
+    amplitude there, raised by MISMATCH_SIGMAS sigma of its spread at tt_room, which stands
     for the AVC's highest sample."""
     conditions, wiring = conditions_of(specification), wiring_of(specification)
     name = f"out_{tag(conditions['gain_amplitudes'][0], 1e3)}m_v"
@@ -291,7 +291,7 @@ def corner_problem(figures, specification):
     return ""
 
 
-def peak_problem(peak_figures, design, contexts, budgets, current_corner):
+def peak_problem(peak_figures, budgets, current_corner):
     """The first of the peak detector's budgets that a corner misses, from the tables."""
     for name, found in peak_figures.items():
         if found.ceiling - found.stage.vin < budgets["ceiling_gap_v"]:
@@ -438,9 +438,9 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
         describe=lambda prefix, spread: spread_line(prefix, spread, specification),
         free_step="load")
     design, figures, notes, spread, steps = mismatch_stage.size_for_mismatch(stage, design, figures, notes,
-                                                                            avc_rows(specification), report)
+                                                                            specification, report)
     corner_spreads = mismatch_stage.worst_corner_spreads(
-        contexts, design, figures, avc_rows(specification),
+        contexts, design, figures, specification,
         lambda context, trial: avc_spread_at(context, trial, specification, coefficients, jobs))
 
     # PEAK DETECTOR
@@ -451,7 +451,7 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
     lowest = min(frequency for _, frequency in tones(specification.conditions))
     design, peak_notes = peak_sizing.size(contexts, design, inputs, budgets, coefficients, report, lowest)
     peak_figures = {name: peak.predict(corner, design, inputs[name], coefficients) for name, corner in contexts.items()}
-    problem = peak_problem(peak_figures, design, contexts, budgets, current_corner)
+    problem = peak_problem(peak_figures, budgets, current_corner)
     if problem:
         raise SizingError(f"the peak detector misses a budget: {problem}")
     figures = predict_all(contexts, design, specification, wiring_of(specification), jobs, whole=True)
@@ -637,10 +637,11 @@ def outputs(design, figures, notes, contexts, specification, source):
     """The printed report, the netlist and the design note of a sized detector."""
     records = decision_records(design, figures, notes, contexts, specification)
     sweep = avc.amplitude_sweep(contexts, design, specification, wiring_of(specification), operating)
-    printed = "\n".join([records_text(records), avc.figures_text(figures), "", mismatch_text(notes, avc_rows(specification)), "",
-                         peak_text(notes), "", avc.sweep_text(sweep)])
+    avc_specification = avc_rows(specification)
+    printed = "\n".join([records_text(records), avc.figures_text(figures), "", mismatch_text(notes, avc_specification),
+                         "", peak_text(notes), "", avc.sweep_text(sweep)])
     return printed, text(design, source), records_rst(records, figures, sweep, source,
-                                                      mismatch_rst(notes, avc_rows(specification)) + peak_rst(notes))
+                                                      mismatch_rst(notes, avc_specification) + peak_rst(notes))
 
 
 # NETLIST

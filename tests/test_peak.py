@@ -24,7 +24,7 @@ def problem(**changed):
     for key, value in changed.items():
         name, field = key.split("__")
         found[name] = figures(**{field: value})
-    return DETECTOR.peak_problem(found, None, CONTEXTS, BUDGETS, "ff_hot")
+    return DETECTOR.peak_problem(found, BUDGETS, "ff_hot")
 
 
 # BUDGETS AT EVERY CORNER
@@ -60,7 +60,7 @@ def test_the_current_is_held_at_its_corner(current, missed):
 def test_the_corner_that_misses_is_named_in_either_order(first, second):
     found = {first: figures(leakage=30e-12), second: figures()}
     found.update({name: figures() for name in CONTEXTS if name not in found})
-    assert first in DETECTOR.peak_problem(found, None, CONTEXTS, BUDGETS, "ff_hot")
+    assert first in DETECTOR.peak_problem(found, BUDGETS, "ff_hot")
 
 
 # HOLD LEAKAGE

@@ -12,8 +12,9 @@ def budget_rows(found):
     """One row a corner of the peak detector's budgets, from the tables."""
     rows = []
     for name, figures in found.items():
+        leakage = sum(abs(value) for value in figures.leakage.values())
         rows.append((name, f"{figures.stage.vin:.3f}", f"{figures.ceiling:.3f}", f"{figures.vopa:.3f}",
-                     f"{figures.overdrive * 1e3:.0f}", f"{sum(abs(value) for value in figures.leakage.values()) * 1e12:.2f}",
+                     f"{figures.overdrive * 1e3:.0f}", f"{leakage * 1e12:.2f}",
                      f"{ERROR_SIGMAS * figures.follower_error * 1e3:.1f}",
                      f"{sum(figures.branches.values()) * 1e6:.3f}"))
     return rows
