@@ -205,7 +205,7 @@ xch2 1/16 um, follower 8 x 1/4 um with mirror 8 x 1/8 um.
 
 * Chosen: follower error 3 sigma 5.9 mV at tt_room.
 * Set by: the shortest lower pfet, then the follower of fewest fingers and least gate area, among 192, whose leakage into the hold at 3 sigma of the follower's error, with the shortest reset device that closes the budget, stays within 20 pA at fs_hot and sf_hot; the follower's shortfall near the top of its range counts too.
-* Predicted hold leakage, fs_hot: 19.56 pA.
+* Predicted hold leakage, fs_hot: 19.41 pA.
 * Predicted hold leakage, sf_hot: 2.87 pA.
 
 xzero

@@ -15,9 +15,9 @@ BOUND = 250e-9
 FIGURES = ("cg_mv_per_db", "avc_min_v", "flatness_mv", "flatness_200m_mv", "ripple_mv", "idd_ua")
 
 
-def parameters():
+def parameters(bench=BENCH):
     found = {}
-    for line in BENCH.read_text().splitlines():
+    for line in bench.read_text().splitlines():
         if line.startswith(".param "):
             found.update((name, netlist.value(text)) for name, text in re.findall(r"(\w+)=(\S+)", line))
     return found

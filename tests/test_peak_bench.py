@@ -2,8 +2,9 @@ import re
 from pathlib import Path
 
 import pytest
+from test_amplitude_bench import parameters as bench_parameters
 
-from quill_sizer import netlist, ngspice
+from quill_sizer import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "peak.sp"
@@ -11,11 +12,7 @@ TOP = 1.137
 
 
 def parameters():
-    found = {}
-    for line in BENCH.read_text().splitlines():
-        if line.startswith(".param "):
-            found.update((name, netlist.value(text)) for name, text in re.findall(r"(\w+)=(\S+)", line))
-    return found
+    return bench_parameters(BENCH)
 
 
 def pwl(points):

@@ -146,7 +146,7 @@ def records(design, notes, contexts, budgets):
         [],
         {"largest own error": f"{errors[error_corner] * 1e3:.2f} mV at {error_corner}"}))
 
-    count, totals = sizing["leakage"]
+    count = sizing["leakage"]
     records.append(Record(
         "xch2, xfa, xfb, xfma, xfmb",
         f"xch2 1/{d.lower_length:g} um, follower {d.follower_fingers} x 1/{d.follower_length:g} um with mirror "
@@ -158,7 +158,8 @@ def records(design, notes, contexts, budgets):
         f"budget, stays within {budgets['hold_leakage_pa']:g} pA at {' and '.join(LEAKAGE_CORNERS)}; the "
         f"follower's shortfall near the top of its range counts too",
         [],
-        {f"hold leakage, {name}": f"{value * 1e12:.2f} pA" for name, value in totals.items()}))
+        {f"hold leakage, {name}": f"{sum(abs(value) for value in found[name].leakage.values()) * 1e12:.2f} pA"
+         for name in LEAKAGE_CORNERS}))
 
     swing, limit, corner = sizing["zero"]
     records.append(Record(

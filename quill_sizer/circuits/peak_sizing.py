@@ -183,9 +183,8 @@ def leakage_step(contexts, design, inputs, coefficients, budget):
     options.sort(key=lambda option: option[:3])
     for _, _, _, stack, trial in options:
         for length in RESET_LENGTHS:
-            totals = {name: stack[name] + resets[length][name] for name in LEAKAGE_CORNERS}
-            if max(totals.values()) <= budget:
-                return trial.but(reset_length=length), len(options), totals
+            if max(stack[name] + resets[length][name] for name in LEAKAGE_CORNERS) <= budget:
+                return trial.but(reset_length=length), len(options)
     least = min(max(stack[name] + resets[RESET_LENGTHS[-1]][name] for name in LEAKAGE_CORNERS)
                 for _, _, _, stack, _ in options)
     raise SizingError(f"no stack, follower and reset device keep the hold node's leakage within "
@@ -317,9 +316,9 @@ def size(contexts, design, inputs, budgets, coefficients, report, frequency):
     # twice, the second time from the first's result.
     budget = budgets["hold_leakage_pa"] * 1e-12
     for _ in range(2):
-        design, count, totals = leakage_step(contexts, design, inputs, coefficients, budget)
+        design, count = leakage_step(contexts, design, inputs, coefficients, budget)
         design, errors = follower_tail_step(contexts, design, inputs, FOLLOWER_OWN_ERROR)
-    notes["leakage"] = (count, totals)
+    notes["leakage"] = count
     notes["follower_tail"] = errors
     report(f"size: stack 1/{design.upper_length:g} um over 1/{design.lower_length:g} um, follower "
            f"{design.follower_fingers} x 1/{design.follower_length:g} um with mirror "
