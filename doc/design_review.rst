@@ -465,7 +465,8 @@ below.
        round, and the hold overshoots the tone's level by 8 mV to 19 mV at
        14 of 15 corners with a 20 mV tone, 28 mV at worst over 40 samples.
        On the extracted netlist at tt_room it overshot by 37 mV and the
-       peak bench's later maximum never charged the hold.
+       peak bench's later maximum never charged the hold (``signoff sim``
+       of the peak bench, C-extracted, on the tree after commit 4731df9).
      - blocks sign-off
      - Cs is the most of its range, 4 pF, and the limit gives the hold
        7.5 mV/us at the slowest corner. The reviewer's run with Cs at
@@ -480,8 +481,8 @@ below.
      - degrades a margin
      - As P1. The reviewer's run with Cs at 4 pF gave at most 0.5 mV, and
        5.5 mV at sf_cold.
-     - Not run again on the sized netlist; the peak bench's rise runs at
-       1 mV/us.
+     - Not run again on the sized netlist (unbuilt:review/P2); the peak
+       bench's rise runs at 1 mV/us.
    * - P3
      - The linearised loop has a phase margin of -44 to +14 degrees over
        most of its tracking range, and at the slowest slope near 0.7 V it

@@ -814,8 +814,8 @@ the kit draws in step with the threshold and which takes them down to
 check detector --samples`` holds the prediction within its 40 %.
 
 Droop at fs_hot. The bench's load takes 1.12 V / 40 Gohm = 28.0 pA from
-the hold. An operating point of the sized netlist at fs_hot with the hold
-forced to 1.12 V and avc_out below it gives 1.78 pA into the hold. The
+the hold. An operating point of the netlist of commit 1e2b07c at fs_hot, with the
+hold forced to 1.12 V and avc_out below it, gives 1.78 pA into the hold. The
 net 26.2 pA moves Cs, 4.01 pF, by 1.31 mV in 200 us. The sign-off run
 reads 1.74 mV at fs_hot on the extracted netlist, where the settling
 after avc_out falls adds the rest.
