@@ -10,7 +10,7 @@ vrst rst 0 pwl(0 0 10u {vdd} {trel} {vdd} {trel+100n} 0)
 xdut vdd 0 in rst avc_out hold peak detector
 
 * The hold drives a defined load, as the stage after it would: 40 Gohm takes
-* about 28 pA, which moves 2 pF by 2.8 mV over the 200 us of hold. With the
+* about 28 pA, which moves 4 pF by 1.4 mV over the 200 us of hold. With the
 * hold capacitor open it moves the hold node's own few hundred femtofarads by
 * tens of millivolts, where the leakage alone does not.
 rload hold 0 40G
@@ -18,14 +18,13 @@ rload hold 0 40G
 * Envelope
 * The source carries the tone's power, the amplitude squared, to which the AVC
 * output is nearly proportional near the top of its range. The amplitude is
-* 79.8 mV through reset and until tmid, while the hold charges from 0 V. That
-* is slowest at ss_cold, where the hold nears vdd and the drop across Rz
-* leaves the stack little room. The
-* output then rises by about 30 mV at 1 mV/us, which overcomes the overshoot
-* of that charge, so that the loop tracks when the slow segment begins. In the
-* slow segment it rises at 0.3 mV/us at tt_room, to the top at 20 mV, and
-* falls at the same rate to 31.6 mV at tfall. Through the hold the amplitude is
-* 200 mV, the largest of the specification.
+* 79.8 mV through reset and until tmid, while the hold charges from 0 V and
+* settles at the tone's level, which the bench reads over the ten periods
+* before tmid. The charge is slowest at ss_cold, where the hold nears vdd and
+* the drop across Rz leaves the stack little room. The output then rises by
+* about 30 mV at 1 mV/us, and in the slow segment at 0.3 mV/us at tt_room, to
+* the top at 20 mV, and falls at the same rate to 31.6 mV at tfall. Through
+* the hold the amplitude is 200 mV, the largest of the specification.
 venv power 0 pwl(0 6.37e-3 {tmid} 6.37e-3 {tslow} 2.36e-3 {ttop} 4e-4 {tfall} 1e-3 {tlow} 0.04)
 bin in 0 v = v(vdd)/2 + (time < ton ? 0 : sqrt(max(v(power), 0))*sin(2*pi*frequency*(time-ton)))
 
@@ -55,6 +54,13 @@ let held_from = tfall - 1u
 meas tran avc_high_v max v(avc_out) from=$&trel to=$&tfall
 meas tran held_v avg v(hold) from=$&held_from to=$&tfall
 
+* Level after the reset charge
+* The hold and avc_out are each averaged over the last ten periods before
+* the amplitude moves, where avc_out has settled at the tone's level.
+let settled_from = tmid - 10u
+meas tran avc_settled_v avg v(avc_out) from=$&settled_from to=$&tmid
+meas tran hold_settled_v avg v(hold) from=$&settled_from to=$&tmid
+
 * Hold over 200 us, each end averaged over one period of the tone
 let first_end = thold + 1u
 let last_start = hold_end - 1u
@@ -83,11 +89,13 @@ let top_time = vecmax((v(avc_out) ge top) * (time ge trel) * (time le tfall) * t
 let fell = (last_high ge top_time) * (last_high le top_time + window)
 
 let tracking = abs(held_v - avc_high_v) * 1000
+let tracking_reset = abs(hold_settled_v - avc_settled_v) * 1000
 let droop = abs(hold_end_v - hold_start_v) * 1000
 let slope = (avc_slope_end_v - avc_slope_start_v) / (ttop - slope_from - 1u)
 let peak_lag = (last_high - top_time) * 1e6
 let follows = high_steady * fell
 echo "tracking_mv = $&tracking"
+echo "tracking_reset_mv = $&tracking_reset"
 echo "droop_mv = $&droop"
 echo "peak_follows = $&follows"
 echo "peak_lag_us = $&peak_lag"

@@ -9,6 +9,7 @@ from quill_sizer import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "peak.sp"
 TOP = 1.137
+SETTLED = 1.09
 
 
 def parameters():
@@ -19,19 +20,27 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in points) + ")"
 
 
-def standin(top_delay=5e-6, gap=2e-3, droop=1e-3, rise=30e-6, lag=10e-6, glitch=False, bump=None):
-    """A detector of ideal sources: an output that peaks at TOP top_delay after ttop, a hold that ends gap
-    below it and moves by droop over the hold, and a peak output high from rise after tslow to lag after
-    the top. A glitch sets the peak output high in the hold, and a bump (height) adds a maximum at tmid."""
+def standin(top_delay=5e-6, gap=2e-3, droop=1e-3, rise=30e-6, lag=10e-6, glitch=False, bump=None,
+            reset_gap=0.0, excursion=None):
+    """A detector of ideal sources: an output that settles at SETTLED after reset and peaks at TOP
+    top_delay after ttop, a hold that settles reset_gap above SETTLED, ends gap below TOP and moves by
+    droop over the hold, and a peak output high from rise after tslow to lag after the top. A glitch sets
+    the peak output high in the hold, a bump (height) adds a maximum at tmid, and an excursion (height)
+    lifts the settled hold for 18 us ending 1 us before the bench's ten periods before tmid."""
     found = parameters()
     top = found["ttop"] + top_delay
-    avc = [(0, 0), (found["trel"], 0), (found["trel"] + 1e-6, 1.09), (found["tslow"], 1.12), (top, TOP),
-           (found["tfall"], TOP - 4.5e-3), (found["tlow"], 0.75)]
+    avc = [(0, 0), (found["trel"], 0), (found["trel"] + 1e-6, SETTLED), (found["tmid"], SETTLED),
+           (found["tslow"], 1.12), (top, TOP), (found["tfall"], TOP - 4.5e-3), (found["tlow"], 0.75)]
     if bump is not None:
-        avc[3:3] = [(found["tmid"] - 1e-6, 1.1), (found["tmid"], TOP + bump), (found["tmid"] + 1e-6, 1.1)]
+        avc[3:4] = [(found["tmid"] - 1e-6, 1.1), (found["tmid"], TOP + bump), (found["tmid"] + 1e-6, 1.1)]
     held = TOP - gap
-    hold = [(0, 0), (found["trel"], 0), (found["trel"] + 20e-6, 1.09), (found["tslow"], 1.115), (top, held),
-            (found["thold"], held), (found["thold"] + 200e-6, held + droop)]
+    level = SETTLED + reset_gap
+    hold = [(0, 0), (found["trel"], 0), (found["trel"] + 20e-6, level), (found["tmid"], level),
+            (found["tslow"], 1.115), (top, held), (found["thold"], held), (found["thold"] + 200e-6, held + droop)]
+    if excursion is not None:
+        end = found["tmid"] - 10 / found["frequency"] - 1e-6
+        hold[3:3] = [(end - 18e-6, level), (end - 17e-6, level + excursion), (end - 1e-6, level + excursion),
+                     (end, level)]
     fall = top + lag
     peak = [(0, 0), (found["tslow"] + rise, 0), (found["tslow"] + rise + 1e-9, 1.2), (fall, 1.2),
             (fall + 1e-9, 0)]
@@ -73,6 +82,32 @@ def test_tracking_is_a_magnitude_either_side_of_the_top(tmp_path, gap):
 def test_droop_is_a_magnitude_either_way(tmp_path, droop):
     # Each end of the hold is averaged over one period of the tone, 1 us of the 200 us ramp
     assert run(tmp_path, droop=droop)["droop_mv"] == pytest.approx(2 * 199 / 200, abs=0.002)
+
+
+# LEVEL AFTER RESET
+@pytest.mark.parametrize("reset_gap", [4e-3, -4e-3])
+def test_the_reset_level_is_a_magnitude_either_side_of_the_output(tmp_path, reset_gap):
+    found = run(tmp_path, reset_gap=reset_gap)
+    assert found["tracking_reset_mv"] == pytest.approx(4, abs=1e-3)
+    assert found["tracking_mv"] == pytest.approx(2, abs=1e-3)
+
+
+@pytest.mark.parametrize("gap, reset_gap", [(2e-3, 3.7e-3), (4.6e-3, -1.3e-3)])
+def test_the_two_readings_are_kept_apart(tmp_path, gap, reset_gap):
+    found = run(tmp_path, gap=gap, reset_gap=reset_gap)
+    assert found["tracking_mv"] == pytest.approx(gap * 1e3, abs=1e-3)
+    assert found["tracking_reset_mv"] == pytest.approx(abs(reset_gap) * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("reset_gap", [14.9e-3, 15.1e-3])
+def test_a_reset_gap_either_side_of_the_limit(tmp_path, reset_gap):
+    found = run(tmp_path, reset_gap=reset_gap)
+    assert found["tracking_reset_mv"] == pytest.approx(reset_gap * 1e3, abs=1e-3)
+
+
+def test_a_hold_excursion_before_the_settled_window_is_not_read(tmp_path):
+    found = run(tmp_path, reset_gap=5e-3, excursion=30e-3)
+    assert found["tracking_reset_mv"] == pytest.approx(5, abs=1e-3)
 
 
 # PEAK OUTPUT
