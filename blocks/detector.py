@@ -90,6 +90,7 @@ CONDITIONS = {
     "check_corners": list,
     "current_corner": str,
     "hold_level_v": float,
+    "charging_level_v": float,
 }
 
 BUDGETS = {
@@ -114,12 +115,14 @@ BUDGETS = {
     "hold_cap_least_pf": float,
     "hold_cap_most_pf": float,
     "peak_ua": float,
+    "out1_wiring_ff": float,
+    "turn_share": float,
 }
 
 # Figures that the tool predicts and checks at every condition, besides those of each small amplitude
 FIGURES = ("out_idle_v", "cg_mv_per_db", "avc_min_v", "flatness_mv", "flatness_200m_mv", "ripple_mv", "settling_us",
            "i_reference_ua", "i_startup_ua", "i_replica_ua", "i_avc_ua", "i_ota_ua", "i_output_ua", "i_follower_ua",
-           "leak_pa")
+           "leak_pa", "out1_charging_v", "vopa_charging_v")
 
 
 def figure_names(conditions):
@@ -177,6 +180,7 @@ def conditions(path, raw):
         "check_corners": raw["check_corners"],
         "current_corner": raw["current_corner"],
         "hold_level": raw["hold_level_v"],
+        "charging_level": raw["charging_level_v"],
     }
 
 
@@ -221,7 +225,7 @@ def predict(corner, design, conditions, gate_wiring=0.0, whole=True):
     figures.update(branches)
     if whole:
         figures.update(peak.check_figures(corner, design, state.vb, conditions["hold_level"],
-                                          conditions["temperatures"][corner.name]))
+                                          conditions["temperatures"][corner.name], figures["out_idle_v"]))
     return figures, dict(detail, bias=state)
 
 
@@ -300,6 +304,9 @@ def peak_problem(peak_figures, budgets, current_corner):
         if found.overdrive < budgets["overdrive_v"]:
             return f"the charging pfet's overdrive {found.overdrive * 1e3:.0f} mV at {name} is below " \
                    f"{budgets['overdrive_v'] * 1e3:g} mV"
+        if found.turn.time > budgets["turn_share"] * found.zero_time:
+            return f"the loop's turn-round {found.turn.time * 1e6:.2f} us at {name} exceeds " \
+                   f"{budgets['turn_share']:g} of Rz Cs ({found.zero_time * 1e6:.2f} us)"
     for name in peak.LEAKAGE_CORNERS:
         total = sum(abs(value) for value in peak_figures[name].leakage.values())
         if total > budgets["hold_leakage_pa"] * 1e-12:
@@ -449,8 +456,10 @@ def size(specification, pdk, table_folder, folder, jobs=1, report=print):
                                 specification.corners[name].temp)
               for name, corner in contexts.items()}
     lowest = min(frequency for _, frequency in tones(specification.conditions))
-    design, peak_notes = peak_sizing.size(contexts, design, inputs, budgets, coefficients, report, lowest)
-    peak_figures = {name: peak.predict(corner, design, inputs[name], coefficients) for name, corner in contexts.items()}
+    out1_wiring = budgets["out1_wiring_ff"] * 1e-15
+    design, peak_notes = peak_sizing.size(contexts, design, inputs, budgets, coefficients, report, lowest, out1_wiring)
+    peak_figures = {name: peak.predict(corner, design, inputs[name], coefficients, out1_wiring)
+                    for name, corner in contexts.items()}
     problem = peak_problem(peak_figures, budgets, current_corner)
     if problem:
         raise SizingError(f"the peak detector misses a budget: {problem}")

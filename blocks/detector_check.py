@@ -80,13 +80,23 @@ def check_deck(corner, netlist, conditions):
         # The hold's leakage is a few picoamperes, which the default gmin would hide.
         ".option gmin=1e-15",
         ".control",
-        "save v(avc_out) i(vhold) " + " ".join(probes().values()),
+        "save v(avc_out) i(vhold) v(xdut.xpeak.out1) v(xdut.xpeak.vopa) " + " ".join(probes().values()),
         "",
         "* HOLD LEAKAGE",
         "* The hold source sits above the idle output, so that the loop holds, and takes the leakage.",
         "op",
         "let leak = i(vhold)",
         "set leak = $&leak",
+        "",
+        "* LOOP CHARGING",
+        "* With the hold source low the pair steers its whole tail into out1, which the clamp takes into vopa.",
+        f"alter vhold dc = {conditions['charging_level']:g}",
+        "op",
+        "let out1_charging = v(xdut.xpeak.out1)",
+        "set out1_charging = $&out1_charging",
+        "let vopa_charging = v(xdut.xpeak.vopa)",
+        "set vopa_charging = $&vopa_charging",
+        f"alter vhold dc = {conditions['hold_level']:g}",
     ]
 
     means = {}
@@ -127,6 +137,8 @@ def check_deck(corner, netlist, conditions):
     for branch in ("mirror", "return", "biasn", "cascn", "srca", "srcb", "sink", "sload", "ftail"):
         del outputs[f"i_{branch}_ua"]
     outputs["leak_pa"] = "$leak * 1e12"
+    outputs["out1_charging_v"] = "$out1_charging"
+    outputs["vopa_charging_v"] = "$vopa_charging"
     for amplitude in conditions["small_amplitudes"]:
         outputs[f"out_{tag(amplitude, 1e3)}m_v"] = means[(amplitude, gain)]
         outputs[f"drop_{tag(amplitude, 1e3)}m_mv"] = f"($out_idle - {means[(amplitude, gain)]}) * 1000"

@@ -175,11 +175,24 @@ xdrive, xsink, xmiller
 
 xdrive 1/4 um, xsink 2 x 1/2.4 um, xmiller cap_mim_m3_1 5 um.
 
-* Chosen: lowest vopa 0.050 V at sf_cold.
-* Set by: the shortest second-stage pfet whose lowest vopa, with out1 at the first stage's top, gives the stack's lower pfet 150 mV of overdrive at every corner; a shorter pfet loads out1 less. The Miller capacitor is the least MIM square that the layout draws: without it the loop charges the hold in bursts, and a larger one turns the loop round later after reset.
-* Rejected: 1/1 um: least overdrive -161 mV.
-* Rejected: 1/2 um: least overdrive 140 mV.
-* Predicted least overdrive: 392 mV at sf_cold.
+* Chosen: vopa 0.335 V at sf_hot while the loop charges.
+* Set by: the shortest second-stage pfet that, with some clamp, gives the stack's lower pfet 150 mV of overdrive at every corner while the loop charges; a shorter pfet loads out1 less. The Miller capacitor is the least MIM square that the layout draws: without it the loop charges the hold in bursts, and a larger one turns the loop round later after reset.
+* Rejected: 1/1 um: least overdrive -161 mV with its best clamp.
+* Rejected: 1/2 um: least overdrive 142 mV with its best clamp.
+* Predicted least overdrive: 335 mV at sf_hot.
+
+xclamp
+------
+
+1/0.5 um.
+
+* Chosen: out1 0.579 V and vopa 0.080 V at ss_cold while the loop charges, 63 mV above where the second stage turns vopa up.
+* Set by: an nfet diode from out1 to vopa that takes the first stage's tail while the loop charges, so that out1 stops near where the second stage turns the stack off in place of rising to vdd; the clamp of this second stage that leaves the least charge to move at turn-round, with 150 fF of wiring on out1, among those that keep the overdrive.
+* Rejected: 1/1 um: 47.3 fC at turn-round, least overdrive 351 mV.
+* Rejected: 1/2 um: 49.8 fC at turn-round, least overdrive 358 mV.
+* Rejected: 1/4 um: 56.8 fC at turn-round, least overdrive 383 mV.
+* Rejected: 1/8 um: 69.4 fC at turn-round, least overdrive 401 mV.
+* Predicted turn-round, longest against Rz Cs: 5.94 us at ss_cold, 0.45 of Rz Cs (budget 0.5).
 
 xlimit
 ------
@@ -296,25 +309,25 @@ Peak detector budgets
 
 The OTA's budgets at each corner from the tables, with its input at the highest AVC output there, raised by the AVC's spread over mismatch. The leakage is that into the hold node with the follower three sigma off, and the current is that of the OTA, the follower and the output stage.
 
-=======  ==============  ===========  ===============  ==============  ============  ===================  ============
-corner   highest in (V)  ceiling (V)  lowest vopa (V)  overdrive (mV)  leakage (pA)  follower error (mV)  current (uA)
-=======  ==============  ===========  ===============  ==============  ============  ===================  ============
-tt_room  1.156           1.389        0.050            670             0.09          5.9                  0.297
-tt_cold  1.166           1.465        0.050            547             0.00          5.8                  0.239
-tt_hot   1.146           1.318        0.050            776             2.06          6.0                  0.351
-ss_room  1.157           1.414        0.050            579             0.04          5.9                  0.249
-ss_cold  1.168           1.487        0.050            455             0.00          5.8                  0.198
-ss_hot   1.148           1.355        0.050            685             0.85          6.1                  0.295
-ff_room  1.154           1.362        0.050            761             0.33          5.8                  0.362
-ff_cold  1.164           1.440        0.050            638             0.00          5.8                  0.295
-ff_hot   1.144           1.290        0.050            866             7.30          6.0                  0.425
-sf_room  1.156           1.370        0.050            515             0.18          6.0                  0.289
-sf_cold  1.167           1.443        0.050            392             0.00          5.8                  0.231
-sf_hot   1.147           1.301        0.050            621             2.87          6.1                  0.343
-fs_room  1.155           1.405        0.050            831             1.07          5.8                  0.305
-fs_cold  1.165           1.484        0.050            708             0.00          5.7                  0.247
-fs_hot   1.145           1.343        0.050            937             19.41         5.9                  0.360
-=======  ==============  ===========  ===============  ==============  ============  ===================  ============
+=======  ==============  ===========  =================  =================  ==============  ===============  ==========  ============  ===================  ============
+corner   highest in (V)  ceiling (V)  charging out1 (V)  charging vopa (V)  overdrive (mV)  turn-round (us)  Rz Cs (us)  leakage (pA)  follower error (mV)  current (uA)
+=======  ==============  ===========  =================  =================  ==============  ===============  ==========  ============  ===================  ============
+tt_room  1.156           1.389        0.761              0.305              415             3.76             10.15       0.09          5.9                  0.297
+tt_cold  1.166           1.465        0.656              0.166              431             4.48             10.15       0.00          5.8                  0.239
+tt_hot   1.146           1.318        0.847              0.419              407             3.35             10.15       2.06          6.0                  0.351
+ss_room  1.157           1.414        0.686              0.221              408             4.91             13.12       0.04          5.9                  0.249
+ss_cold  1.168           1.487        0.579              0.080              425             5.94             13.12       0.00          5.8                  0.198
+ss_hot   1.148           1.355        0.773              0.336              399             4.33             13.12       0.85          6.1                  0.295
+ff_room  1.154           1.362        0.832              0.386              425             2.83             7.63        0.33          5.8                  0.362
+ff_cold  1.164           1.440        0.729              0.248              440             3.30             7.63        0.00          5.8                  0.295
+ff_hot   1.144           1.290        0.917              0.499              418             2.56             7.63        7.30          6.0                  0.425
+sf_room  1.156           1.370        0.623              0.222              343             3.65             10.15       0.18          6.0                  0.289
+sf_cold  1.167           1.443        0.517              0.082              360             4.40             10.15       0.00          5.8                  0.231
+sf_hot   1.147           1.301        0.709              0.335              335             3.23             10.15       2.87          6.1                  0.343
+fs_room  1.155           1.405        0.902              0.392              489             3.87             10.15       1.07          5.8                  0.305
+fs_cold  1.165           1.484        0.798              0.252              506             4.55             10.15       0.00          5.7                  0.247
+fs_hot   1.145           1.343        0.982              0.504              483             3.44             10.15       19.41         5.9                  0.360
+=======  ==============  ===========  =================  =================  ==============  ===============  ==========  ============  ===================  ============
 
 Output against amplitude
 ------------------------

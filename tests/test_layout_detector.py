@@ -154,11 +154,7 @@ def test_peak_detector_rows_hold_one_kind_each(result):
     assert sum("res_xhigh_po" in found for found in kinds) == 1
 
 
-@pytest.mark.parametrize("nfet, pfet", [
-    pytest.param(1.0, 1.0, marks=pytest.mark.xfail(
-        strict=True, raises=RuntimeError,
-        reason="with every pfet at 1 um the sources' gates find no free column in their channel")),
-    (8.0, 20.0), (20.0, 20.0)])
+@pytest.mark.parametrize("nfet, pfet", [(1.0, 1.0), (8.0, 20.0), (20.0, 20.0)])
 def test_peak_detector_is_drawn_at_other_lengths(tmp_path, nfet, pfet):
     path = resized(tmp_path, "peak_detector", {"nfet_01v8_lvt": nfet, "pfet_01v8_lvt": pfet})
     other = detector.generate(path)

@@ -31,7 +31,7 @@ def test_the_detector_netlist_is_read_in_order():
     bias, avc, peak, detector = netlist.read(ROOT / "netlists" / "detector.spice")
     assert (bias.name, avc.name, peak.name, detector.name) == ("bias", "avc", "peak_detector", "detector")
     assert detector.ports == ["vdd", "vss", "in", "rst", "avc_out", "hold", "peak"]
-    assert len(bias.instances) == 12 and len(avc.instances) == 11 and len(peak.instances) == 36
+    assert len(bias.instances) == 12 and len(avc.instances) == 11 and len(peak.instances) == 37
     assert avc.instance("xcouple").m == 2
     assert avc.instance("xrbias").params["w"] == 0.35
     assert bias.instance("xleak4").nodes == ["start", "vss", "leak3", "vdd"]

@@ -52,6 +52,7 @@ class PeakSizes(Sizes):
     fold_length: float
     fold_fingers: int
     drive_length: float
+    clamp_length: float
     upper_length: float
     lower_length: float
     limit_fingers: int
@@ -211,6 +212,106 @@ def lowest_vopa(corner, design, vb, out1):
     return float(grid[below[0]]) if len(below) else float(grid[-1])
 
 
+# TURN-ROUND
+# While the loop charges at its limit, the first stage drives its whole tail current into out1. The
+# clamp, an nfet diode from out1 to vopa, takes that current, so that out1 stops a diode drop above vopa
+# and close to where the second stage's pfet turns vopa up, in place of rising to vdd.
+
+# A gate this far below the source is off, and the tables end below it
+OFF_GATE = -0.5
+
+
+@dataclass
+class Charging:
+    """out1 and vopa while the loop charges, and what the loop must move to turn the stack off."""
+    out1: float
+    vopa: float
+    switch: float
+    off: float
+    charge: float
+    time: float
+
+
+def charging(corner, design, vb, stage):
+    """out1 and vopa while the loop charges, with the clamp carrying the first stage's tail current.
+    Where the clamp's drop would put out1 above the first stage's top, out1 sits at the top and the
+    clamp carries less."""
+    n, vdd = corner.nfet, corner.vdd
+    d = design
+    tail = stage.tail_current
+    sink_top = SINK_FINGERS * sink_current(corner, design, vb, vdd - 0.05)
+    if tail >= sink_top:
+        raise ModelError(f"{corner.name}: the first stage's tail ({tail * 1e9:.1f} nA) is not below the second "
+                         f"stage's sink ({sink_top * 1e9:.1f} nA), so the clamp would turn the stack off")
+
+    def clamp_drop(vopa):
+        return diode_vgs(n, tail, FINGER, d.clamp_length, body(n, vopa))
+
+    def excess(vopa):
+        out1 = vopa + clamp_drop(vopa)
+        drive = current(corner.pfet, d.drive_length, max(vdd - out1, OFF_GATE), vdd - vopa)
+        return drive + tail - SINK_FINGERS * sink_current(corner, design, vb, vopa)
+
+    bottom = 0.05
+    vopa = bottom if excess(bottom) <= 0 else brentq(excess, bottom, vdd - 0.05, xtol=1e-5)
+    out1 = vopa + clamp_drop(vopa)
+    if out1 <= stage.fold:
+        return out1, vopa
+
+    def excess_at_top(vopa):
+        drop = stage.fold - vopa
+        clamp = current(n, d.clamp_length, drop, drop, body(n, vopa))
+        drive = current(corner.pfet, d.drive_length, vdd - stage.fold, vdd - vopa)
+        return drive + clamp - SINK_FINGERS * sink_current(corner, design, vb, vopa)
+
+    # A second stage that lifts vopa above out1's top leaves the clamp reversed and the stack off
+    if excess_at_top(stage.fold) >= 0:
+        return stage.fold, lowest_vopa(corner, design, vb, stage.fold)
+    vopa = bottom if excess_at_top(bottom) <= 0 else brentq(excess_at_top, bottom, stage.fold, xtol=1e-5)
+    return stage.fold, vopa
+
+
+def limit_current(stage, design):
+    return design.limit_fingers * stage.unit / design.source_fingers
+
+
+def turn_round(corner, design, vb, stage, threshold, wiring):
+    """The charge that the first stage moves to turn the stack off once the charging node passes the
+    input, out1 down to where the second stage's pfet holds vopa at the lower pfet's threshold below the
+    input against the sink, and vopa up to that level through the Miller capacitor and the clamp's gate,
+    and the time it takes. The pair's current into out1 grows with the charging node's lead at the hold's
+    slope, gm times the slope times the time, until it steers the whole tail."""
+    p, n, vdd = corner.pfet, corner.nfet, corner.vdd
+    d = design
+    out1, vopa = charging(corner, design, vb, stage)
+    off = stage.vin - threshold
+    sink = SINK_FINGERS * sink_current(corner, design, vb, off)
+    switch = vdd - gate_for(p, d.drive_length, sink, vdd - off, 0.0, 1, "second stage")
+    drop = max(out1 - vopa, 0.0)
+    clamp_gate = gate_load(n, d.clamp_length, drop, drop, body(n, vopa))
+    across = corner.passives.capacitor(MILLER_SIDE) + clamp_gate
+    loads = (gate_load(p, d.drive_length, vdd - switch, vdd - vopa)
+             + gate_load(p, d.comparator_length, vdd - switch, 0.6) + across + wiring)
+    charge = loads * max(out1 - switch, 0.0) + across * max(off - vopa, 0.0)
+    slope = limit_current(stage, d) / corner.passives.capacitor(d.hold_side, d.hold_count)
+    return Charging(out1, vopa, switch, off, charge, steering_time(charge, stage.gm["pair"] * slope,
+                                                                   stage.tail_current))
+
+
+def steering_time(charge, ramp, tail):
+    """The time in which a current that rises at a ramp (A/s) and stops at the tail delivers a charge."""
+    saturated = tail / ramp
+    if charge <= tail * saturated / 2:
+        return math.sqrt(2 * charge / ramp)
+    return saturated / 2 + charge / tail
+
+
+def zero_time(corner, design):
+    """Rz times Cs: the time by which the zero leads the hold at any charging current (s)."""
+    d = design
+    return corner.passives.resistor(d.zero_length) * corner.passives.capacitor(d.hold_side, d.hold_count)
+
+
 # LOADS ON THE AVC
 # The sinks' gates hang on the replica's node, and the OTA's input pair on the AVC's output.
 
@@ -344,12 +445,24 @@ def branches(corner, design, vb, stage):
     }
 
 
+def overdrive(corner, design, vb, stage):
+    """The stack's lower pfet's overdrive while the loop charges, with its source at the OTA's input, and
+    its threshold (V)."""
+    highest = stage.vin
+    _, vopa = charging(corner, design, vb, stage)
+    threshold = float(corner.pfet.curve("vth", design.lower_length, [highest - vopa], 0.6,
+                                        corner.vdd - highest)[0])
+    return highest - vopa - threshold, threshold
+
+
 @dataclass
 class Figures:
     stage: Stage
     ceiling: float
     vopa: float
     overdrive: float
+    turn: Charging
+    zero_time: float
     leakage: dict
     upper: float
     follower_error: float
@@ -357,29 +470,31 @@ class Figures:
     branches: dict
 
 
-def predict(corner, design, given, coefficients):
+def predict(corner, design, given, coefficients, wiring):
     """The peak detector's budgets at one corner, with the OTA's input and the hold at the highest AVC
-    output, and the upper pfet's leakage at the lowest."""
+    output, the upper pfet's leakage at the lowest, and a wiring capacitance on out1."""
     vb, highest, temperature = given.vb, given.highest, given.temperature
     stage = first_stage(corner, design, vb, highest)
-    vopa = lowest_vopa(corner, design, vb, stage.fold)
-    p = corner.pfet
-    threshold = float(p.curve("vth", design.lower_length, [highest - vopa], 0.6, corner.vdd - highest)[0])
+    margin, threshold = overdrive(corner, design, vb, stage)
+    turn = turn_round(corner, design, vb, stage, threshold, wiring)
     error, tail = follower_sigma(corner, design, vb, highest, coefficients)
     shortfall = follower_shortfall(corner, design, vb, highest, temperature)
-    return Figures(stage, stage.ceiling, vopa, highest - vopa - threshold,
+    return Figures(stage, stage.ceiling, turn.vopa, margin, turn, zero_time(corner, design),
                    worst_leakage(corner, design, highest, shortfall, ERROR_SIGMAS * error, temperature),
                    upper_leakage(corner, design, vb, given.lowest), error, tail, branches(corner, design, vb, stage))
 
 
-def check_figures(corner, design, vb, hold, temperature):
-    """What the prediction check compares with ngspice on the nominal netlist, with the hold forced to a
-    level above the AVC's output: each branch's supply current (uA) and the hold node's leakage (pA,
-    positive charging it). Without mismatch the follower's only error is its shortfall near the top."""
+def check_figures(corner, design, vb, hold, temperature, idle):
+    """What the prediction check compares with ngspice on the nominal netlist. With the hold forced to a
+    level above the AVC's output, each branch's supply current (uA) and the hold node's leakage (pA,
+    positive charging it); without mismatch the follower's only error is its shortfall near the top. With
+    the hold forced low, so that the loop charges with the AVC at its idle output, out1 and vopa (V)."""
     stage = first_stage(corner, design, vb, hold)
     found = {name: value * 1e6 for name, value in branches(corner, design, vb, stage).items()}
     shortfall = follower_shortfall(corner, design, vb, hold, temperature)
     found["leak_pa"] = sum(hold_leakage(corner, design, hold, shortfall, temperature).values()) * 1e12
+    found["out1_charging_v"], found["vopa_charging_v"] = charging(corner, design, vb,
+                                                                  first_stage(corner, design, vb, idle))
     return found
 
 
@@ -409,8 +524,8 @@ LEAKAGE_CORNERS = ("fs_hot", "sf_hot")
 # NETLIST
 
 SUBCIRCUIT = "peak_detector"
-MODELS = {name: NFET for name in ("xbiasn", "xcascn", "xtail", "xina", "xinb", "xmira", "xmirb", "xsink", "xftail",
-                                   "xfa", "xfb", "xfgate", "xcompload", "xinvn", "xrout1", "xrhold", "xravc")}
+MODELS = {name: NFET for name in ("xbiasn", "xcascn", "xtail", "xina", "xinb", "xmira", "xmirb", "xsink", "xclamp",
+                                   "xftail", "xfa", "xfb", "xfgate", "xcompload", "xinvn", "xrout1", "xrhold", "xravc")}
 MODELS.update({name: PFET for name in ("xbiasp", "xcascp", "xsrca", "xsrcb", "xcasa", "xcasb", "xdrive", "xlimit",
                                        "xch1", "xch2", "xfma", "xfmb", "xcompare", "xinvp")})
 MODELS["xzero"] = MODELS["xrquiet"] = "res_xhigh_po"
@@ -444,6 +559,7 @@ def subcircuit(design):
         "* SECOND STAGE",
         fet("xdrive", "vopa out1 vdd vdd", PFET, d.drive_length),
         capacitor("xmiller", "vopa out1", MILLER_SIDE),
+        fet("xclamp", "out1 out1 vopa vss", NFET, d.clamp_length),
         fet("xsink", "vopa quiet vss vss", NFET, sink, SINK_FINGERS),
         "",
         "* CHARGING STACK",
@@ -492,6 +608,7 @@ def read(reader):
         fold_length=reader.length(s, "xmira"),
         fold_fingers=reader.fingers(s, "xmira"),
         drive_length=reader.length(s, "xdrive"),
+        clamp_length=reader.length(s, "xclamp"),
         upper_length=reader.length(s, "xch1"),
         lower_length=reader.length(s, "xch2"),
         limit_fingers=reader.fingers(s, "xlimit"),

@@ -4,8 +4,9 @@ from quill_sizer.circuits.peak import (AVC_RESET_LENGTH, ERROR_SIGMAS, INVERTER_
 from quill_sizer.circuits.peak_sizing import COMPARATOR_SHARE, FOLLOWER_OWN_ERROR, STEERED
 from quill_sizer.sizing import TYPICAL, Record
 
-BUDGET_COLUMNS = ("corner", "highest in (V)", "ceiling (V)", "lowest vopa (V)", "overdrive (mV)",
-                  "leakage (pA)", "follower error (mV)", "current (uA)")
+BUDGET_COLUMNS = ("corner", "highest in (V)", "ceiling (V)", "charging out1 (V)", "charging vopa (V)",
+                  "overdrive (mV)", "turn-round (us)", "Rz Cs (us)", "leakage (pA)", "follower error (mV)",
+                  "current (uA)")
 
 
 def budget_rows(found):
@@ -13,8 +14,9 @@ def budget_rows(found):
     rows = []
     for name, figures in found.items():
         leakage = sum(abs(value) for value in figures.leakage.values())
-        rows.append((name, f"{figures.stage.vin:.3f}", f"{figures.ceiling:.3f}", f"{figures.vopa:.3f}",
-                     f"{figures.overdrive * 1e3:.0f}", f"{leakage * 1e12:.2f}",
+        rows.append((name, f"{figures.stage.vin:.3f}", f"{figures.ceiling:.3f}", f"{figures.turn.out1:.3f}",
+                     f"{figures.vopa:.3f}", f"{figures.overdrive * 1e3:.0f}", f"{figures.turn.time * 1e6:.2f}",
+                     f"{figures.zero_time * 1e6:.2f}", f"{leakage * 1e12:.2f}",
                      f"{ERROR_SIGMAS * figures.follower_error * 1e3:.1f}",
                      f"{sum(figures.branches.values()) * 1e6:.3f}"))
     return rows
@@ -24,6 +26,13 @@ def _worst(found, key, lowest=True):
     pick = min if lowest else max
     name = pick(found, key=lambda corner: key(found[corner]))
     return name, key(found[name])
+
+
+def _best_by_drive(scores):
+    found = {}
+    for (length, _), (margin, _, _) in sorted(scores.items()):
+        found[length] = max(found.get(length, margin), margin)
+    return found
 
 
 def records(design, notes, contexts, budgets):
@@ -116,14 +125,31 @@ def records(design, notes, contexts, budgets):
         "xdrive, xsink, xmiller",
         f"xdrive 1/{d.drive_length:g} um, xsink {SINK_FINGERS} x 1/{d.m1_length:g} um, xmiller "
         f"cap_mim_m3_1 {MILLER_SIDE:g} um",
-        f"lowest vopa {found[overdrive_corner].vopa:.3f} V at {overdrive_corner}",
-        f"the shortest second-stage pfet whose lowest vopa, with out1 at the first stage's top, gives the "
-        f"stack's lower pfet {budgets['overdrive_v'] * 1e3:g} mV of overdrive at every corner; a shorter pfet "
+        f"vopa {found[overdrive_corner].vopa:.3f} V at {overdrive_corner} while the loop charges",
+        f"the shortest second-stage pfet that, with some clamp, gives the stack's lower pfet "
+        f"{budgets['overdrive_v'] * 1e3:g} mV of overdrive at every corner while the loop charges; a shorter pfet "
         f"loads out1 less. The Miller capacitor is the least MIM square that the layout draws: without it the "
         f"loop charges the hold in bursts, and a larger one turns the loop round later after reset",
-        [f"1/{length:g} um: least overdrive {min(value for value, _ in options.values()) * 1e3:.0f} mV"
-         for length, options in sorted(drive.items()) if length != d.drive_length],
+        [f"1/{length:g} um: least overdrive {best * 1e3:.0f} mV with its best clamp"
+         for length, best in _best_by_drive(drive).items() if length < d.drive_length],
         {"least overdrive": f"{overdrive * 1e3:.0f} mV at {overdrive_corner}"}))
+
+    turn_corner, share = _worst(found, lambda figures: figures.turn.time / figures.zero_time, lowest=False)
+    turn = found[turn_corner].turn
+    records.append(Record(
+        "xclamp",
+        f"1/{d.clamp_length:g} um",
+        f"out1 {turn.out1:.3f} V and vopa {turn.vopa:.3f} V at {turn_corner} while the loop charges, "
+        f"{(turn.out1 - turn.switch) * 1e3:.0f} mV above where the second stage turns vopa up",
+        f"an nfet diode from out1 to vopa that takes the first stage's tail while the loop charges, so that out1 "
+        f"stops near where the second stage turns the stack off in place of rising to vdd; the clamp of this "
+        f"second stage that leaves the least charge to move at turn-round, with "
+        f"{budgets['out1_wiring_ff']:g} fF of wiring on out1, among those that keep the overdrive",
+        [f"1/{clamp:g} um: {score[1] * 1e15:.1f} fC at turn-round, least overdrive {score[0] * 1e3:.0f} mV"
+         if not score[2] else f"1/{clamp:g} um: {score[2]}"
+         for (length, clamp), score in sorted(drive.items()) if length == d.drive_length and clamp != d.clamp_length],
+        {"turn-round, longest against Rz Cs": f"{turn.time * 1e6:.2f} us at {turn_corner}, {share:.2f} of Rz Cs "
+                                              f"(budget {budgets['turn_share']:g})"}))
 
     records.append(Record(
         "xlimit",

@@ -5,8 +5,8 @@ from quill_sizer import mismatch
 from quill_sizer.circuits.peak import (ERROR_SIGMAS, FINGER, LEAKAGE_CORNERS, QUIET_ATTENUATION, SINK_FINGERS,
                                        SOURCE_LENGTH, SWEEP_TIME, PeakSizes, body, conductance_ratio, current,
                                        diode_vgs, first_stage, follower_shortfall, follower_sigma, gate_for,
-                                       hold_leakage, lowest_vopa, offset_pairs, offset_sigma, quiet_capacitance,
-                                       sink_current, upper_leakage, worst_leakage)
+                                       hold_leakage, offset_pairs, offset_sigma, overdrive, quiet_capacitance,
+                                       sink_current, turn_round, upper_leakage, worst_leakage)
 from quill_sizer.devices import ModelError
 from quill_sizer.sizing import RESISTOR_STEP, TYPICAL, SizingError, round_to, squares
 
@@ -19,6 +19,7 @@ FOLD_LENGTHS = (8.0, 12.0, 16.0, 20.0)
 FOLD_FINGERS = (1, 2, 4)
 CASCODE_LENGTHS = (0.5, 1.0, 2.0, 4.0)
 DRIVE_LENGTHS = (1.0, 2.0, 4.0, 8.0)
+CLAMP_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 UPPER_LENGTHS = (2.0, 4.0, 8.0, 16.0)
 LOWER_LENGTHS = (4.0, 8.0, 16.0, 20.0)
 FOLLOWER_LENGTHS = (2.0, 4.0, 8.0, 16.0)
@@ -36,8 +37,8 @@ COMPARATOR_SHARE = 1 / 3
 
 def first_cut():
     return PeakSizes(pair_length=4.0, pair_fingers=4, source_fingers=4, cascode_length=1.0, fold_length=20.0,
-                     fold_fingers=2, drive_length=2.0, upper_length=4.0, lower_length=4.0, limit_fingers=8,
-                     follower_length=2.0, follower_fingers=1, follower_mirror_length=4.0, follower_tail_length=8.0,
+                     fold_fingers=2, drive_length=2.0, clamp_length=1.0, upper_length=4.0, lower_length=4.0,
+                     limit_fingers=8, follower_length=2.0, follower_fingers=1, follower_mirror_length=4.0, follower_tail_length=8.0,
                      zero_length=100.0, hold_side=22.0, hold_count=2, comparator_length=8.0, reset_length=4.0,
                      quiet_length=300.0)
 
@@ -126,27 +127,41 @@ def cascode_step(contexts, design, inputs, gap):
     return chosen, scores
 
 
-def overdrives(contexts, design, inputs):
+def second_stage(contexts, design, inputs, wiring):
+    """The lower pfet's overdrive while the loop charges and the charge that turns the stack off, at
+    each corner."""
     found = {}
     for name, corner in contexts.items():
         given = inputs[name]
         stage = first_stage(corner, design, given.vb, given.highest)
-        vopa = lowest_vopa(corner, design, given.vb, stage.fold)
-        threshold = float(corner.pfet.curve("vth", design.lower_length, [given.highest - vopa], 0.6,
-                                            corner.vdd - given.highest)[0])
-        found[name] = (given.highest - vopa - threshold, vopa)
+        margin, threshold = overdrive(corner, design, given.vb, stage)
+        found[name] = (margin, turn_round(corner, design, given.vb, stage, threshold, wiring).charge)
     return found
 
 
-def drive_step(contexts, design, inputs, budget):
-    """The shortest second-stage pfet whose lowest vopa gives the stack's lower pfet the overdrive at every
-    corner. A shorter pfet loads out1 less, so the loop turns round sooner."""
+def drive_step(contexts, design, inputs, budget, wiring):
+    """The shortest second-stage pfet, which loads out1 least, and with it the clamp that leaves the least
+    charge to move at turn-round, whose vopa while the loop charges gives the stack's lower pfet the
+    overdrive at every corner. A shorter clamp lifts vopa nearer to where the stack turns off, and a
+    longer one leaves the lower pfet more overdrive."""
     scores = {}
     for length in DRIVE_LENGTHS:
-        scores[length] = overdrives(contexts, design.but(drive_length=length), inputs)
-        if min(value for value, _ in scores[length].values()) >= budget:
-            return length, scores
-    raise SizingError(f"no second-stage length gives the charging pfet {budget * 1e3:g} mV of overdrive")
+        meeting = {}
+        for clamp in CLAMP_LENGTHS:
+            trial = design.but(drive_length=length, clamp_length=clamp)
+            try:
+                found = second_stage(contexts, trial, inputs, wiring)
+            except ModelError as error:
+                scores[(length, clamp)] = (-math.inf, math.inf, str(error))
+                continue
+            scores[(length, clamp)] = (min(margin for margin, _ in found.values()),
+                                       max(charge for _, charge in found.values()), "")
+            if scores[(length, clamp)][0] >= budget:
+                meeting[clamp] = scores[(length, clamp)][1]
+        if meeting:
+            clamp = min(meeting, key=lambda clamp: (meeting[clamp], clamp))
+            return length, clamp, scores
+    raise SizingError(f"no second-stage length and clamp give the charging pfet {budget * 1e3:g} mV of overdrive")
 
 
 def leakage_at(corner, design, given, coefficients):
@@ -287,7 +302,7 @@ def quiet_step(contexts, design, inputs, frequency):
     return round_to(needed[corner], RESISTOR_STEP), corner
 
 
-def size(contexts, design, inputs, budgets, coefficients, report, frequency):
+def size(contexts, design, inputs, budgets, coefficients, report, frequency, wiring):
     """Every size of the peak detector, in the order of its steps, with what each step found."""
     typical = contexts[TYPICAL]
     given = inputs[TYPICAL]
@@ -308,8 +323,8 @@ def size(contexts, design, inputs, budgets, coefficients, report, frequency):
     design = design.but(cascode_length=length)
     notes["cascode"] = scores
 
-    length, scores = drive_step(contexts, design, inputs, budgets["overdrive_v"])
-    design = design.but(drive_length=length)
+    length, clamp, scores = drive_step(contexts, design, inputs, budgets["overdrive_v"], wiring)
+    design = design.but(drive_length=length, clamp_length=clamp)
     notes["drive"] = scores
 
     # The follower's tail sets its error, and the follower's sizes set its gm/ID, so the two steps run
@@ -342,5 +357,6 @@ def size(contexts, design, inputs, budgets, coefficients, report, frequency):
     design = design.but(comparator_length=length)
     notes["comparator"] = shares
     report(f"size: Cs {count} x {side:g} um, limit {fingers} fingers, Rz {design.zero_length:g} um, second stage "
-           f"1/{design.drive_length:g} um, comparator 1/{design.comparator_length:g} um")
+           f"1/{design.drive_length:g} um, clamp 1/{design.clamp_length:g} um, comparator "
+           f"1/{design.comparator_length:g} um")
     return design, notes

@@ -63,6 +63,7 @@ xmirb out1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 m=2
 * SECOND STAGE
 xdrive vopa out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 xmiller vopa out1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xclamp out1 out1 vopa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 xsink vopa quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 m=2
 
 * CHARGING STACK
