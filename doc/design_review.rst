@@ -471,10 +471,10 @@ below.
      - Cs is the most of its range, 4 pF, and the limit gives the hold
        7.5 mV/us at the slowest corner. The reviewer's run with Cs at
        4 pF overshot by at most 0.8 mV at the fifteen corners.
-     - studies/peak_loop.py on the sized netlist, where the hold stays
-       below the tone's level after reset at its six corners, and
-       tracking_error at fifteen corners, whose maximum comes after the
-       hold has acquired the tone.
+     - tracking_after_reset on the extracted netlist, 3.06 mV at worst
+       over fifteen corners and 7.35 mV over 40 samples, with the clamp on
+       out1 (sign-off at commit 545bead). studies/peak_loop.py ran on the
+       schematic only. The fault out1_clamp_removed settles 28.6 mV high.
    * - P2
      - A 3 mV/us ramp that stops at 1.15 V overshoots by 9.7 mV to 15 mV
        at nine corners.

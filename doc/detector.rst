@@ -642,13 +642,16 @@ Peak detector
 The peak detector follows the paper's Fig. 7, with the changes that 1.2 V
 and the leakage of pfet_01v8_lvt force. An OTA compares avc_out with the
 hold node, a two-pfet stack charges the hold capacitor Cs while avc_out is
-higher, and a comparator on the OTA's first stage drives ``peak``. The tool
+higher, and a comparator on the OTA's first stage drives ``peak``. A clamp
+across the second stage keeps the first stage's output near the level at
+which the loop turns round. The tool
 sizes every device from the tables, and its records are in "Detector
 sizing".
 
 .. code-block:: text
 
    avc_out -> OTA first stage (folded, out1) -> second stage (vopa)
+   out1 -> xclamp (nfet diode) -> vopa
    vdd -> xlimit -> xch1 -> mid -> xch2 -> charge -> Rz -> hold (Cs)
    mid <- follower of hold          out1 -> comparator -> inverter -> peak
 
@@ -666,7 +669,19 @@ Normal operation
   few millivolts of vdd, so that the stack is off. When avc_out is higher,
   out1 rises, the sink pulls vopa down and the stack conducts. A Miller
   capacitor of 5 um across the second stage keeps the tracking continuous.
-* The stack is two pfets in series below a current limit (xlimit, three
+* While the loop charges at its limit, the pair steers its whole tail into
+  out1. The clamp (xclamp), an nfet diode from out1 to vopa, carries that
+  current into vopa's sink, so that out1 stops a diode drop above vopa,
+  just above the level at which the second stage lifts vopa and turns the
+  stack off (63 mV above it at ss_cold, in the record of xclamp). It would
+  otherwise rise to the first stage's top, near vdd. When the charging
+  node passes avc_out, out1 has only that step to fall before the stack
+  turns off. The clamp lifts vopa to between 0.08 V and 0.50 V while the
+  loop charges, which leaves the stack's lower pfet at least 335 mV of
+  overdrive. While the loop tracks, out1 and vopa sit within a few tens
+  of millivolts of each other, and while it holds out1 is at ground and
+  vopa at vdd, so the clamp is off in both.
+* The stack is two pfets in series below a current limit (xlimit, four
   fingers of the current-source pfet). While the loop holds, a follower
   drives their midpoint to the hold voltage, so that the lower pfet sees
   almost no drain voltage and leaks picoamperes. The follower is a
@@ -678,12 +693,15 @@ Normal operation
   drops the input at which the pair steers 90 % of its tail, so the OTA
   turns the stack off before the hold reaches avc_out.
 * Cs is the most of its range, 4 pF, and the limit lets the hold rise at
-  7.5 mV/us at the slowest corner. Both keep the hold from overshooting
-  the tone's level after reset, where the stack charges at its limit until
-  the loop turns round.
+  7.5 mV/us at the slowest corner. After reset the stack charges at that
+  limit until the loop turns round, and the turn-round must end before
+  the hold reaches avc_out. The charging node leads the hold by Rz Cs,
+  7.6 us to 13.1 us, at any charging current, and the tool holds its
+  estimate of the turn-round within half of that (see `Budgets`_).
 * ``peak`` comes from out1, which sets the stack's current through the
-  second stage. While the loop charges, out1 sits where the second stage's
-  pfet carries its sink's current, and the comparator, a weaker pfet at
+  second stage. While the loop charges, the clamp holds out1 just above
+  the level at which the second stage's pfet carries its sink's current,
+  and the comparator, a weaker pfet at
   that gate against a sink, lets its node fall, so the inverter drives
   ``peak`` high. Once the hold passes avc_out, out1 falls to ground, the
   comparator's pfet pulls its node up and ``peak`` falls. A copy of the
@@ -706,7 +724,8 @@ When ``rst`` falls, avc_out rises to the tone's level through the AVC's
 filter and the hold follows it up. It rises most slowly near vdd at
 ss_cold, where the drop across Rz leaves the stack little room and the
 follower's tail takes part of the limit's current. The peak bench gives
-it 260 us before the tone moves.
+it 260 us before the tone moves, and reads there how far the hold lies
+from the settled avc_out.
 
 Budgets
 ~~~~~~~
@@ -722,6 +741,7 @@ Budget                          Limit                            Checked at
 input ceiling                   highest AVC output + 50 mV       every corner
 stack overdrive at lowest vopa  0.15 V                           every corner
 offset sigma                    3 mV, pair, sources and mirror   tt_room
+turn-round after reset          half of Rz Cs, 150 fF on out1    every corner
 hold node leakage               20 pA                            fs_hot and sf_hot
 OTA, follower and output        1.5 uA                           ff_hot
 Cs                              2 pF to 4 pF                     tt_room
@@ -732,13 +752,37 @@ follower's mismatch off the hold, in the worse sense, plus the follower's
 shortfall near the top of its range, where its output pfet runs with a
 VSD of a few thermal voltages, and the hold's reset nfet.
 
+The turn-round is the charge that the first stage moves once the
+charging node passes avc_out, over the current that the pair delivers.
+The charge takes out1 down from its clamped level to where the second
+stage's pfet lifts vopa to the lower pfet's threshold below the input,
+and vopa up to that level through the Miller capacitor and the clamp's
+gate. out1's load counts the gates on it, the Miller capacitor and the
+budget's 150 fF of wiring. The extracted layout has 144 fF there, the
+sum of out1's capacitors in ``signoff extract`` at commit 545bead. The
+pair's current grows with the charging node's lead at the hold's slope,
+gm times the slope times the time, until it steers the whole tail. The
+estimate is 4.40 us at sf_cold and 5.94 us at ss_cold, and 0.45 of Rz Cs
+at worst, at ss_cold (the budget table in "Detector sizing").
+
+The estimate is about half of what the extracted netlist shows, which is
+why the budget takes half of Rz Cs. In runs of the peak bench's deck on
+the C-extracted netlist of commit 545bead, with the hold, avc_out, the
+charging node and vopa written out, the current through Rz falls to a
+tenth 9.1 us after the charging node passes avc_out at sf_cold and
+11.1 us after it at ss_cold. The hold then lies 21 mV and 25 mV below
+avc_out, and the next bursts of charge close the rest. The estimate
+leaves out the pair's falling gm/ID as it steers and the stack's slowing
+near vdd.
+
 
 Peak bench
 ~~~~~~~~~~
 
 benches/peak.sp ramps the supply from 0 V, holds ``rst`` high while a
 1 MHz tone of 79.8 mV settles, and releases it at 40 us. The hold then
-has 260 us to reach the tone's level. The amplitude then falls so that
+has 260 us to reach the tone's level, and the bench compares the two over
+the ten periods before 300 us. The amplitude then falls so that
 avc_out rises by about 30 mV at 1 mV/us and for 50 us at the slowest
 sweep slope, 0.3 mV/us, to its maximum at the 20 mV level, and falls
 again. Through the last 200 us the tone is 200 mV and the hold holds. A
@@ -749,6 +793,9 @@ Figure                    Meaning
 ========================  ==================================================
 tracking_mv               held level at the end of the maximum's segment
                           less the highest avc_out, as a magnitude
+tracking_reset_mv         held level after the reset charge less the
+                          settled avc_out, each averaged over the ten
+                          periods before 300 us, as a magnitude
 droop_mv                  change of the hold over the 200 us of hold
 peak_follows              1 only if ``peak`` is high while avc_out rises at
                           the slowest slope and falls within 20 us after
@@ -762,40 +809,42 @@ Sign-off
 
 The detector was signed off whole, on its C-extracted netlist, by
 ``signoff run signoff/detector.toml`` on the netlist, layout and benches
-of commit 1e2b07c. The
-RC-extracted netlist simulates about four times slower, and the pending
-list holds the RC sign-off with the measured times. The table gives each
-row's worst corner and the worst of the 40 samples at tt_room.
+of commit 545bead, which ended SIGNOFF PASS. The RC-extracted netlist
+simulates about four times slower, and the pending list holds the RC
+sign-off with the measured times. The table gives each row's worst corner
+and the worst of the 40 samples at tt_room.
 
 ========================  ==========  ========================  ======================
 Row                       Limit       Worst corner              Worst of 40 samples
 ========================  ==========  ========================  ======================
-tracking_error            15 mV       4.54 mV, ss_cold          15.90 mV, unmet
-hold_droop                20 mV       11.29 mV, sf_cold
+tracking_error            15 mV       3.88 mV, ss_hot           8.42 mV
+tracking_after_reset      15 mV       3.06 mV, ff_hot           7.35 mV
+hold_droop                20 mV       14.86 mV, sf_cold
 peak_follows              1           1 at every corner
 supply_current            5 uA        2.18 uA, ff_cold
-conversion_gain           15 mV/dB    16.07 mV/dB, ff_hot       17.68 mV/dB
-avc_headroom              0.6 V       0.647 V, ss_cold          0.668 V
-frequency_flatness        10 mV       6.29 mV, ss_cold
+conversion_gain           15 mV/dB    16.07 mV/dB, ff_hot       18.11 mV/dB
+avc_headroom              0.6 V       0.647 V, ss_cold          0.681 V
+frequency_flatness        10 mV       6.58 mV, ss_cold
 ripple                    5 mV        3.46 mV, ff_cold
 ========================  ==========  ========================  ======================
 
-The five planted faults were caught in the same run, among them the
-opened hold capacitor (hold_droop) and the shorted OTA inputs
-(tracking_error). The layout's bounding box is 38,392 um2.
+The six planted faults were caught in the same run. Among them the
+opened hold capacitor fails hold_droop, the shorted OTA inputs fail
+tracking_error, and the removed clamp fails tracking_after_reset by
+28.6 mV at sf_cold, where the hold settles above avc_out after reset. The
+layout's bounding box is 38,492 um2.
 
-One sample of the tracking error misses. The AVC's output tops out at
-1.150 V in sample 19, and the hold stops about 16 mV short of it, since
-near vdd the limit, the stack and the drop across Rz leave the charging
-current little room. The other 39 samples lie within 11.9 mV, and the
-signed error of the 40 has a mean of -3.5 mV and a sigma of 3.56 mV.
-``peak`` falls 16.7 us to 19.4 us after the maximum, close to the 20 us
-that peak_follows allows.
+Every sample holds both tracking rows. From the samples' run logs, the
+signed error at the top of the slow segment has a mean of -2.86 mV and a
+sigma of 2.79 mV over the 40, and the signed error after reset a mean of
+-1.85 mV and a sigma of 2.77 mV. ``peak`` falls 15.3 us to 18.9 us after
+the maximum over the corners and the samples, close to the 20 us that
+peak_follows allows.
 
-The droop is largest at the cold corners, where the hold moves by a few
-millivolts in the first tens of microseconds after avc_out falls, as the
-OTA's tail settles and its pair's gates kick the hold node. Leakage adds
-under 1 mV there.
+The droop is largest at sf_cold. There the loop still tracks when avc_out
+falls, and most of the change comes in the first tens of microseconds of
+the hold, as the stack turns off, the follower's tail switches on and the
+OTA's pair kicks the hold node. Leakage adds under 1 mV there.
 
 Hand checks
 ~~~~~~~~~~~
@@ -810,8 +859,10 @@ of 1/20 um, gives 7.98 / sqrt(40) = 1.26 mV times 0.96, 1.21 mV. Together
 they make 3.12 mV. The tool counts the sources' current factor too, which
 the kit draws in step with the threshold and which takes them down to
 2.27 mV, and predicts 2.91 mV at the check's hold level. The sigma of the
-40 tracking errors in the sign-off run is 3.16 mV, and ``quill-sizer
-check detector --samples`` holds the prediction within its 40 %.
+40 tracking errors in the sign-off run is 2.22 mV as the bench prints
+them, magnitudes, and 2.79 mV with their signs, since a few samples end
+above the top. ``quill-sizer check detector --samples`` holds the
+prediction against the first within its 40 %.
 
 Droop at fs_hot. The bench's load takes 1.12 V / 40 Gohm = 28.0 pA from
 the hold. An operating point of the netlist of commit 1e2b07c at fs_hot, with the
@@ -823,7 +874,8 @@ after avc_out falls adds the rest.
 Studies
 ~~~~~~~
 
-Three studies run the schematic outside CI, each at commit 00dd643.
+Three studies run the schematic outside CI, each at commit 00dd643, whose
+netlist had no clamp on out1. None has been run again with the clamp.
 
 * ``studies/peak_ramp.py`` runs the full slowest ramp, avc_out rising at
   298.6 mV/ms for 1 ms at tt_room. ``peak`` stays high through the ramp and
@@ -835,7 +887,10 @@ Three studies run the schematic outside CI, each at commit 00dd643.
 * ``studies/peak_loop.py --jobs 3`` runs a stand-in for the AVC's output at
   six corners with the sized netlist and with the Miller capacitor and Rz
   changed. The sized netlist tracks within -5.8 mV and the hold stays below
-  the tone's level after reset at all six. Without the Miller capacitor
+  the tone's level after reset at all six. On the extracted layout the
+  same design settles up to 28.6 mV above the tone's level after reset, as
+  the fault out1_clamp_removed shows, since the schematic carries none of
+  out1's wiring. Without the Miller capacitor
   ``peak`` rises two to five times where it should rise once. With a 10 um
   Miller capacitor, half of Rz or no Rz the hold overshoots after reset by
   up to 24 mV, 29 mV and 85 mV.
