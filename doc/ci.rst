@@ -13,38 +13,40 @@ step fails, and the sign-off step fails on SIGNOFF FAIL or ERROR.
 Measured times
 --------------
 
-The times below are from ``.ci/run`` on a clean clone at commit 00dd643,
-the detector with its peak detector, with an empty HOME and the run held
-to two cores with ``taskset -c 0,1``, on a machine that ran nothing else
-of ours on those cores. It ended SIGNOFF OPEN with exit 0. The detector is
-signed off on its C-extracted netlist, since the RC-extracted whole
-detector simulates three to four times slower (see the pending row
-unbuilt:signoff/rc-extraction).
+The times below are from ``.ci/run`` on a clean clone at commit bb848cc,
+the detector with its peak detector and the clamp on out1, with an empty
+HOME and the run held to two cores with ``taskset -c 0,1``, on a machine
+that ran nothing else of ours on those cores. It ended SIGNOFF PASS with
+exit 0. The detector is signed off on its C-extracted netlist, since the
+RC-extracted whole detector simulates three to four times slower (see the
+pending row unbuilt:signoff/rc-extraction).
 
 =================  =====================================  ===========
 Step               What it runs                           Time (s)
 =================  =====================================  ===========
-setup              Python environment from PyPI           44
-tables             gm/ID tables at 15 corners and the     94
+setup              Python environment from PyPI           24
+tables             gm/ID tables at 15 corners and the     57
                    mismatch coefficients
-test               pytest suite                           55
-size               sizing from the tables, 15 corners,    130
+test               pytest suite                           31
+size               sizing from the tables, 15 corners,    87
                    the mismatch stage and the peak
                    detector
-check              prediction check at 3 corners          66
-primitives         drc, lvs and pex of 13 test cells      9
-layout             detector layout from the netlist       2
-signoff            drc, lvs and C extraction of the       13
+check              prediction check at 3 corners          47
+primitives         drc, lvs and pex of 13 test cells      5
+layout             detector layout from the netlist       1
+signoff            drc, lvs and C extraction of the       9
                    detector
-                   amplitude and peak benches at 15       786
+                   amplitude and peak benches at 15       555
                    corners and 40 mismatch samples each
-                   five planted faults                    438
-sigma              predicted sigma against the samples    6
-total                                                     1632
+                   six planted faults                     455
+sigma              predicted sigma against the samples    5
+total                                                     1267
 =================  =====================================  ===========
 
-The run at commit c3a4165, with the AVC and the bias alone on their
-RC-extracted netlist, took 659 s.
+The run at commit 00dd643, with five planted faults, took 1632 s, of
+which the spec check took 786 s and the faults 438 s. The run at commit
+c3a4165, with the AVC and the bias alone on their RC-extracted netlist,
+took 659 s.
 
 Costs a run
 -----------
@@ -61,10 +63,10 @@ peak bench in the same runs, median (12.3 s to      12.3 s       the same runs
 14.0 s)
 amplitude and peak benches, RC-extracted whole      52 s, 50 s   signoff sim, two at once on an
 detector, tt_room                                                idle machine, commit 1e2b07c
-amplitude or peak run within the sign-off's spec    14.3 s       spec check's 786 s on two
-check, one core                                                  cores for 110 runs, 00dd643
-five planted faults: patch, layout, extraction and  438 s        faults check of the run at
-their rows at 15 corners, two cores                              00dd643
+amplitude or peak run within the sign-off's spec    10.1 s       spec check's 555 s on two
+check, one core                                                  cores for 110 runs, bb848cc
+six planted faults: patch, layout, extraction and   455 s        faults check of the run at
+their rows at 15 corners, two cores                              bb848cc
 prediction check deck at one corner, schematic,     13 s         studies/bench_time.py, three
 two transients, one core (11.5 s to 13.7 s)                      runs each at tt_room and
                                                                  ss_cold, commit c3a4165
@@ -77,7 +79,7 @@ which runs the detector through its tones on the schematic at one corner.
 Plan for the finished readout
 -----------------------------
 
-The detector's steps are now measured, 27.2 minutes on two cores in the
+The detector's steps are now measured, 21.1 minutes on two cores in the
 run above. The rest of the readout adds the views, the Verilog-A model,
 the datasheet, the mux and the readout, counted as in the plan before the
 peak detector landed.
@@ -85,7 +87,7 @@ peak detector landed.
 ==========================================  ============  ==============
 Step                                        ngspice runs  2 cores (min)
 ==========================================  ============  ==============
-the detector as measured at commit 00dd643  about 200     27.2
+the detector as measured at commit bb848cc  about 215     21.1
 views and the symbol netlist                a few         0.5
 Verilog-A: characterisation at 15 corners,  21            2.1
 compile, tracking at 3 corners
@@ -96,12 +98,13 @@ corners (10 s), guard ring check and its
 fault
 readout: drc, lvs, pex, sweep at 3          3             2.3
 corners at most 60 s a run
-total                                                     35.9
-reserve within 60 minutes                                 24.1
+total                                                     29.8
+reserve within 60 minutes                                 30.2
 ==========================================  ============  ==============
 
-The detector's spec and faults take 20.4 minutes of it. Each bench runs 85
-times, in the spec and in its two faults, so each second of a bench's run
-costs about 0.7 minutes of CI on two cores. The RC-extracted whole
+The detector's spec and faults take 16.8 minutes of it. The amplitude
+bench runs 85 times, in the spec and in its two faults, and the peak bench
+100 times, with its three, so each second of a bench's run costs 0.7 to
+0.8 minutes of CI on two cores. The RC-extracted whole
 detector would take about 50 s a run, some 60 minutes for these runs
 alone, which is why it is not signed off in CI.
