@@ -219,7 +219,6 @@ def test_a_tail_just_below_the_sink_is_accepted(synthetic):
 # up 450 mV: 35.355 fC. The 60 nA limit charges 1.6 pF at 37.5 kV/s, and the pair's 0.5 uA/V turns
 # that into 18.75 mA/s, short of its 40 nA tail.
 def turning(monkeypatch, sink):
-    monkeypatch.setattr(peak, "charging", lambda corner, design, vb, stage: (0.76, 0.30))
     monkeypatch.setattr(peak, "sink_current", sink)
     monkeypatch.setattr(peak, "gate_for", lambda lookup, length, target, vds, vsb=0.0, fingers=1, what="":
                         0.3 + target / 1e-6)
@@ -227,7 +226,7 @@ def turning(monkeypatch, sink):
     corner = SimpleNamespace(name="tt_room", vdd=1.2, nfet=NFET, pfet=PFET,
                              passives=SimpleNamespace(capacitor=lambda side, count=1: count * side * side * 2e-15))
     stage = SimpleNamespace(vin=1.15, unit=30e-9, tail_current=40e-9, gm={"pair": 0.5e-6})
-    return peak.turn_round(corner, SECOND_STAGE, 0.4, stage, 0.40, 150e-15)
+    return peak.turn_round(corner, SECOND_STAGE, 0.4, stage, (0.76, 0.30), 0.40, 150e-15)
 
 
 def test_the_turn_round_by_hand(monkeypatch):

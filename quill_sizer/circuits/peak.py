@@ -275,15 +275,16 @@ def limit_current(stage, design):
     return design.limit_fingers * stage.unit / design.source_fingers
 
 
-def turn_round(corner, design, vb, stage, threshold, wiring):
+def turn_round(corner, design, vb, stage, levels, threshold, wiring):
     """The charge that the first stage moves to turn the stack off once the charging node passes the
     input, out1 down to where the second stage's pfet holds vopa at the lower pfet's threshold below the
     input against the sink, and vopa up to that level through the Miller capacitor and the clamp's gate,
     and the time it takes. The pair's current into out1 grows with the charging node's lead at the hold's
-    slope, gm times the slope times the time, until it steers the whole tail."""
+    slope, gm times the slope times the time, until it steers the whole tail. The levels are out1 and vopa
+    while the loop charges."""
     p, n, vdd = corner.pfet, corner.nfet, corner.vdd
     d = design
-    out1, vopa = charging(corner, design, vb, stage)
+    out1, vopa = levels
     off = stage.vin - threshold
     sink = SINK_FINGERS * sink_current(corner, design, vb, off)
     switch = vdd - gate_for(p, d.drive_length, sink, vdd - off, 0.0, 1, "second stage")
@@ -445,11 +446,10 @@ def branches(corner, design, vb, stage):
     }
 
 
-def overdrive(corner, design, vb, stage):
-    """The stack's lower pfet's overdrive while the loop charges, with its source at the OTA's input, and
-    its threshold (V)."""
+def overdrive(corner, design, stage, vopa):
+    """The stack's lower pfet's overdrive with its gate at vopa and its source at the OTA's input, and its
+    threshold (V)."""
     highest = stage.vin
-    _, vopa = charging(corner, design, vb, stage)
     threshold = float(corner.pfet.curve("vth", design.lower_length, [highest - vopa], 0.6,
                                         corner.vdd - highest)[0])
     return highest - vopa - threshold, threshold
@@ -475,8 +475,9 @@ def predict(corner, design, given, coefficients, wiring):
     output, the upper pfet's leakage at the lowest, and a wiring capacitance on out1."""
     vb, highest, temperature = given.vb, given.highest, given.temperature
     stage = first_stage(corner, design, vb, highest)
-    margin, threshold = overdrive(corner, design, vb, stage)
-    turn = turn_round(corner, design, vb, stage, threshold, wiring)
+    levels = charging(corner, design, vb, stage)
+    margin, threshold = overdrive(corner, design, stage, levels[1])
+    turn = turn_round(corner, design, vb, stage, levels, threshold, wiring)
     error, tail = follower_sigma(corner, design, vb, highest, coefficients)
     shortfall = follower_shortfall(corner, design, vb, highest, temperature)
     return Figures(stage, stage.ceiling, turn.vopa, margin, turn, zero_time(corner, design),

@@ -154,7 +154,7 @@ def records(design, notes, contexts, budgets):
     records.append(Record(
         "xlimit",
         f"{d.limit_fingers} x 1/{SOURCE_LENGTH:g} um",
-        f"{d.limit_fingers * stage.unit / d.source_fingers * 1e9:.1f} nA at tt_room",
+        f"{peak.limit_current(stage, d) * 1e9:.1f} nA at tt_room",
         f"the fewest fingers that let the hold follow {budgets['hold_slope_mv_per_us']:g} mV/us at the corner "
         f"with the least current ({sizing['limit'] * 1e9:.1f} nA); the limit also bounds the charge that the "
         f"stack delivers before the loop turns round",

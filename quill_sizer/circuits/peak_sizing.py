@@ -3,10 +3,10 @@ import math
 
 from quill_sizer import mismatch
 from quill_sizer.circuits.peak import (ERROR_SIGMAS, FINGER, LEAKAGE_CORNERS, QUIET_ATTENUATION, SINK_FINGERS,
-                                       SOURCE_LENGTH, SWEEP_TIME, PeakSizes, body, conductance_ratio, current,
-                                       diode_vgs, first_stage, follower_shortfall, follower_sigma, gate_for,
-                                       hold_leakage, offset_pairs, offset_sigma, overdrive, quiet_capacitance,
-                                       sink_current, turn_round, upper_leakage, worst_leakage)
+                                       SOURCE_LENGTH, SWEEP_TIME, PeakSizes, body, charging, conductance_ratio,
+                                       current, diode_vgs, first_stage, follower_shortfall, follower_sigma, gate_for,
+                                       hold_leakage, limit_current, offset_pairs, offset_sigma, overdrive,
+                                       quiet_capacitance, sink_current, turn_round, upper_leakage, worst_leakage)
 from quill_sizer.devices import ModelError
 from quill_sizer.sizing import RESISTOR_STEP, TYPICAL, SizingError, round_to, squares
 
@@ -38,9 +38,9 @@ COMPARATOR_SHARE = 1 / 3
 def first_cut():
     return PeakSizes(pair_length=4.0, pair_fingers=4, source_fingers=4, cascode_length=1.0, fold_length=20.0,
                      fold_fingers=2, drive_length=2.0, clamp_length=1.0, upper_length=4.0, lower_length=4.0,
-                     limit_fingers=8, follower_length=2.0, follower_fingers=1, follower_mirror_length=4.0, follower_tail_length=8.0,
-                     zero_length=100.0, hold_side=22.0, hold_count=2, comparator_length=8.0, reset_length=4.0,
-                     quiet_length=300.0)
+                     limit_fingers=8, follower_length=2.0, follower_fingers=1, follower_mirror_length=4.0,
+                     follower_tail_length=8.0, zero_length=100.0, hold_side=22.0, hold_count=2, comparator_length=8.0,
+                     reset_length=4.0, quiet_length=300.0)
 
 
 def _offset_parts(corner, design, stage, coefficients, pair_gm):
@@ -134,8 +134,9 @@ def second_stage(contexts, design, inputs, wiring):
     for name, corner in contexts.items():
         given = inputs[name]
         stage = first_stage(corner, design, given.vb, given.highest)
-        margin, threshold = overdrive(corner, design, given.vb, stage)
-        found[name] = (margin, turn_round(corner, design, given.vb, stage, threshold, wiring).charge)
+        levels = charging(corner, design, given.vb, stage)
+        margin, threshold = overdrive(corner, design, stage, levels[1])
+        found[name] = (margin, turn_round(corner, design, given.vb, stage, levels, threshold, wiring).charge)
     return found
 
 
@@ -268,7 +269,7 @@ def zero_step(contexts, design, inputs):
     for name, corner in contexts.items():
         stage = first_stage(corner, design, inputs[name].vb, inputs[name].highest)
         swing = 2 * math.atanh(STEERED) / stage.gm_id["pair"]
-        limit = design.limit_fingers * stage.unit / design.source_fingers
+        limit = limit_current(stage, design)
         needed[name] = (corner.passives.resistor_length(swing / limit), swing, limit)
     corner = max(needed, key=lambda name: needed[name][0])
     length, swing, limit = needed[corner]
