@@ -788,6 +788,12 @@ sweep slope, 0.3 mV/us, to its maximum at the 20 mV level, and falls
 again. Through the last 200 us the tone is 200 mV and the hold holds. A
 40 Gohm load on ``hold`` stands for the stage after it.
 
+The specification's tracking error is therefore shown only for avc_out
+rising no faster than in the bench's first segment and reaching its
+maximum in the slow one. A sweep that lifts avc_out faster through the
+resonance leaves the hold further below the peak, since the hold lags
+while avc_out rises faster than the loop can follow.
+
 ========================  ==================================================
 Figure                    Meaning
 ========================  ==================================================
