@@ -1,9 +1,9 @@
 * Peak bench: reset, a dip in the tone's amplitude, then 200 us of hold
 
-.param ton=10u trel=40u tmid=300u tslow=330u ttop=380u tfall=395u tlow=405u thold=410u tend=610u
+.param ton=10u trel=40u tmid=300u tslow=330u ttop=380u tfall=395u tlow=405u tend=600u
 .param frequency=1e6 lag=20u window=20u
 .csparam ton={ton} trel={trel} tmid={tmid} tslow={tslow} ttop={ttop} tfall={tfall} tlow={tlow}
-.csparam thold={thold} tend={tend} lag={lag} window={window}
+.csparam tend={tend} lag={lag} window={window}
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vrst rst 0 pwl(0 0 10u {vdd} {trel} {vdd} {trel+100n} 0)
@@ -42,7 +42,7 @@ tran 50n $&tend 0 150n uic
 * Run's end
 * meas reads 0 from a window past the last point, so a run that ends before
 * the hold does is stopped here.
-let hold_end = thold + 200u
+let hold_end = tfall + 200u
 let last_time = vecmax(time)
 if last_time lt hold_end
   echo "Error: the run ends at $&last_time s, before the hold ends at $&hold_end s"
@@ -61,10 +61,10 @@ let settled_from = tmid - 10u
 meas tran avc_settled_v avg v(avc_out) from=$&settled_from to=$&tmid
 meas tran hold_settled_v avg v(hold) from=$&settled_from to=$&tmid
 
-* Hold over 200 us, each end averaged over one period of the tone
-let first_end = thold + 1u
+* Hold over 200 us
+* The hold starts at the held level, where the loop stops charging as avc_out falls, since the hold
+* moves most in the first tens of microseconds after that. The end is averaged over one period.
 let last_start = hold_end - 1u
-meas tran hold_start_v avg v(hold) from=$&thold to=$&first_end
 meas tran hold_end_v avg v(hold) from=$&last_start to=$&hold_end
 
 * Slope of the output in the slow segment, after the AVC's lag
@@ -90,7 +90,7 @@ let fell = (last_high ge top_time) * (last_high le top_time + window)
 
 let tracking = abs(held_v - avc_high_v) * 1000
 let tracking_reset = abs(hold_settled_v - avc_settled_v) * 1000
-let droop = abs(hold_end_v - hold_start_v) * 1000
+let droop = abs(hold_end_v - held_v) * 1000
 let slope = (avc_slope_end_v - avc_slope_start_v) / (ttop - slope_from - 1u)
 let peak_lag = (last_high - top_time) * 1e6
 let follows = high_steady * fell

@@ -785,14 +785,15 @@ has 260 us to reach the tone's level, and the bench compares the two over
 the ten periods before 300 us. The amplitude then falls so that
 avc_out rises by about 30 mV at 1 mV/us and for 50 us at the slowest
 sweep slope, 0.3 mV/us, to its maximum at the 20 mV level, and falls
-again. Through the last 200 us the tone is 200 mV and the hold holds. A
-40 Gohm load on ``hold`` stands for the stage after it.
+again. As avc_out falls the loop stops charging, and the bench reads the
+hold over the 200 us from there, while the tone rises to 200 mV. A 40 Gohm
+load on ``hold`` stands for the stage after it.
 
-The specification's tracking error is therefore shown only for avc_out
-rising no faster than in the bench's first segment and reaching its
-maximum in the slow one. A sweep that lifts avc_out faster through the
-resonance leaves the hold further below the peak, since the hold lags
-while avc_out rises faster than the loop can follow.
+The specification's tracking error is shown only for avc_out rising no
+faster than in the bench's first segment and reaching its maximum in the
+slow one. A sweep that lifts avc_out faster through the resonance leaves
+the hold further below the peak, since the hold lags while avc_out rises
+faster than the loop can follow.
 
 ========================  ==================================================
 Figure                    Meaning
@@ -802,7 +803,8 @@ tracking_mv               held level at the end of the maximum's segment
 tracking_reset_mv         held level after the reset charge less the
                           settled avc_out, each averaged over the ten
                           periods before 300 us, as a magnitude
-droop_mv                  change of the hold over the 200 us of hold
+droop_mv                  change of the hold over the 200 us from the held
+                          level of tracking_mv, as a magnitude
 peak_follows              1 only if ``peak`` is high while avc_out rises at
                           the slowest slope and falls within 20 us after
                           its maximum

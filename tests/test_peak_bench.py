@@ -21,12 +21,13 @@ def pwl(points):
 
 
 def standin(top_delay=5e-6, gap=2e-3, droop=1e-3, rise=30e-6, lag=10e-6, glitch=False, bump=None,
-            reset_gap=0.0, excursion=None):
+            reset_gap=0.0, excursion=None, fall=0.0):
     """A detector of ideal sources: an output that settles at SETTLED after reset and peaks at TOP
     top_delay after ttop, a hold that settles reset_gap above SETTLED, ends gap below TOP and moves by
-    droop over the hold, and a peak output high from rise after tslow to lag after the top. A glitch sets
-    the peak output high in the hold, a bump (height) adds a maximum at tmid, and an excursion (height)
-    lifts the settled hold for 18 us ending 1 us before the bench's ten periods before tmid."""
+    droop over the 200 us from tfall, and a peak output high from rise after tslow to lag after the top. A
+    glitch sets the peak output high in the hold, a bump (height) adds a maximum at tmid, an excursion
+    (height) lifts the settled hold for 18 us ending 1 us before the bench's ten periods before tmid, and
+    a fall (height) drops the hold between 5 us and 10 us after tfall."""
     found = parameters()
     top = found["ttop"] + top_delay
     avc = [(0, 0), (found["trel"], 0), (found["trel"] + 1e-6, SETTLED), (found["tmid"], SETTLED),
@@ -36,16 +37,20 @@ def standin(top_delay=5e-6, gap=2e-3, droop=1e-3, rise=30e-6, lag=10e-6, glitch=
     held = TOP - gap
     level = SETTLED + reset_gap
     hold = [(0, 0), (found["trel"], 0), (found["trel"] + 20e-6, level), (found["tmid"], level),
-            (found["tslow"], 1.115), (top, held), (found["thold"], held), (found["thold"] + 200e-6, held + droop)]
+            (found["tslow"], 1.115), (top, held), (found["tfall"], held), (found["tfall"] + 200e-6, held + droop)]
+    if fall:
+        start = found["tfall"] + 5e-6
+        hold[-1:-1] = [(start, held + droop * 0.025), (start + 5e-6, held + droop * 0.05 - fall)]
+        hold[-1] = (found["tfall"] + 200e-6, held + droop - fall)
     if excursion is not None:
         end = found["tmid"] - 10 / found["frequency"] - 1e-6
         hold[3:3] = [(end - 18e-6, level), (end - 17e-6, level + excursion), (end - 1e-6, level + excursion),
                      (end, level)]
-    fall = top + lag
-    peak = [(0, 0), (found["tslow"] + rise, 0), (found["tslow"] + rise + 1e-9, 1.2), (fall, 1.2),
-            (fall + 1e-9, 0)]
+    last = top + lag
+    peak = [(0, 0), (found["tslow"] + rise, 0), (found["tslow"] + rise + 1e-9, 1.2), (last, 1.2),
+            (last + 1e-9, 0)]
     if glitch:
-        middle = found["thold"] + 100e-6
+        middle = found["tfall"] + 100e-6
         peak += [(middle, 0), (middle + 1e-9, 1.2), (middle + 1e-6, 1.2), (middle + 1e-6 + 1e-9, 0)]
     return "\n".join([
         ".subckt detector vdd vss in rst avc_out hold peak",
@@ -80,8 +85,17 @@ def test_tracking_is_a_magnitude_either_side_of_the_top(tmp_path, gap):
 
 @pytest.mark.parametrize("droop", [2e-3, -2e-3])
 def test_droop_is_a_magnitude_either_way(tmp_path, droop):
-    # Each end of the hold is averaged over one period of the tone, 1 us of the 200 us ramp
-    assert run(tmp_path, droop=droop)["droop_mv"] == pytest.approx(2 * 199 / 200, abs=0.002)
+    # The start is the held level, and the end is averaged over the last period of the 200 us ramp
+    assert run(tmp_path, droop=droop)["droop_mv"] == pytest.approx(2 * 199.5 / 200, abs=0.002)
+
+
+def test_a_fall_at_the_start_of_the_hold_is_read(tmp_path):
+    assert run(tmp_path, droop=0.0, fall=6e-3)["droop_mv"] == pytest.approx(6, abs=0.002)
+
+
+@pytest.mark.parametrize("fall", [19.9e-3, 20.1e-3])
+def test_a_fall_either_side_of_the_limit(tmp_path, fall):
+    assert run(tmp_path, droop=0.0, fall=fall)["droop_mv"] == pytest.approx(fall * 1e3, abs=0.002)
 
 
 # LEVEL AFTER RESET
@@ -148,5 +162,5 @@ def test_a_run_too_short_for_the_hold_fails(tmp_path):
     assert short in bench
     with pytest.raises(ngspice.SpiceError, match="exited with 1"):
         run(tmp_path, bench=bench)
-    hold_end = found["thold"] + 200e-6
+    hold_end = found["tfall"] + 200e-6
     assert f"before the hold ends at {hold_end:g} s" in (tmp_path / "peak.log").read_text()
