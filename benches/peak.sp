@@ -88,13 +88,15 @@ let top = vecmax(v(avc_out) * (time ge trel) * (time le tfall))
 let top_time = vecmax((v(avc_out) ge top) * (time ge trel) * (time le tfall) * time)
 let fell = (last_high ge top_time) * (last_high le top_time + window)
 
-let tracking = abs(held_v - avc_high_v) * 1000
+let tracking_signed = (held_v - avc_high_v) * 1000
+let tracking = abs(tracking_signed)
 let tracking_reset = abs(hold_settled_v - avc_settled_v) * 1000
 let droop = abs(hold_end_v - held_v) * 1000
 let slope = (avc_slope_end_v - avc_slope_start_v) / (ttop - slope_from - 1u)
 let peak_lag = (last_high - top_time) * 1e6
 let follows = high_steady * fell
 echo "tracking_mv = $&tracking"
+echo "tracking_signed_mv = $&tracking_signed"
 echo "tracking_reset_mv = $&tracking_reset"
 echo "droop_mv = $&droop"
 echo "peak_follows = $&follows"

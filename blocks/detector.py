@@ -76,6 +76,10 @@ ROWS = ("conversion_gain", "avc_headroom", "ripple", "frequency_flatness", "supp
 AVC_SAMPLED_ROWS = ("conversion_gain_mismatch", "avc_headroom_mismatch")
 SAMPLED_ROWS = AVC_SAMPLED_ROWS + ("tracking_error_mismatch",)
 
+# The tracking row's figure is a magnitude, whose spread folds about zero and reads low. The sigma check
+# takes its samples from the row of our own that holds the signed error of the same runs.
+SIGNED_ROWS = {"tracking_error_mismatch": "tracking_signed_mismatch"}
+
 CONDITIONS = {
     "gain_amplitudes_mv": list,
     "gain_frequency_mhz": float,
@@ -115,6 +119,7 @@ BUDGETS = {
     "hold_cap_least_pf": float,
     "hold_cap_most_pf": float,
     "peak_ua": float,
+    "fold_share": float,
     "out1_wiring_ff": float,
     "turn_share": float,
 }
@@ -143,6 +148,12 @@ def tones(conditions):
               for frequency in c["flatness_frequencies"]}
     found.add((c["ripple_amplitude"], c["ripple_frequency"]))
     return sorted(found)
+
+
+def sigma_rows(specification):
+    """The mismatch rows whose samples the sigma check reads, each under the name of the row that holds
+    them in the sign-off's values table."""
+    return {SIGNED_ROWS.get(name, name): row for name, row in specification.sampled.items()}
 
 
 def corners_named(conditions):
@@ -298,6 +309,9 @@ def corner_problem(figures, specification):
 def peak_problem(peak_figures, budgets, current_corner):
     """The first of the peak detector's budgets that a corner misses, from the tables."""
     for name, found in peak_figures.items():
+        if found.steered < budgets["fold_share"]:
+            return f"the fold keeps {found.steered * 100:.0f} % of the tail at {name} with the pair steered, below " \
+                   f"{budgets['fold_share'] * 100:g} %"
         if found.ceiling - found.stage.vin < budgets["ceiling_gap_v"]:
             return f"the OTA's ceiling {found.ceiling:.3f} V at {name} is within {budgets['ceiling_gap_v']:g} V of " \
                    f"the highest AVC output {found.stage.vin:.3f} V"
@@ -528,7 +542,8 @@ def final_lines(design):
         f"{d.couple_side:g} um, Rb {d.bias_resistor_length:g} um, Cb {d.bias_cap_side:g} um",
         f"size:   filter Cd {d.drain_cap_count} x {d.drain_cap_side:g} um, Rf {d.filter_length:g} um, "
         f"Cf {d.filter_cap_side:g} um",
-        f"size:   OTA pair {d.pair_fingers} x 1/{d.pair_length:g} um, sources {d.source_fingers} fingers, fold "
+        f"size:   OTA pair {d.pair_fingers} x 1/{d.pair_length:g} um, sources {d.source_fingers} fingers over a diode "
+        f"of {d.diode_fingers}, fold "
         f"{d.fold_fingers} x 1/{d.fold_length:g} um, cascodes 1/{d.cascode_length:g} um, second stage "
         f"1/{d.drive_length:g} um",
         f"size:   stack 1/{d.upper_length:g} um over 1/{d.lower_length:g} um, limit {d.limit_fingers} fingers, "

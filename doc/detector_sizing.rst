@@ -120,46 +120,50 @@ xina, xinb
 
 8 x 1/4 um each.
 
-* Chosen: gm/ID 22.3 /V at tt_room, offset sigma 2.96 mV (pair 1.42 mV, sources 2.27 mV, fold mirror 1.24 mV).
-* Set by: the fewest fingers of pair, sources and fold mirror, then the least gate area, whose offset sigma meets the budget of 3 mV, among 768 candidates scored on the first cut's currents, since each finger is a device that the benches evaluate on the extracted netlist; the sigma sums the pair, the sources and the fold mirror, each referred to the input by its gm over the pair's, with every finger drawn apart as in the extracted netlist.
-* Rejected: 1 x 1/2 um pair with 1 source and 1 x 1/8 um fold fingers: sigma 7.23 mV, over the budget.
-* Rejected: 1 x 1/4 um pair with 1 source and 1 x 1/8 um fold fingers: sigma 6.52 mV, over the budget.
-* Rejected: 1 x 1/2 um pair with 1 source and 1 x 1/12 um fold fingers: sigma 6.92 mV, over the budget.
-* Rejected: 4 x 1/8 um pair with 4 source and 4 x 1/20 um fold fingers: sigma 2.96 mV, 28 devices and 464 um2 of gate, more.
-* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/12 um fold fingers: sigma 2.99 mV, 30 devices and 280 um2 of gate, more.
-* Rejected: 8 x 1/4 um pair with 2 source and 4 x 1/16 um fold fingers: sigma 2.91 mV, 30 devices and 312 um2 of gate, more.
-* Predicted offset sigma, tt_room: 2.96 mV (budget 3 mV).
-* Predicted input ceiling, least margin: 145 mV over the highest AVC output at ff_hot (budget 50 mV).
+* Chosen: gm/ID 22.3 /V at tt_room, offset sigma 3.45 mV (pair 1.42 mV, sources 2.43 mV, fold mirror 1.99 mV).
+* Set by: the fewest fingers of pair, sources, their diode and fold mirror, then the least gate area, whose offset sigma meets the budget of 3.5 mV, among 2880 candidates whose sources keep the fold on, since each finger is a device that the benches evaluate on the extracted netlist; the sigma sums the pair, the sources and the fold mirror, each referred to the input by its gm over the pair's, with every finger drawn apart as in the extracted netlist.
+* Rejected: 1 x 1/2 um pair with 2 source fingers over a diode of 1 and 1 x 1/8 um fold fingers: sigma 10.75 mV, over the budget.
+* Rejected: 1 x 1/4 um pair with 2 source fingers over a diode of 1 and 1 x 1/8 um fold fingers: sigma 11.25 mV, over the budget.
+* Rejected: 1 x 1/2 um pair with 2 source fingers over a diode of 1 and 1 x 1/12 um fold fingers: sigma 9.29 mV, over the budget.
+* Rejected: 8 x 1/2 um pair with 4 source fingers over a diode of 3 and 4 x 1/16 um fold fingers: sigma 3.44 mV, 35 devices and 380 um2 of gate, more.
+* Rejected: 8 x 1/4 um pair with 4 source fingers over a diode of 3 and 4 x 1/12 um fold fingers: sigma 3.47 mV, 35 devices and 380 um2 of gate, more.
+* Rejected: 8 x 1/4 um pair with 4 source fingers over a diode of 3 and 4 x 1/16 um fold fingers: sigma 3.30 mV, 35 devices and 412 um2 of gate, more.
+* Predicted offset sigma, tt_room: 3.45 mV (budget 3.5 mV).
+* Predicted input ceiling, least margin: 104 mV over the highest AVC output at ff_hot (budget 50 mV).
 
 xbiasn, xbiasp, xsrca, xsrcb
 ----------------------------
 
-xbiasn 1/2.4 um, the others 2 x 1/20 um.
+xbiasn 1/2.4 um, xbiasp 3 x 1/20 um, sources 4 x 1/20 um.
 
-* Chosen: sources 31.6 nA each at tt_room, gm/ID 12.0 /V.
-* Set by: xbiasn copies one finger of the replica, so the sources carry about the tail's current and the fold never starves; L is the longest in the tables, which gives the least gm/ID at that current; the fingers come from the offset search.
-* Predicted sources' part of the offset: 2.27 mV.
+* Chosen: sources 42.9 nA each at tt_room against a tail of 32.8 nA, gm/ID 13.4 /V.
+* Set by: xbiasn copies one finger of the replica, as the tail does, into a diode of fewer fingers than the sources, so that the side into which the pair steers its whole tail when avc_out falls keeps 15 % of the tail to spare at every corner and the tail stays in place; L is the longest in the tables, which gives the least gm/ID at that current; the fingers come from the offset search among the sources that keep that share.
+* Rejected: 8 sources over a diode of 8: the fold keeps -9 % of the tail at sf_cold.
+* Rejected: 6 sources over a diode of 6: the fold keeps -9 % of the tail at sf_cold.
+* Rejected: 4 sources over a diode of 4: the fold keeps -10 % of the tail at sf_cold.
+* Predicted sources' part of the offset: 2.43 mV.
+* Predicted steered fold, least share: 18 % of the tail at sf_cold (budget 15 %).
 
 xmira, xmirb
 ------------
 
 2 x 1/20 um each.
 
-* Chosen: 15.2 nA at tt_room, gm/ID 23.0 /V.
+* Chosen: 26.5 nA at tt_room, gm/ID 21.6 /V.
 * Set by: the offset search; a longer mirror has the lower gm/ID and the larger area.
-* Predicted fold mirror's part of the offset: 1.24 mV.
+* Predicted fold mirror's part of the offset: 1.99 mV.
 
 xcascn, xcascp, xcasa, xcasb
 ----------------------------
 
-xcascn 1/2.4 um, xcascp 1/20 um, cascodes 1/2 um.
+xcascn 1/2.4 um, xcascp 1/20 um, cascodes 1/1 um.
 
-* Chosen: the pair's drains sit at 1.015 V at tt_room.
+* Chosen: the pair's drains sit at 0.983 V at tt_room.
 * Set by: the cascode length with the largest least margin of the input ceiling over the highest AVC output plus its gap, and of the sources' VDS over their saturation, at all corners; the bias diode is the longest pfet, so that its VSG exceeds the cascode's by about a saturation voltage.
-* Rejected: 1/0.5 um: least margin -66 mV.
-* Rejected: 1/1 um: least margin 29 mV.
-* Rejected: 1/4 um: least margin 3 mV.
-* Predicted sources' VDS, tt_room: 185 mV.
+* Rejected: 1/0.5 um: least margin -43 mV.
+* Rejected: 1/2 um: least margin 27 mV.
+* Rejected: 1/4 um: {'tt_room': (0.24068211008405177, 0.007213860632232172), 'tt_cold': (-inf, -0.0009270802041910775), 'tt_hot': (0.1849871053198811, 0.0024655768559588565), 'ss_room': (0.26084662448307144, 0.0004372584187540829), 'ss_cold': (0.3156915464714248, 0.0043438663365237135), 'ss_hot': (0.21646049730642486, 0.003922543240164278), 'ff_room': (0.2187857125584614, 0.006420405950547381), 'ff_cold': (0.27717142645928866, 0.005954977537220629), 'ff_hot': (-inf, -0.006501985019598477), 'sf_room': (0.21790074762093542, 0.0026557408315189823), 'sf_cold': (0.2721851479225799, 0.006565151722643811), 'sf_hot': (0.1639313527040121, 0.006253011586801249), 'fs_room': (0.2613903804885694, 0.0038072109294770007), 'fs_cold': (0.31988521807404974, 0.003774045098267842), 'fs_hot': (-inf, -0.009360427149635309)}.
+* Predicted sources' VDS, tt_room: 217 mV.
 
 xtail
 -----
@@ -177,8 +181,8 @@ xdrive 1/4 um, xsink 2 x 1/2.4 um, xmiller cap_mim_m3_1 5 um.
 
 * Chosen: vopa 0.335 V at sf_hot while the loop charges.
 * Set by: the shortest second-stage pfet that, with some clamp, gives the stack's lower pfet 150 mV of overdrive at every corner while the loop charges; a shorter pfet loads out1 less. The Miller capacitor is the least MIM square that the layout draws: without it the loop charges the hold in bursts, and a larger one turns the loop round later after reset.
-* Rejected: 1/1 um: least overdrive -161 mV with its best clamp.
-* Rejected: 1/2 um: least overdrive 142 mV with its best clamp.
+* Rejected: 1/1 um: least overdrive -218 mV with its best clamp.
+* Rejected: 1/2 um: least overdrive -128 mV with its best clamp.
 * Predicted least overdrive: 335 mV at sf_hot.
 
 xclamp
@@ -188,18 +192,18 @@ xclamp
 
 * Chosen: out1 0.579 V and vopa 0.080 V at ss_cold while the loop charges, 63 mV above where the second stage turns vopa up.
 * Set by: an nfet diode from out1 to vopa that takes the first stage's tail while the loop charges, so that out1 stops near where the second stage turns the stack off in place of rising to vdd; the clamp of this second stage that leaves the least charge to move at turn-round, with 150 fF of wiring on out1, among those that keep the overdrive.
-* Rejected: 1/1 um: 47.3 fC at turn-round, least overdrive 351 mV.
-* Rejected: 1/2 um: 49.8 fC at turn-round, least overdrive 358 mV.
-* Rejected: 1/4 um: 56.8 fC at turn-round, least overdrive 383 mV.
-* Rejected: 1/8 um: 69.4 fC at turn-round, least overdrive 401 mV.
-* Predicted turn-round, longest against Rz Cs: 5.94 us at ss_cold, 0.45 of Rz Cs (budget 0.5).
+* Rejected: 1/1 um: 46.8 fC at turn-round, least overdrive 351 mV.
+* Rejected: 1/2 um: 49.2 fC at turn-round, least overdrive 358 mV.
+* Rejected: 1/4 um: 56.0 fC at turn-round, least overdrive 383 mV.
+* Rejected: 1/8 um: 68.7 fC at turn-round, least overdrive 401 mV.
+* Predicted turn-round, longest against Rz Cs: 5.92 us at ss_cold, 0.46 of Rz Cs (budget 0.5).
 
 xlimit
 ------
 
-4 x 1/20 um.
+6 x 1/20 um.
 
-* Chosen: 64.6 nA at tt_room.
+* Chosen: 65.2 nA at tt_room.
 * Set by: the fewest fingers that let the hold follow 7.5 mV/us at the corner with the least current (33.8 nA); the limit also bounds the charge that the stack delivers before the loop turns round.
 
 xch1, xftail
@@ -224,10 +228,10 @@ xch2 1/16 um, follower 8 x 1/4 um with mirror 8 x 1/8 um.
 xzero
 -----
 
-res_xhigh_po 0.35 x 343.4 um.
+res_xhigh_po 0.35 x 340.1 um.
 
-* Chosen: 2.53 Mohm at tt_room.
-* Set by: drops at the limit current (46.2 nA at sf_cold) the input at which the pair steers 90 % of its tail (117 mV there), a zero that turns the stack off before the hold reaches its input; sf_cold needs the longest resistor.
+* Chosen: 2.51 Mohm at tt_room.
+* Set by: drops at the limit current (46.6 nA at sf_cold) the input at which the pair steers 90 % of its tail (117 mV there), a zero that turns the stack off before the hold reaches its input; sf_cold needs the longest resistor.
 
 xcs
 ---
@@ -309,25 +313,25 @@ Peak detector budgets
 
 The OTA's budgets at each corner from the tables, with its input at the highest AVC output there, raised by the AVC's spread over mismatch. The leakage is that into the hold node with the follower three sigma off, and the current is that of the OTA, the follower and the output stage.
 
-=======  ==============  ===========  =================  =================  ==============  ===============  ==========  ============  ===================  ============
-corner   highest in (V)  ceiling (V)  charging out1 (V)  charging vopa (V)  overdrive (mV)  turn-round (us)  Rz Cs (us)  leakage (pA)  follower error (mV)  current (uA)
-=======  ==============  ===========  =================  =================  ==============  ===============  ==========  ============  ===================  ============
-tt_room  1.156           1.389        0.761              0.305              415             3.76             10.15       0.09          5.9                  0.297
-tt_cold  1.166           1.465        0.656              0.166              431             4.48             10.15       0.00          5.8                  0.239
-tt_hot   1.146           1.318        0.847              0.419              407             3.35             10.15       2.06          6.0                  0.351
-ss_room  1.157           1.414        0.686              0.221              408             4.91             13.12       0.04          5.9                  0.249
-ss_cold  1.168           1.487        0.579              0.080              425             5.94             13.12       0.00          5.8                  0.198
-ss_hot   1.148           1.355        0.773              0.336              399             4.33             13.12       0.85          6.1                  0.295
-ff_room  1.154           1.362        0.832              0.386              425             2.83             7.63        0.33          5.8                  0.362
-ff_cold  1.164           1.440        0.729              0.248              440             3.30             7.63        0.00          5.8                  0.295
-ff_hot   1.144           1.290        0.917              0.499              418             2.56             7.63        7.30          6.0                  0.425
-sf_room  1.156           1.370        0.623              0.222              343             3.65             10.15       0.18          6.0                  0.289
-sf_cold  1.167           1.443        0.517              0.082              360             4.40             10.15       0.00          5.8                  0.231
-sf_hot   1.147           1.301        0.709              0.335              335             3.23             10.15       2.87          6.1                  0.343
-fs_room  1.155           1.405        0.902              0.392              489             3.87             10.15       1.07          5.8                  0.305
-fs_cold  1.165           1.484        0.798              0.252              506             4.55             10.15       0.00          5.7                  0.247
-fs_hot   1.145           1.343        0.982              0.504              483             3.44             10.15       19.41         5.9                  0.360
-=======  ==============  ===========  =================  =================  ==============  ===============  ==========  ============  ===================  ============
+=======  ==============  ===========  ================  =================  =================  ==============  ===============  ==========  ============  ===================  ============
+corner   highest in (V)  ceiling (V)  steered fold (%)  charging out1 (V)  charging vopa (V)  overdrive (mV)  turn-round (us)  Rz Cs (us)  leakage (pA)  follower error (mV)  current (uA)
+=======  ==============  ===========  ================  =================  =================  ==============  ===============  ==========  ============  ===================  ============
+tt_room  1.156           1.357        31                0.761              0.305              415             3.74             10.06       0.09          5.9                  0.320
+tt_cold  1.166           1.439        27                0.656              0.166              431             4.45             10.06       0.00          5.8                  0.256
+tt_hot   1.146           1.282        33                0.847              0.419              407             3.34             10.06       2.06          6.0                  0.379
+ss_room  1.157           1.386        28                0.686              0.221              408             4.89             12.99       0.04          5.9                  0.268
+ss_cold  1.168           1.464        23                0.579              0.080              425             5.92             12.99       0.00          5.8                  0.212
+ss_hot   1.148           1.323        31                0.773              0.336              399             4.31             12.99       0.85          6.1                  0.319
+ff_room  1.154           1.327        33                0.832              0.386              425             2.82             7.55        0.33          5.8                  0.391
+ff_cold  1.164           1.411        30                0.729              0.248              440             3.28             7.55        0.00          5.8                  0.317
+ff_hot   1.144           1.249        35                0.917              0.499              418             2.55             7.55        7.30          6.0                  0.460
+sf_room  1.156           1.343        24                0.623              0.222              343             3.64             10.06       0.18          6.0                  0.311
+sf_cold  1.167           1.422        18                0.517              0.082              360             4.38             10.06       0.00          5.8                  0.247
+sf_hot   1.147           1.270        28                0.709              0.335              335             3.22             10.06       2.87          6.1                  0.370
+fs_room  1.155           1.369        38                0.902              0.392              489             3.85             10.06       1.07          5.8                  0.329
+fs_cold  1.165           1.452        35                0.798              0.252              506             4.53             10.06       0.00          5.7                  0.266
+fs_hot   1.145           1.301        40                0.940              0.509              478             2.96             10.06       19.41         5.9                  0.389
+=======  ==============  ===========  ================  =================  =================  ==============  ===============  ==========  ============  ===================  ============
 
 Output against amplitude
 ------------------------

@@ -45,7 +45,7 @@ xcout avc_out vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 xrquiet nbias quiet vss sky130_fd_pr__res_xhigh_po w=0.35 l=308.9
 xcquiet quiet vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbiasn psrc quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4
-xbiasp psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=2
+xbiasp psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=3
 xcascn pcas quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4
 xcascp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
 
@@ -53,10 +53,10 @@ xcascp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20
 xtail tail quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4
 xina fa avc_out tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=8
 xinb fb charge tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=8
-xsrca fa psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=2
-xsrcb fb psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=2
-xcasa da pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-xcasb out1 pcas fb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+xsrca fa psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4
+xsrcb fb psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4
+xcasa da pcas fa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xcasb out1 pcas fb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xmira da da vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 m=2
 xmirb out1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 m=2
 
@@ -67,10 +67,10 @@ xclamp out1 out1 vopa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 xsink vopa quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 m=2
 
 * CHARGING STACK
-xlimit top psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4
+xlimit top psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=6
 xch1 mid vopa top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8
 xch2 charge vopa mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16
-xzero charge hold vss sky130_fd_pr__res_xhigh_po w=0.35 l=343.4
+xzero charge hold vss sky130_fd_pr__res_xhigh_po w=0.35 l=340.1
 xcs hold vss sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7 m=3
 
 * MIDPOINT FOLLOWER

@@ -144,11 +144,12 @@ def check_predictions(arguments):
 
 def check_sigma(arguments, block, layer, spec, folder):
     design = layer.read(block.netlist)
-    samples = check.read_samples(arguments.samples, spec.sampled, sizing.TYPICAL)
+    rows = layer.sigma_rows(spec)
+    samples = check.read_samples(arguments.samples, rows, sizing.TYPICAL)
     coefficients = mismatch.read(arguments.tables, block.pdk)
     context = layer.context_of(spec, block.pdk, arguments.tables, folder / "passives", sizing.TYPICAL)
     spread = layer.spread_at(context, design, spec, coefficients, _jobs(arguments))
-    results = check.compare_sigma(sizing.TYPICAL, spread.sigma, samples, spec.sampled, spec.sigma_tolerances)
+    results = check.compare_sigma(sizing.TYPICAL, spread.sigma, samples, rows, spec.sigma_tolerances)
     print(check.table(results, []))
     failures = [f"{result.figure} at {result.corner} is outside its tolerance" for result in results
                 if not result.passed]

@@ -1,5 +1,6 @@
 import math
 import re
+import statistics
 from pathlib import Path
 
 import pytest
@@ -389,3 +390,39 @@ def test_predicted_sigma_passes_inside_and_fails_just_past(sampled, factor, pass
 
 def test_check_of_a_missing_sample_table_fails_cleanly(project, capsys):
     fails_cleanly(project, capsys, ["check", "detector", "--samples", "absent.csv"], ["no readable sample table"])
+
+
+# SIGNED TRACKING SAMPLES
+# The sigma check reads the tracking error with its sign from a row of our own, since the magnitude's
+# spread folds about zero and reads low
+def test_the_tracking_samples_come_from_the_signed_row(sampled):
+    rows = DETECTOR.sigma_rows(specification.read(block.load("detector", ROOT), ROOT))
+    assert set(rows) == {"conversion_gain_mismatch", "avc_headroom_mismatch", "tracking_signed_mismatch"}
+    assert rows["tracking_signed_mismatch"] == sampled["tracking_error_mismatch"]
+
+
+def signed_values(lines):
+    # Every other tracking sample turned negative under the signed row's name
+    signed = []
+    for line in lines:
+        if line.startswith("tracking_error_mismatch,"):
+            name, where, value, *rest = line.split(",")
+            index = int(where.split()[-1])
+            signed.append(",".join(["tracking_signed_mismatch", where, str(-float(value) if index % 2 else value),
+                                    *rest]))
+    return lines + signed
+
+
+def test_the_signed_samples_have_their_own_spread(tmp_path, sampled):
+    path = values_with(tmp_path, signed_values)
+    rows = DETECTOR.sigma_rows(specification.read(block.load("detector", ROOT), ROOT))
+    samples = check.read_samples(path, rows, "tt_room")
+    magnitudes = check.read_samples(path, sampled, "tt_room")["tracking_error_mismatch"]
+    assert [abs(value) for value in samples["tracking_signed_mismatch"]] == magnitudes
+    assert statistics.stdev(samples["tracking_signed_mismatch"]) > statistics.stdev(magnitudes)
+
+
+def test_a_table_without_the_signed_row_fails(sampled):
+    rows = DETECTOR.sigma_rows(specification.read(block.load("detector", ROOT), ROOT))
+    with pytest.raises(check.CheckError, match="0 samples of tracking_signed_mismatch, not 40"):
+        check.read_samples(VALUES, rows, "tt_room")

@@ -18,13 +18,13 @@ DISTINCT = Design(unit_length=1.1, reference_ratio=7, reference_length=123.4, mi
                   m1_length=2.2, m1_fingers=5, replica_fingers=2, bias_cap_side=16.1, bias_resistor_length=371.5,
                   couple_side=24.7, couple_count=4, load_length=58.3, drain_cap_side=22.9, drain_cap_count=8,
                   filter_length=401.2, filter_cap_side=18.2, pair_length=3.7, pair_fingers=10, source_fingers=11,
-                  cascode_length=1.7, fold_length=14.5, fold_fingers=12, drive_length=3.3, clamp_length=0.8,
-                  upper_length=2.7, lower_length=12.5, limit_fingers=13, follower_length=4.7, follower_fingers=14,
-                  follower_mirror_length=7.7, follower_tail_length=15.5, zero_length=411.3, hold_side=21.7,
-                  hold_count=15, comparator_length=13.5, reset_length=2.9, quiet_length=317.7)
+                  diode_fingers=16, cascode_length=1.7, fold_length=14.5, fold_fingers=12, drive_length=3.3,
+                  clamp_length=0.8, upper_length=2.7, lower_length=12.5, limit_fingers=13, follower_length=4.7,
+                  follower_fingers=14, follower_mirror_length=7.7, follower_tail_length=15.5, zero_length=411.3,
+                  hold_side=21.7, hold_count=15, comparator_length=13.5, reset_length=2.9, quiet_length=317.7)
 SINGLE = DISTINCT.but(reference_ratio=1, mirror_fingers=1, output_fingers=1, sense_fingers=1, m1_fingers=1,
                       replica_fingers=1, couple_count=1, drain_cap_count=1, pair_fingers=1, source_fingers=1,
-                      fold_fingers=1, limit_fingers=1, follower_fingers=1, hold_count=1)
+                      diode_fingers=1, fold_fingers=1, limit_fingers=1, follower_fingers=1, hold_count=1)
 
 
 def written(tmp_path, design):

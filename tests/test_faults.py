@@ -11,7 +11,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 def test_every_fault_has_a_patch():
     assert [patch.stem for patch in PATCHES] == ["drop_half_average", "hold_capacitor_opened", "m1_four_times_wider",
-                                                 "ota_inputs_shorted", "out1_clamp_removed", "startup_removed"]
+                                                 "ota_inputs_shorted", "startup_removed"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

@@ -223,6 +223,54 @@ def test_top_level_lanes_lie_outside_each_blocks_own_lanes(result):
         assert block.own_lanes == len(own)
 
 
+# SHIELDED HOLD
+def test_the_hold_lane_stands_between_the_supplies(result):
+    lanes = result.blocks["peak_detector"].port_lanes
+    beside = {net for net, lane in lanes.items() if abs(lane - lanes["hold"]) == 1}
+    assert beside == {"vdd", "vss"}
+
+
+def test_the_aggressors_lie_beyond_the_shield_from_the_avc_output():
+    order = detector._interleaved(["vdd", "vss", "in", "rst", "avc_out", "hold", "peak", "ibias"])
+    assert order == ["in", "peak", "vdd", "hold", "vss", "avc_out", "rst", "ibias"]
+
+
+def test_without_a_shielded_net_the_supplies_stand_between_signals():
+    assert detector._interleaved(["vdd", "vss", "rst", "avc_out", "ibias"]) == \
+        ["avc_out", "vdd", "rst", "vss", "ibias"]
+
+
+def test_with_one_supply_the_hold_is_not_shielded():
+    assert detector._interleaved(["vss", "avc_out", "hold"]) == ["hold", "vss", "avc_out"]
+
+
+def test_no_other_track_runs_beside_the_hold(result):
+    for name, block in result.blocks.items():
+        for index, channel in enumerate(block.channels):
+            if "hold" not in channel.tracks:
+                continue
+            low, high = channel.spans["hold"]
+            for net, track in channel.tracks.items():
+                other_low, other_high = channel.spans[net]
+                if net != "hold" and abs(track - channel.tracks["hold"]) == 1:
+                    assert other_high + detector.TRACK_GAP <= low or high + detector.TRACK_GAP <= other_low, \
+                        (name, index, net)
+
+
+# A neighbour that ends a gap before the hold starts is free, and one that ends a unit later is not
+@pytest.mark.parametrize("low, track", [(detector.TRACK_GAP, 1), (detector.TRACK_GAP - 1, 4)])
+def test_the_guarded_track_skips_neighbours_too_close(low, track):
+    ends = [0, 0, 0]
+    assert detector._guarded_track(ends, low, 5000) == track
+    assert ends[track - 1:track + 2] == [5000, 5000, 5000]
+
+
+def test_a_guarded_track_in_an_empty_channel_is_the_second():
+    ends = []
+    assert detector._guarded_track(ends, 0, 900) == 1
+    assert ends == [900, 900, 900]
+
+
 # FAULTS
 
 def test_an_unknown_device_kind_raises_naming_it(tmp_path):

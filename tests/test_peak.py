@@ -12,13 +12,14 @@ from quill_sizer.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 DETECTOR = block.layer_module("detector", ROOT)
-BUDGETS = {"ceiling_gap_v": 0.05, "overdrive_v": 0.15, "hold_leakage_pa": 20.0, "peak_ua": 1.5, "turn_share": 0.6}
+BUDGETS = {"ceiling_gap_v": 0.05, "overdrive_v": 0.15, "hold_leakage_pa": 20.0, "peak_ua": 1.5, "turn_share": 0.6,
+           "fold_share": 0.15}
 CONTEXTS = {name: SimpleNamespace(vdd=1.2) for name in ("tt_room", "fs_hot", "sf_hot", "ff_hot")}
 
 
 # Rz Cs is 10 us, so that the turn-round budget is 6 us
-def figures(ceiling=1.30, vin=1.15, overdrive=0.40, leakage=5e-12, current=0.4e-6, turn=3e-6):
-    return peak.Figures(SimpleNamespace(vin=vin), ceiling, 0.05, overdrive,
+def figures(ceiling=1.30, vin=1.15, overdrive=0.40, leakage=5e-12, current=0.4e-6, turn=3e-6, steered=0.3):
+    return peak.Figures(SimpleNamespace(vin=vin), ceiling, steered, 0.05, overdrive,
                         peak.Charging(0.50, 0.05, 0.45, 0.75, 40e-15, turn), 10e-6, {"stack": leakage, "reset": 0.0},
                         1e-12, 1e-3, 10e-9, {"i_ota_ua": current, "i_output_ua": 0.0, "i_follower_ua": 0.0})
 
@@ -49,6 +50,18 @@ def test_the_stack_needs_its_overdrive(overdrive, missed):
 @pytest.mark.parametrize("turn, missed", [(5.99e-6, False), (6.01e-6, True)])
 def test_the_loop_turns_round_within_its_share_of_rz_cs(turn, missed):
     assert bool(problem(sf_hot__turn=turn)) == missed
+
+
+@pytest.mark.parametrize("steered, missed", [(0.1501, False), (0.1499, True)])
+def test_the_fold_keeps_its_share_of_the_tail(steered, missed):
+    assert bool(problem(sf_hot__steered=steered)) == missed
+
+
+@pytest.mark.parametrize("short", ["tt_room", "ff_hot"])
+def test_the_corner_whose_fold_starves_is_named_in_either_order(short):
+    found = {name: figures(steered=-0.1 if name == short else 0.3) for name in CONTEXTS}
+    assert DETECTOR.peak_problem(found, BUDGETS, "ff_hot") == \
+        f"the fold keeps -10 % of the tail at {short} with the pair steered, below 15 %"
 
 
 # tt_room comes first in the figures and ff_hot last
@@ -165,7 +178,7 @@ def test_the_steering_time_by_hand(charge, time):
 NFET = SimpleNamespace(kind="nfet", axes={"vsb": [0.0, 0.8]})
 PFET = SimpleNamespace(kind="pfet", axes={"vsb": [0.0, 0.8]})
 SECOND_STAGE = SimpleNamespace(drive_length=2.0, clamp_length=0.5, comparator_length=8.0, limit_fingers=8,
-                               source_fingers=4, hold_side=20.0, hold_count=2)
+                               source_fingers=6, diode_fingers=4, hold_side=20.0, hold_count=2)
 
 
 def law(lookup, length, vgs, vds, vsb=0.0, fingers=1):
@@ -248,7 +261,7 @@ def test_the_zero_resistor_takes_the_longest_need_in_either_order(monkeypatch):
     stages = {"a": SimpleNamespace(gm_id={"pair": 20.0}, unit=30e-9), "b": SimpleNamespace(gm_id={"pair": 25.0},
                                                                                           unit=20e-9)}
     monkeypatch.setattr(peak_sizing, "first_stage", lambda corner, design, vb, vin: stages[corner.name])
-    design = SimpleNamespace(limit_fingers=3, source_fingers=2)
+    design = SimpleNamespace(limit_fingers=3, source_fingers=3, diode_fingers=2)
     inputs = {name: SimpleNamespace(vb=0.4, highest=1.15) for name in stages}
     for order in (("a", "b"), ("b", "a")):
         contexts = {name: SimpleNamespace(name=name, passives=SimpleNamespace(resistor_length=lambda ohms: ohms / 1e4))
@@ -397,3 +410,58 @@ def test_a_factor_of_2_in_the_tail_moves_out1_past_its_tolerance(typical, tolera
     out1, _ = peak.charging(corner, design, vb, stage)
     moved, _ = peak.charging(corner, design, vb, dataclasses.replace(stage, tail_current=factor * stage.tail_current))
     assert abs(moved - out1) > tolerances["out1_charging_v"][1]
+
+
+# FOLD SOURCES
+def test_the_steered_share_by_hand():
+    stage = SimpleNamespace(source_current=40e-9, tail_current=32e-9)
+    assert peak.steered_share(stage) == pytest.approx(0.25)
+
+
+def test_the_limit_copies_the_sources_diode_finger_by_finger():
+    stage = SimpleNamespace(unit=30e-9)
+    design = SimpleNamespace(limit_fingers=10, source_fingers=8, diode_fingers=6)
+    assert peak.limit_current(stage, design) == pytest.approx(50e-9)
+
+
+# Each trial's sources carry their fingers over the diode's of a 30 nA unit, against a 30 nA tail at tt_room
+# and a tail that the corner scales at sf_cold
+def source_stages(monkeypatch, order, cold_tail):
+    tails = {"tt_room": 30e-9, "sf_cold": cold_tail}
+
+    def stage(corner, design, vb, vin):
+        if design.source_fingers == 1 and design.diode_fingers == 8:
+            raise ModelError(f"{corner.name}: the OTA's sources carry less than half its tail")
+        return SimpleNamespace(source_current=30e-9 * design.source_fingers / design.diode_fingers,
+                               tail_current=tails[corner.name])
+
+    monkeypatch.setattr(peak_sizing, "first_stage", stage)
+    contexts = {name: SimpleNamespace(name=name) for name in order}
+    inputs = {name: SimpleNamespace(vb=0.4, highest=1.15) for name in order}
+    return contexts, inputs
+
+
+# 4 over 3 carries 40 nA, a third to spare at tt_room, and 15.3 % or 14.9 % at sf_cold with a tail of 34.7 nA
+# or 34.8 nA
+@pytest.mark.parametrize("order", [("tt_room", "sf_cold"), ("sf_cold", "tt_room")])
+@pytest.mark.parametrize("cold_tail, kept", [(34.7e-9, True), (34.8e-9, False)])
+def test_sources_just_either_side_of_the_share_at_the_worst_corner(monkeypatch, order, cold_tail, kept):
+    contexts, inputs = source_stages(monkeypatch, order, cold_tail)
+    found, short = peak_sizing.source_options(contexts, peak_sizing.first_cut(), inputs, 0.15)
+    assert ((4, 3) in found) == kept
+    if not kept:
+        assert short[(4, 3)] == (pytest.approx(40e-9 / 34.8e-9 - 1), "sf_cold")
+
+
+def test_sources_without_an_operating_point_are_listed_short(monkeypatch):
+    contexts, inputs = source_stages(monkeypatch, ("tt_room", "sf_cold"), 30e-9)
+    found, short = peak_sizing.source_options(contexts, peak_sizing.first_cut(), inputs, 0.15)
+    assert (1, 8) not in found
+    assert short[(1, 8)] == (-math.inf, "tt_room: the OTA's sources carry less than half its tail")
+
+
+def test_no_sources_that_keep_the_share_are_refused(monkeypatch):
+    contexts, inputs = source_stages(monkeypatch, ("tt_room", "sf_cold"), 30e-9)
+    with pytest.raises(SizingError, match="no sources in the search keep 800 % of the tail in the fold at every "
+                                          "corner: the best keeps 700 % at tt_room"):
+        peak_sizing.offset_step(contexts, peak_sizing.first_cut(), inputs, None, 3e-3, 8.0)

@@ -48,6 +48,7 @@ class PeakSizes(Sizes):
     pair_length: float
     pair_fingers: int
     source_fingers: int
+    diode_fingers: int
     cascode_length: float
     fold_length: float
     fold_fingers: int
@@ -168,9 +169,9 @@ def first_stage(corner, design, vb, vin):
 
     # BIAS DIODES
     unit = sink_current(corner, design, vb, 0.6)
-    source_vsg = diode_vgs(p, unit, FINGER * d.source_fingers, SOURCE_LENGTH)
+    source_vsg = diode_vgs(p, unit, FINGER * d.diode_fingers, SOURCE_LENGTH)
     unit = sink_current(corner, design, vb, vdd - source_vsg)
-    source_vsg = diode_vgs(p, unit, FINGER * d.source_fingers, SOURCE_LENGTH)
+    source_vsg = diode_vgs(p, unit, FINGER * d.diode_fingers, SOURCE_LENGTH)
     cascode_unit = sink_current(corner, design, vb, vdd - 0.6)
     cascode_vsg = diode_vgs(p, cascode_unit, FINGER, SOURCE_LENGTH)
 
@@ -200,6 +201,12 @@ def first_stage(corner, design, vb, vin):
     stage = Stage(vin, vb, unit, tail, tail_current, vdd - source_vsg, vdd - cascode_vsg, fold, source_current,
                   fold_current, {name: gm_id[name] * currents[name] for name in gm_id}, gm_id, saturation, vdd)
     return stage
+
+
+def steered_share(stage):
+    """The share of the tail that the fold keeps on the side into which the pair steers all of it. Where
+    it is below zero, that side's source cannot carry the tail, and the pair's drain and the tail fall."""
+    return (stage.source_current - stage.tail_current) / stage.tail_current
 
 
 def lowest_vopa(corner, design, vb, out1):
@@ -272,7 +279,7 @@ def charging(corner, design, vb, stage):
 
 
 def limit_current(stage, design):
-    return design.limit_fingers * stage.unit / design.source_fingers
+    return design.limit_fingers * stage.unit / design.diode_fingers
 
 
 def turn_round(corner, design, vb, stage, levels, threshold, wiring):
@@ -459,6 +466,7 @@ def overdrive(corner, design, stage, vopa):
 class Figures:
     stage: Stage
     ceiling: float
+    steered: float
     vopa: float
     overdrive: float
     turn: Charging
@@ -480,7 +488,7 @@ def predict(corner, design, given, coefficients, wiring):
     turn = turn_round(corner, design, vb, stage, levels, threshold, wiring)
     error, tail = follower_sigma(corner, design, vb, highest, coefficients)
     shortfall = follower_shortfall(corner, design, vb, highest, temperature)
-    return Figures(stage, stage.ceiling, turn.vopa, margin, turn, zero_time(corner, design),
+    return Figures(stage, stage.ceiling, steered_share(stage), turn.vopa, margin, turn, zero_time(corner, design),
                    worst_leakage(corner, design, highest, shortfall, ERROR_SIGMAS * error, temperature),
                    upper_leakage(corner, design, vb, given.lowest), error, tail, branches(corner, design, vb, stage))
 
@@ -542,7 +550,7 @@ def subcircuit(design):
         resistor("xrquiet", "nbias quiet", d.quiet_length),
         capacitor("xcquiet", "quiet vss", QUIET_SIDE),
         fet("xbiasn", "psrc quiet vss vss", NFET, sink),
-        fet("xbiasp", "psrc psrc vdd vdd", PFET, SOURCE_LENGTH, d.source_fingers),
+        fet("xbiasp", "psrc psrc vdd vdd", PFET, SOURCE_LENGTH, d.diode_fingers),
         fet("xcascn", "pcas quiet vss vss", NFET, sink),
         fet("xcascp", "pcas pcas vdd vdd", PFET, SOURCE_LENGTH),
         "",
@@ -605,6 +613,7 @@ def read(reader):
         pair_length=reader.length(s, "xina"),
         pair_fingers=reader.fingers(s, "xina"),
         source_fingers=reader.fingers(s, "xsrca"),
+        diode_fingers=reader.fingers(s, "xbiasp"),
         cascode_length=reader.length(s, "xcasa"),
         fold_length=reader.length(s, "xmira"),
         fold_fingers=reader.fingers(s, "xmira"),

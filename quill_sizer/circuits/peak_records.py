@@ -1,12 +1,14 @@
+import math
+
 from quill_sizer.circuits import peak
 from quill_sizer.circuits.peak import (AVC_RESET_LENGTH, ERROR_SIGMAS, INVERTER_LENGTH, LEAKAGE_CORNERS, MILLER_SIDE,
                                        OUT1_RESET_LENGTH, SINK_FINGERS, SOURCE_LENGTH)
 from quill_sizer.circuits.peak_sizing import COMPARATOR_SHARE, FOLLOWER_OWN_ERROR, STEERED
 from quill_sizer.sizing import TYPICAL, Record
 
-BUDGET_COLUMNS = ("corner", "highest in (V)", "ceiling (V)", "charging out1 (V)", "charging vopa (V)",
-                  "overdrive (mV)", "turn-round (us)", "Rz Cs (us)", "leakage (pA)", "follower error (mV)",
-                  "current (uA)")
+BUDGET_COLUMNS = ("corner", "highest in (V)", "ceiling (V)", "steered fold (%)", "charging out1 (V)",
+                  "charging vopa (V)", "overdrive (mV)", "turn-round (us)", "Rz Cs (us)", "leakage (pA)",
+                  "follower error (mV)", "current (uA)")
 
 
 def budget_rows(found):
@@ -14,7 +16,8 @@ def budget_rows(found):
     rows = []
     for name, figures in found.items():
         leakage = sum(abs(value) for value in figures.leakage.values())
-        rows.append((name, f"{figures.stage.vin:.3f}", f"{figures.ceiling:.3f}", f"{figures.turn.out1:.3f}",
+        rows.append((name, f"{figures.stage.vin:.3f}", f"{figures.ceiling:.3f}", f"{figures.steered * 100:.0f}",
+                     f"{figures.turn.out1:.3f}",
                      f"{figures.vopa:.3f}", f"{figures.overdrive * 1e3:.0f}", f"{figures.turn.time * 1e6:.2f}",
                      f"{figures.zero_time * 1e6:.2f}", f"{leakage * 1e12:.2f}",
                      f"{ERROR_SIGMAS * figures.follower_error * 1e3:.1f}",
@@ -33,6 +36,19 @@ def _best_by_drive(scores):
     for (length, _), (margin, _, _) in sorted(scores.items()):
         found[length] = max(found.get(length, margin), margin)
     return found
+
+
+def _ota_text(option):
+    return (f"{option.pair_fingers} x 1/{option.pair_length:g} um pair with {option.source_fingers} source fingers "
+            f"over a diode of {option.diode_fingers} and {option.fold_fingers} x 1/{option.fold_length:g} um fold "
+            f"fingers")
+
+
+def _share_text(found):
+    share, corner = found
+    if share == -math.inf:
+        return corner
+    return f"the fold keeps {share * 100:.0f} % of the tail at {corner}"
 
 
 def records(design, notes, contexts, budgets):
@@ -66,30 +82,36 @@ def records(design, notes, contexts, budgets):
         "xina, xinb",
         f"{d.pair_fingers} x 1/{d.pair_length:g} um each",
         f"gm/ID {stage.gm_id['pair']:.1f} /V at tt_room, offset sigma {sigma * 1e3:.2f} mV ({part_text})",
-        f"the fewest fingers of pair, sources and fold mirror, then the least gate area, whose offset sigma meets "
-        f"the budget of {budgets['offset_sigma_mv']:g} mV, among {count} candidates scored on the first cut's "
-        f"currents, since each finger is a device that the benches evaluate on the extracted netlist; the "
-        f"sigma sums the pair, the sources and the fold mirror, each referred to the input by its gm over the "
-        f"pair's, with every finger drawn apart as in the extracted netlist",
-        [f"{option.pair_fingers} x 1/{option.pair_length:g} um pair with {option.source_fingers} source and "
-         f"{option.fold_fingers} x 1/{option.fold_length:g} um fold fingers: sigma {value * 1e3:.2f} mV, over the "
-         f"budget" for _, _, value, option in rejected]
-        + [f"{option.pair_fingers} x 1/{option.pair_length:g} um pair with {option.source_fingers} source and "
-           f"{option.fold_fingers} x 1/{option.fold_length:g} um fold fingers: sigma {value * 1e3:.2f} mV, "
-           f"{devices} devices and {area:.0f} um2 of gate, more" for devices, area, value, option in runners_up],
+        f"the fewest fingers of pair, sources, their diode and fold mirror, then the least gate area, whose "
+        f"offset sigma meets the budget of {budgets['offset_sigma_mv']:g} mV, among {count} candidates whose "
+        f"sources keep the fold on, since each finger is a device that the benches evaluate on the extracted "
+        f"netlist; the sigma sums the pair, the sources and the fold mirror, each referred to the input by its "
+        f"gm over the pair's, with every finger drawn apart as in the extracted netlist",
+        [f"{_ota_text(option)}: sigma {value * 1e3:.2f} mV, over the budget" for _, _, value, option in rejected]
+        + [f"{_ota_text(option)}: sigma {value * 1e3:.2f} mV, {devices} devices and {area:.0f} um2 of gate, more"
+           for devices, area, value, option in runners_up],
         {"offset sigma, tt_room": f"{sigma * 1e3:.2f} mV (budget {budgets['offset_sigma_mv']:g} mV)",
          "input ceiling, least margin": f"{ceiling_margin * 1e3:.0f} mV over the highest AVC output at "
                                         f"{ceiling_corner} (budget {budgets['ceiling_gap_v'] * 1e3:g} mV)"}))
 
+    steered_corner, steered = _worst(found, lambda figures: figures.steered)
+    short = sorted(sizing["sources"].items(), key=lambda item: (-item[1][0], item[0]))
     records.append(Record(
         "xbiasn, xbiasp, xsrca, xsrcb",
-        f"xbiasn 1/{d.m1_length:g} um, the others {d.source_fingers} x 1/{SOURCE_LENGTH:g} um",
-        f"sources {stage.source_current * 1e9:.1f} nA each at tt_room, gm/ID {stage.gm_id['sources']:.1f} /V",
-        f"xbiasn copies one finger of the replica, so the sources carry about the tail's current and the fold "
-        f"never starves; L is the longest in the tables, which gives the least gm/ID at that current; the "
-        f"fingers come from the offset search",
-        [],
-        {"sources' part of the offset": f"{parts['sources'] * 1e3:.2f} mV"}))
+        f"xbiasn 1/{d.m1_length:g} um, xbiasp {d.diode_fingers} x 1/{SOURCE_LENGTH:g} um, sources "
+        f"{d.source_fingers} x 1/{SOURCE_LENGTH:g} um",
+        f"sources {stage.source_current * 1e9:.1f} nA each at tt_room against a tail of "
+        f"{stage.tail_current * 1e9:.1f} nA, gm/ID {stage.gm_id['sources']:.1f} /V",
+        f"xbiasn copies one finger of the replica, as the tail does, into a diode of fewer fingers than the "
+        f"sources, so that the side into which the pair steers its whole tail when avc_out falls keeps "
+        f"{budgets['fold_share'] * 100:g} % of the tail to spare at every corner and the tail stays in place; "
+        f"L is the longest in the tables, which gives the least gm/ID at that current; the fingers come from "
+        f"the offset search among the sources that keep that share",
+        [f"{sources} sources over a diode of {diode}: {_share_text(found_short)}"
+         for (sources, diode), found_short in short[:3]],
+        {"sources' part of the offset": f"{parts['sources'] * 1e3:.2f} mV",
+         "steered fold, least share": f"{steered * 100:.0f} % of the tail at {steered_corner} "
+                                      f"(budget {budgets['fold_share'] * 100:g} %)"}))
 
     records.append(Record(
         "xmira, xmirb",

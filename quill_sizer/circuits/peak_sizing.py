@@ -3,10 +3,11 @@ import math
 
 from quill_sizer import mismatch
 from quill_sizer.circuits.peak import (ERROR_SIGMAS, FINGER, LEAKAGE_CORNERS, QUIET_ATTENUATION, SINK_FINGERS,
-                                       SOURCE_LENGTH, SWEEP_TIME, PeakSizes, body, charging, conductance_ratio,
-                                       current, diode_vgs, first_stage, follower_shortfall, follower_sigma, gate_for,
-                                       hold_leakage, limit_current, offset_pairs, offset_sigma, overdrive,
-                                       quiet_capacitance, sink_current, turn_round, upper_leakage, worst_leakage)
+                                       SOURCE_LENGTH, SWEEP_TIME, PeakSizes, body, charging,
+                                       conductance_ratio, current, diode_vgs, first_stage, follower_shortfall,
+                                       follower_sigma, gate_for, hold_leakage, limit_current, offset_pairs,
+                                       offset_sigma, overdrive, quiet_capacitance, sink_current, steered_share,
+                                       turn_round, upper_leakage, worst_leakage)
 from quill_sizer.devices import ModelError
 from quill_sizer.sizing import RESISTOR_STEP, TYPICAL, SizingError, round_to, squares
 
@@ -14,7 +15,8 @@ from quill_sizer.sizing import RESISTOR_STEP, TYPICAL, SizingError, round_to, sq
 
 PAIR_LENGTHS = (2.0, 4.0, 8.0, 16.0)
 PAIR_FINGERS = (1, 2, 4, 8)
-SOURCE_FINGERS = (1, 2, 4, 8)
+SOURCE_FINGERS = (1, 2, 3, 4, 6, 8)
+DIODE_FINGERS = (1, 2, 3, 4, 6, 8)
 FOLD_LENGTHS = (8.0, 12.0, 16.0, 20.0)
 FOLD_FINGERS = (1, 2, 4)
 CASCODE_LENGTHS = (0.5, 1.0, 2.0, 4.0)
@@ -36,7 +38,8 @@ COMPARATOR_SHARE = 1 / 3
 
 
 def first_cut():
-    return PeakSizes(pair_length=4.0, pair_fingers=4, source_fingers=4, cascode_length=1.0, fold_length=20.0,
+    return PeakSizes(pair_length=4.0, pair_fingers=4, source_fingers=4, diode_fingers=4, cascode_length=1.0,
+                     fold_length=20.0,
                      fold_fingers=2, drive_length=2.0, clamp_length=1.0, upper_length=4.0, lower_length=4.0,
                      limit_fingers=8, follower_length=2.0, follower_fingers=1, follower_mirror_length=4.0,
                      follower_tail_length=8.0, zero_length=100.0, hold_side=22.0, hold_count=2, comparator_length=8.0,
@@ -49,7 +52,7 @@ def _offset_parts(corner, design, stage, coefficients, pair_gm):
     d = design
     vgs = gate_for(n, d.pair_length, stage.tail_current / 2, max(stage.fold - stage.tail, 0.05),
                    body(n, stage.tail), d.pair_fingers, "OTA pair")
-    source_vsg = diode_vgs(p, stage.unit, FINGER * d.source_fingers, SOURCE_LENGTH)
+    source_vsg = diode_vgs(p, stage.unit, FINGER * d.diode_fingers, SOURCE_LENGTH)
     fold_vgs = diode_vgs(n, stage.fold_current, FINGER * d.fold_fingers, d.fold_length)
     gm_id = {"pair": conductance_ratio(n, d.pair_length, vgs, stage.fold - stage.tail),
              "sources": conductance_ratio(p, SOURCE_LENGTH, source_vsg, corner.vdd - stage.fold),
@@ -63,10 +66,46 @@ def _offset_parts(corner, design, stage, coefficients, pair_gm):
     return parts, gm_id
 
 
-def offset_step(corner, design, vin, vb, coefficients, budget):
-    """The fewest fingers of pair, sources and fold mirror, then the least gate area, whose offset sigma
-    meets the budget. Each finger is a device that the benches evaluate on the extracted netlist. Each part
-    is scored on the first cut's currents, and the chosen design is then solved whole."""
+def steered_shares(contexts, design, inputs):
+    """The share of the tail that the fold keeps on the steered side, at each corner."""
+    return {name: steered_share(first_stage(corner, design, inputs[name].vb, inputs[name].highest))
+            for name, corner in contexts.items()}
+
+
+def source_options(contexts, design, inputs, least):
+    """Fingers of the sources and of their bias diode whose sources carry more than the tail by at least a
+    share of it at every corner, each with its stage at tt_room, and the worst share of those that fall
+    short, with its corner."""
+    typical, given = contexts[TYPICAL], inputs[TYPICAL]
+    kept, short = {}, {}
+    for fingers in itertools.product(SOURCE_FINGERS, DIODE_FINGERS):
+        trial = design.but(source_fingers=fingers[0], diode_fingers=fingers[1])
+        try:
+            shares = steered_shares(contexts, trial, inputs)
+        except ModelError as error:
+            short[fingers] = (-math.inf, str(error))
+            continue
+        corner = min(shares, key=shares.get)
+        if shares[corner] < least:
+            short[fingers] = (shares[corner], corner)
+        else:
+            kept[fingers] = first_stage(typical, trial, given.vb, given.highest)
+    return kept, short
+
+
+def offset_step(contexts, design, inputs, coefficients, budget, least_share):
+    """The fewest fingers of pair, sources, their diode and fold mirror, then the least gate area, whose
+    offset sigma meets the budget, among sources that keep the fold on when the pair steers its whole
+    tail. Each finger is a device that the benches evaluate on the extracted netlist. The pair is scored
+    on the first cut's currents and the rest on those of their sources, and the chosen design is then
+    solved whole."""
+    corner, given = contexts[TYPICAL], inputs[TYPICAL]
+    vb, vin = given.vb, given.highest
+    sources, short = source_options(contexts, design, inputs, least_share)
+    if not sources:
+        best = max(short.values(), key=lambda found: found[0])
+        raise SizingError(f"no sources in the search keep {least_share * 100:g} % of the tail in the fold at "
+                          f"every corner: the best keeps {best[0] * 100:.0f} % at {best[1]}")
     stage = first_stage(corner, design, vb, vin)
     pairs = {}
     for length in PAIR_LENGTHS:
@@ -76,15 +115,16 @@ def offset_step(corner, design, vin, vb, coefficients, budget):
             pairs[(length, fingers)] = (parts["pair"], gm_id["pair"] * stage.tail_current / 2)
     options = []
     for (length, fingers), (pair_part, pair_gm) in pairs.items():
-        for source_fingers in SOURCE_FINGERS:
+        for (source_fingers, diode_fingers), source_stage in sources.items():
             for fold_length in FOLD_LENGTHS:
                 for fold_fingers in FOLD_FINGERS:
                     trial = design.but(pair_length=length, pair_fingers=fingers, source_fingers=source_fingers,
-                                       fold_length=fold_length, fold_fingers=fold_fingers)
-                    parts, _ = _offset_parts(corner, trial, stage, coefficients, pair_gm)
+                                       diode_fingers=diode_fingers, fold_length=fold_length,
+                                       fold_fingers=fold_fingers)
+                    parts, _ = _offset_parts(corner, trial, source_stage, coefficients, pair_gm)
                     sigma = math.sqrt(pair_part ** 2 + parts["sources"] ** 2 + parts["fold mirror"] ** 2)
-                    devices = 2 * fingers + 3 * source_fingers + 2 * fold_fingers
-                    area = FINGER * (2 * fingers * length + 3 * source_fingers * SOURCE_LENGTH
+                    devices = 2 * fingers + 2 * source_fingers + diode_fingers + 2 * fold_fingers
+                    area = FINGER * (2 * fingers * length + (2 * source_fingers + diode_fingers) * SOURCE_LENGTH
                                      + 2 * fold_fingers * fold_length)
                     options.append((devices, area, sigma, trial))
     meeting = sorted((option for option in options if option[2] <= budget), key=lambda option: option[:3])
@@ -96,7 +136,7 @@ def offset_step(corner, design, vin, vb, coefficients, budget):
     stage = first_stage(corner, chosen, vb, vin)
     sigma, parts = offset_sigma(stage, chosen, coefficients)
     rejected = [option for option in sorted(options, key=lambda option: option[:3]) if option[2] > budget]
-    return chosen, sigma, parts, len(options), meeting[1:4], rejected[:3]
+    return chosen, sigma, parts, len(options), meeting[1:4], rejected[:3], short
 
 
 def ceiling_margins(contexts, design, inputs, gap):
@@ -252,7 +292,7 @@ def limit_step(contexts, design, inputs, budgets):
     names at the corner with the least current."""
     farads = max(corner.passives.capacitor(design.hold_side, design.hold_count) for corner in contexts.values())
     wanted = farads * budgets["hold_slope_mv_per_us"] * 1e3
-    per_finger = min(first_stage(corner, design, inputs[name].vb, inputs[name].highest).unit / design.source_fingers
+    per_finger = min(first_stage(corner, design, inputs[name].vb, inputs[name].highest).unit / design.diode_fingers
                      for name, corner in contexts.items())
     return max(1, math.ceil(wanted / per_finger)), wanted
 
@@ -313,12 +353,13 @@ def size(contexts, design, inputs, budgets, coefficients, report, frequency, wir
     design = design.but(quiet_length=length)
     notes["quiet"] = (frequency, corner)
 
-    design, sigma, parts, count, runners_up, rejected = offset_step(
-        typical, design, given.highest, given.vb, coefficients, budgets["offset_sigma_mv"] * 1e-3)
+    design, sigma, parts, count, runners_up, rejected, short = offset_step(
+        contexts, design, inputs, coefficients, budgets["offset_sigma_mv"] * 1e-3, budgets["fold_share"])
     notes["offset"] = (sigma, parts, count, runners_up, rejected)
+    notes["sources"] = short
     report(f"size: OTA pair {design.pair_fingers} x 1/{design.pair_length:g} um, sources {design.source_fingers} x "
-           f"1/{SOURCE_LENGTH:g} um, fold mirror {design.fold_fingers} x 1/{design.fold_length:g} um, offset sigma "
-           f"{sigma * 1e3:.2f} mV")
+           f"1/{SOURCE_LENGTH:g} um over a diode of {design.diode_fingers}, fold mirror {design.fold_fingers} x "
+           f"1/{design.fold_length:g} um, offset sigma {sigma * 1e3:.2f} mV")
 
     length, scores = cascode_step(contexts, design, inputs, budgets["ceiling_gap_v"])
     design = design.but(cascode_length=length)

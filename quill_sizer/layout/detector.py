@@ -13,6 +13,16 @@ DEFAULT_GDS = "build/gds/detector.gds"
 
 SUPPLIES = ("vdd", "vss")
 
+# The hold node is high impedance, and a step on a wire beside it moves the
+# held level. Its tracks keep the track either side free along their run,
+# and its lane stands between the supplies' lanes. The lanes of the tone's
+# input and the peak output lie on the other side of it from the AVC's
+# output, which comes next to it, and from the bias, which a coupled tone
+# or edge would move.
+SHIELDED = ("hold",)
+AGGRESSORS = ("in", "peak")
+SENSITIVE = ("avc_out",)
+
 # WIRING (nm)
 # Tracks run along the channels on met2, and columns on met3 carry each pin
 # to its track. A MIM top plate comes down on met4 and meets its track
@@ -159,13 +169,16 @@ class Block:
                 intervals.append((low - WIRE_END, high + WIRE_END, net))
             ends = []
             for low, high, net in sorted(intervals):
-                for track, end in enumerate(ends):
-                    if end + TRACK_GAP <= low:
-                        ends[track] = high
-                        break
+                if net in SHIELDED:
+                    track = _guarded_track(ends, low, high)
                 else:
-                    track = len(ends)
-                    ends.append(high)
+                    for track, end in enumerate(ends):
+                        if end + TRACK_GAP <= low:
+                            ends[track] = high
+                            break
+                    else:
+                        track = len(ends)
+                        ends.append(high)
                 channel.tracks[net] = track
             channel.spans = {net: (low, high) for low, high, net in intervals}
             channel.count = len(ends)
@@ -340,6 +353,18 @@ class Block:
         self._via("via2", x, track)
 
 
+def _guarded_track(ends, low, high):
+    # The first track whose neighbours are free too, all three then held to high
+    track = 1
+    while any(end + TRACK_GAP > low for end in ends[track - 1:track + 2]):
+        track += 1
+    while len(ends) < track + 2:
+        ends.append(-TRACK_GAP - 1)
+    for guard in (track - 1, track, track + 1):
+        ends[guard] = high
+    return track
+
+
 def lane_x(lane):
     return -(LANE_MARGIN + COLUMN_WIDTH // 2 + lane * COLUMN_PITCH)
 
@@ -480,13 +505,23 @@ def _stack(layout, top, instances, global_lanes):
 
 
 def _interleaved(nets):
-    # Supply lanes stand between signal lanes, to keep signals apart.
+    # Supply lanes stand between signal lanes, to keep signals apart. A
+    # shielded net takes two of them, one either side, and stands between
+    # the aggressors and the other signals.
     signals = [net for net in nets if net not in SUPPLIES]
     supplies = [net for net in nets if net in SUPPLIES]
+    groups = [[net] for net in signals if net in AGGRESSORS]
+    for net in signals:
+        if net in SHIELDED and len(supplies) >= 2:
+            groups.append([supplies.pop(0), net, supplies.pop(0)])
+        elif net in SHIELDED:
+            groups.append([net])
+    rest = [net for net in signals if net not in AGGRESSORS and net not in SHIELDED]
+    groups += [[net] for net in rest if net in SENSITIVE] + [[net] for net in rest if net not in SENSITIVE]
     order = []
-    while signals or supplies:
-        if signals:
-            order.append(signals.pop(0))
+    while groups or supplies:
+        if groups:
+            order += groups.pop(0)
         if supplies:
             order.append(supplies.pop(0))
     return order
