@@ -127,7 +127,7 @@ BUDGETS = {
 # Figures that the tool predicts and checks at every condition, besides those of each small amplitude
 FIGURES = ("out_idle_v", "cg_mv_per_db", "avc_min_v", "flatness_mv", "flatness_200m_mv", "ripple_mv", "settling_us",
            "i_reference_ua", "i_startup_ua", "i_replica_ua", "i_avc_ua", "i_ota_ua", "i_output_ua", "i_follower_ua",
-           "leak_pa", "out1_charging_v", "vopa_charging_v")
+           "steered_share", "leak_pa", "out1_charging_v", "vopa_charging_v")
 
 
 def figure_names(conditions):

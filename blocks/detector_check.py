@@ -134,7 +134,8 @@ def check_deck(corner, netlist, conditions):
     outputs["i_ota_ua"] = "(abs($biasn) + abs($cascn) + abs($srca) + abs($srcb)) * 1e6"
     outputs["i_output_ua"] = "(abs($sink) + abs($sload)) * 1e6"
     outputs["i_follower_ua"] = "abs($ftail) * 1e6"
-    for branch in ("mirror", "return", "biasn", "cascn", "srca", "srcb", "sink", "sload", "ftail"):
+    outputs["steered_share"] = "(abs($srcb) - abs($tail)) / abs($tail)"
+    for branch in ("mirror", "return", "biasn", "cascn", "srca", "srcb", "tail", "sink", "sload", "ftail"):
         del outputs[f"i_{branch}_ua"]
     outputs["leak_pa"] = "$leak * 1e12"
     outputs["out1_charging_v"] = "$out1_charging"
@@ -188,6 +189,7 @@ def probes():
         "cascn": f"@m.xdut.xpeak.xcascn.{NFET_PROBE}",
         "srca": f"@m.xdut.xpeak.xsrca.{PFET_PROBE}",
         "srcb": f"@m.xdut.xpeak.xsrcb.{PFET_PROBE}",
+        "tail": f"@m.xdut.xpeak.xtail.{NFET_PROBE}",
         "sink": f"@m.xdut.xpeak.xsink.{NFET_PROBE}",
         "sload": f"@m.xdut.xpeak.xcompload.{NFET_PROBE}",
         "ftail": f"@m.xdut.xpeak.xftail.{NFET_PROBE}",

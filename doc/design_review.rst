@@ -316,9 +316,9 @@ project took over the changed lock at commit c55f3c4.
      - The stack is built with its follower, and the tool holds the hold
        node's leakage at 20 pA at fs_hot and sf_hot. ``peak`` is taken from
        the OTA's first stage, not from the stack's current
-       (unbuilt:review/F1). hold_droop holds at fifteen corners, 11.29 mV
-       at worst, and the opened capacitor fails it, in the sign-off run at
-       commit 1e2b07c.
+       (unbuilt:review/F1). hold_droop, read from the held level, holds at
+       fifteen corners, 7.81 mV at worst, and the opened capacitor fails
+       it, in the sign-off run at commit 3cdeb6f.
    * - F2
      - The OTA's headroom is worst at sf_cold, not ss_cold.
      - blocks sign-off
@@ -347,7 +347,8 @@ project took over the changed lock at commit c55f3c4.
      - The budget sums the pair, the mirror and any level shift, and the
        stability check includes the mirror's pole.
      - The tool's offset sums the pair, the sources and the fold mirror,
-       2.91 mV against 3.16 mV over the sign-off's 40 samples. The loop's
+       3.45 mV against 2.72 mV for the signed errors of the sign-off's 40
+       samples at commit 3cdeb6f. The loop's
        stability check is not built (unbuilt:review/F4, finding P3).
    * - F5
      - A literal 1 ms ramp at the slowest slope pushes CI past 60 minutes.
@@ -471,10 +472,10 @@ below.
      - Cs is the most of its range, 4 pF, and the limit gives the hold
        7.5 mV/us at the slowest corner. The reviewer's run with Cs at
        4 pF overshot by at most 0.8 mV at the fifteen corners.
-     - tracking_after_reset on the extracted netlist, 3.06 mV at worst
-       over fifteen corners and 7.35 mV over 40 samples, with the clamp on
-       out1 (sign-off at commit 545bead). studies/peak_loop.py ran on the
-       schematic only. The fault out1_clamp_removed settles 28.6 mV high.
+     - tracking_after_reset on the extracted netlist, 3.21 mV at worst
+       over fifteen corners and 6.73 mV over 40 samples, with the clamp on
+       out1 (sign-off at commit 3cdeb6f), and 12.51 mV without it.
+       studies/peak_loop.py ran on the schematic only.
    * - P2
      - A 3 mV/us ramp that stops at 1.15 V overshoots by 9.7 mV to 15 mV
        at nine corners.
@@ -543,3 +544,9 @@ below.
      - The Reset section says that the hold takes the limit's slope only
        at the start; the bench gives it 260 us.
      - The peak bench at ss_cold.
+   * - D1
+     - Found later: read from the held level, the hold fell 21.80 mV over
+       200 us at sf_cold.
+     - blocks sign-off
+     - Sources a third over the tail, and the hold wired apart.
+     - hold_droop from the held level, 7.81 mV at worst (commit 3cdeb6f).

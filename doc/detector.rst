@@ -662,8 +662,14 @@ Normal operation
   avc_out with the node ``charge``. Its drains see pfet current sources at
   L 20 um and pfet cascodes, and an nfet mirror folds the difference into
   out1. The pair's drains therefore sit only a saturation voltage below
-  vdd, which puts the input ceiling near 1.3 V to 1.5 V, above the AVC's
-  highest output at every corner.
+  vdd, which puts the input ceiling at 1.25 V to 1.46 V in the tables,
+  above the AVC's highest output at every corner.
+* The sources have four fingers over a bias diode of three, so that each
+  carries about a third more than the tail. When avc_out falls, the pair
+  steers its whole tail into the side of the charging node, and that side
+  still keeps its cascode on. With sources of the tail's current the
+  pair's drain falls onto the tail, the tail follows it down, and the
+  input device's gate charge is drawn out of Cs through Rz.
 * A second stage, a pfet with a sink, drives vopa from out1. When the hold
   is above avc_out, out1 falls to ground and the pfet holds vopa within a
   few millivolts of vdd, so that the stack is off. When avc_out is higher,
@@ -696,7 +702,7 @@ Normal operation
   7.5 mV/us at the slowest corner. After reset the stack charges at that
   limit until the loop turns round, and the turn-round must end before
   the hold reaches avc_out. The charging node leads the hold by Rz Cs,
-  7.6 us to 13.1 us, at any charging current, and the tool holds its
+  7.6 us to 13.0 us, at any charging current, and the tool holds its
   estimate of the turn-round within half of that (see `Budgets`_).
 * ``peak`` comes from out1, which sets the stack's current through the
   second stage. While the loop charges, the clamp holds out1 just above
@@ -711,6 +717,11 @@ Normal operation
   RC filter (xrquiet, xcquiet) from the replica's node, which carries the
   tone that leaks through Rb. Without it the tone moves the OTA's tail,
   which couples back into avc_out.
+* The hold is wired apart from the other signals. Its met2 tracks keep the
+  next track free on either side, and its met3 lane runs between the vdd
+  and vss lanes, with the lanes of ``in`` and ``peak`` beyond them and
+  avc_out's on the other side. A step on a wire beside the hold would move
+  the held level.
 
 Reset
 ~~~~~
@@ -740,12 +751,24 @@ Budget                          Limit                            Checked at
 ==============================  ===============================  =============================
 input ceiling                   highest AVC output + 50 mV       every corner
 stack overdrive at lowest vopa  0.15 V                           every corner
-offset sigma                    3 mV, pair, sources and mirror   tt_room
+offset sigma                    3.5 mV, pair, sources, mirror    tt_room
+steered fold                    15 % of the tail                 every corner
 turn-round after reset          half of Rz Cs, 150 fF on out1    every corner
 hold node leakage               20 pA                            fs_hot and sf_hot
 OTA, follower and output        1.5 uA                           ff_hot
 Cs                              2 pF to 4 pF                     tt_room
 ==============================  ===============================  =============================
+
+The steered fold is the share of the tail that the source on the
+charging node's side has to spare when the pair steers the whole tail into
+it. It is least at sf_cold, 18 % in the tables, where the tail carries
+most against the sources. ``quill-sizer check detector`` compares it with
+an operating point of the netlist at its three corners, with the hold
+above avc_out, within 5 points. The larger fold current adds to the sources'
+and the mirror's parts of the offset, which is why that budget is 3.5 mV.
+It leaves three sigma and about 4 mV of systematic tracking error, the
+lead of Rz at the slowest slope and the mirror's, within the
+specification's 15 mV.
 
 The leakage counts the lower pfet with the midpoint three sigma of the
 follower's mismatch off the hold, in the worse sense, plus the follower's
@@ -758,12 +781,13 @@ The charge takes out1 down from its clamped level to where the second
 stage's pfet lifts vopa to the lower pfet's threshold below the input,
 and vopa up to that level through the Miller capacitor and the clamp's
 gate. out1's load counts the gates on it, the Miller capacitor and the
-budget's 150 fF of wiring. The extracted layout has 144 fF there, the
-sum of out1's capacitors in ``signoff extract`` at commit 545bead. The
-pair's current grows with the charging node's lead at the hold's slope,
-gm times the slope times the time, until it steers the whole tail. The
-estimate is 4.40 us at sf_cold and 5.94 us at ss_cold, and 0.45 of Rz Cs
-at worst, at ss_cold (the budget table in "Detector sizing").
+budget's 150 fF of wiring. The extracted layout has 141 fF there, the
+sum of out1's capacitors in the C-extracted netlist of the sign-off at
+commit 3cdeb6f. The pair's current grows with the charging node's lead at
+the hold's slope, gm times the slope times the time, until it steers the
+whole tail. The estimate is 4.38 us at sf_cold and 5.92 us at ss_cold,
+and 0.46 of Rz Cs at worst, at ss_cold (the budget table in "Detector
+sizing").
 
 The estimate is about half of what the extracted netlist shows, which is
 why the budget takes half of Rz Cs. In runs of the peak bench's deck on
@@ -817,7 +841,7 @@ Sign-off
 
 The detector was signed off whole, on its C-extracted netlist, by
 ``signoff run signoff/detector.toml`` on the netlist, layout and benches
-of commit 545bead, which ended SIGNOFF PASS. The RC-extracted netlist
+of commit 3cdeb6f, which ended SIGNOFF PASS. The RC-extracted netlist
 simulates about four times slower, and the pending list holds the RC
 sign-off with the measured times. The table gives each row's worst corner
 and the worst of the 40 samples at tt_room.
@@ -825,34 +849,42 @@ and the worst of the 40 samples at tt_room.
 ========================  ==========  ========================  ======================
 Row                       Limit       Worst corner              Worst of 40 samples
 ========================  ==========  ========================  ======================
-tracking_error            15 mV       3.88 mV, ss_hot           8.42 mV
-tracking_after_reset      15 mV       3.06 mV, ff_hot           7.35 mV
-hold_droop                20 mV       14.86 mV, sf_cold
+tracking_error            15 mV       4.95 mV, fs_hot           7.86 mV
+tracking_after_reset      15 mV       3.21 mV, fs_hot           6.73 mV
+hold_droop                20 mV       7.81 mV, sf_cold
 peak_follows              1           1 at every corner
-supply_current            5 uA        2.18 uA, ff_cold
-conversion_gain           15 mV/dB    16.07 mV/dB, ff_hot       18.11 mV/dB
-avc_headroom              0.6 V       0.647 V, ss_cold          0.681 V
-frequency_flatness        10 mV       6.58 mV, ss_cold
-ripple                    5 mV        3.46 mV, ff_cold
+supply_current            5 uA        2.20 uA, ff_cold
+conversion_gain           15 mV/dB    16.08 mV/dB, ff_hot       17.98 mV/dB
+avc_headroom              0.6 V       0.647 V, ss_cold          0.678 V
+frequency_flatness        10 mV       2.88 mV, ss_cold
+ripple                    5 mV        3.90 mV, ff_cold
 ========================  ==========  ========================  ======================
 
-The six planted faults were caught in the same run. Among them the
-opened hold capacitor fails hold_droop, the shorted OTA inputs fail
-tracking_error, and the removed clamp fails tracking_after_reset by
-28.6 mV at sf_cold, where the hold settles above avc_out after reset. The
-layout's bounding box is 38,492 um2.
+The five planted faults were caught in the same run. Among them the
+opened hold capacitor fails hold_droop and the shorted OTA inputs fail
+tracking_error. The layout's bounding box is 45,978 um2.
 
-Every sample holds both tracking rows. From the samples' run logs, the
-signed error at the top of the slow segment has a mean of -2.86 mV and a
-sigma of 2.79 mV over the 40, and the signed error after reset a mean of
--1.85 mV and a sigma of 2.77 mV. ``peak`` falls 15.3 us to 18.9 us after
-the maximum over the corners and the samples, close to the 20 us that
-peak_follows allows.
+Every sample holds both tracking rows. The signed error at the top of the
+slow segment, which the row tracking_signed_mismatch holds, has a mean of
+-3.40 mV and a sigma of 2.72 mV over the 40. From the samples' run logs,
+the signed error after reset has a mean of -2.17 mV and a sigma of
+2.74 mV. ``peak`` falls 16.2 us to 18.1 us after the maximum over the
+corners and the samples, close to the 20 us that peak_follows allows.
 
-The droop is largest at sf_cold. There the loop still tracks when avc_out
-falls, and most of the change comes in the first tens of microseconds of
-the hold, as the stack turns off, the follower's tail switches on and the
-OTA's pair kicks the hold node. Leakage adds under 1 mV there.
+The clamp on out1 has no planted fault, since no row fails without it.
+With the clamp removed from commit 3cdeb6f, the after-reset reading is
+12.51 mV at worst over the corners in ``signoff run`` and 14.65 mV over
+the 40 samples in ``signoff sim`` of the peak bench.
+
+The droop is largest at sf_cold. Most of it comes in the first 20 us of
+the hold, as the stack turns off and the follower's tail switches on. At
+sf_cold the follower's input pair, whose gates are the hold, then sits in
+triode near the top of its range, and its channel's charge is drawn from
+Cs. In runs of the peak bench's deck on the C-extracted netlist of commit
+3cdeb6f at sf_cold, with that pair's gates driven from an ideal copy of
+the hold, the droop is 1.68 mV in place of 7.81 mV. With the OTA's input
+device driven the same way it is 7.54 mV, and with the hold's wiring to
+every other signal moved to ground 7.19 mV.
 
 Hand checks
 ~~~~~~~~~~~
@@ -860,30 +892,32 @@ Hand checks
 Offset. The kit's pair coefficients from the tool's mismatch run are
 7.98 mV um for nfet_01v8_lvt and 15.33 mV um for pfet_01v8_lvt. The
 input pair, eight fingers of 1/4 um, gives 7.98 / sqrt(32) = 1.41 mV. The
-sources, two fingers of 1/20 um, give 15.33 / sqrt(40) = 2.42 mV,
-referred to the input by their gm over the pair's, (12.0 x 31.6 nA) /
-(22.3 x 16.4 nA) = 1.04, which is 2.51 mV. The fold mirror, two fingers
-of 1/20 um, gives 7.98 / sqrt(40) = 1.26 mV times 0.96, 1.21 mV. Together
-they make 3.12 mV. The tool counts the sources' current factor too, which
-the kit draws in step with the threshold and which takes them down to
-2.27 mV, and predicts 2.91 mV at the check's hold level. The sigma of the
-40 tracking errors in the sign-off run is 2.22 mV as the bench prints
-them, magnitudes, and 2.79 mV with their signs, since a few samples end
-above the top. ``quill-sizer check detector --samples`` holds the
-prediction against the first within its 40 %.
+sources, four fingers of 1/20 um, give 15.33 / sqrt(80) = 1.71 mV,
+referred to the input by their gm over the pair's, (13.4 x 42.9 nA) /
+(22.3 x 16.4 nA) = 1.57, which is 2.69 mV. The fold mirror, two fingers
+of 1/20 um at 26.5 nA, gives 7.98 / sqrt(40) = 1.26 mV times
+(21.6 x 26.5 nA) / (22.3 x 16.4 nA) = 1.57, 1.98 mV. Together they make
+3.62 mV. The tool counts the sources' current factor too, which the kit
+draws in step with the threshold and which takes them down to 2.43 mV,
+and predicts 3.45 mV at the check's hold level. The sigma of the 40
+signed tracking errors in the sign-off run is 2.72 mV, and 2.12 mV as
+magnitudes, as tracking_mv prints them, since the spread folds about zero.
+``quill-sizer check detector --samples`` holds the prediction against the
+signed errors within its 40 %.
 
 Droop at fs_hot. The bench's load takes 1.12 V / 40 Gohm = 28.0 pA from
 the hold. An operating point of the netlist of commit 1e2b07c at fs_hot, with the
 hold forced to 1.12 V and avc_out below it, gives 1.78 pA into the hold. The
 net 26.2 pA moves Cs, 4.01 pF, by 1.31 mV in 200 us. The sign-off run
-reads 1.74 mV at fs_hot on the extracted netlist, where the settling
-after avc_out falls adds the rest.
+reads 3.34 mV at fs_hot on the extracted netlist, from the held level,
+where the settling after avc_out falls adds the rest.
 
 Studies
 ~~~~~~~
 
 Three studies run the schematic outside CI, each at commit 00dd643, whose
-netlist had no clamp on out1. None has been run again with the clamp.
+netlist had no clamp on out1 and sources of the tail's current. None has
+been run again since.
 
 * ``studies/peak_ramp.py`` runs the full slowest ramp, avc_out rising at
   298.6 mV/ms for 1 ms at tt_room. ``peak`` stays high through the ramp and
@@ -895,10 +929,10 @@ netlist had no clamp on out1. None has been run again with the clamp.
 * ``studies/peak_loop.py --jobs 3`` runs a stand-in for the AVC's output at
   six corners with the sized netlist and with the Miller capacitor and Rz
   changed. The sized netlist tracks within -5.8 mV and the hold stays below
-  the tone's level after reset at all six. On the extracted layout the
-  same design settles up to 28.6 mV above the tone's level after reset, as
-  the fault out1_clamp_removed shows, since the schematic carries none of
-  out1's wiring. Without the Miller capacitor
+  the tone's level after reset at all six. On the extracted layout of
+  commit 545bead, without the clamp, the hold settled up to 28.6 mV above
+  the tone's level after reset, since the schematic carries none of out1's
+  wiring. Without the Miller capacitor
   ``peak`` rises two to five times where it should rise once. With a 10 um
   Miller capacitor, half of Rz or no Rz the hold overshoots after reset by
   up to 24 mV, 29 mV and 85 mV.

@@ -105,8 +105,8 @@ def test_truncated_log_leaves_the_unprinted_figures_missing(detector):
     measured = check.parse(log("truncated.txt"), spec.tolerances)
     results, missing = check.compare("tt_room", predicted, measured, spec.tolerances)
     assert set(missing) == {"i_replica_ua", "i_avc_ua", "i_reference_ua", "i_ota_ua", "i_output_ua",
-                            "i_follower_ua", "leak_pa", "out_20m_v", "drop_20m_mv", "out_50m_v", "drop_50m_mv",
-                            "out_200m_v", "avc_min_v", "out1_charging_v", "vopa_charging_v"}
+                            "i_follower_ua", "steered_share", "leak_pa", "out_20m_v", "drop_20m_mv", "out_50m_v",
+                            "drop_50m_mv", "out_200m_v", "avc_min_v", "out1_charging_v", "vopa_charging_v"}
     assert len(results) + len(missing) == len(spec.tolerances)
 
 

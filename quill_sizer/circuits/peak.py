@@ -495,11 +495,13 @@ def predict(corner, design, given, coefficients, wiring):
 
 def check_figures(corner, design, vb, hold, temperature, idle):
     """What the prediction check compares with ngspice on the nominal netlist. With the hold forced to a
-    level above the AVC's output, each branch's supply current (uA) and the hold node's leakage (pA,
-    positive charging it); without mismatch the follower's only error is its shortfall near the top. With
-    the hold forced low, so that the loop charges with the AVC at its idle output, out1 and vopa (V)."""
+    level above the AVC's output, each branch's supply current (uA), the share of the tail that the fold
+    keeps with the pair steered, and the hold node's leakage (pA, positive charging it); without mismatch
+    the follower's only error is its shortfall near the top. With the hold forced low, so that the loop
+    charges with the AVC at its idle output, out1 and vopa (V)."""
     stage = first_stage(corner, design, vb, hold)
     found = {name: value * 1e6 for name, value in branches(corner, design, vb, stage).items()}
+    found["steered_share"] = steered_share(stage)
     shortfall = follower_shortfall(corner, design, vb, hold, temperature)
     found["leak_pa"] = sum(hold_leakage(corner, design, hold, shortfall, temperature).values()) * 1e12
     found["out1_charging_v"], found["vopa_charging_v"] = charging(corner, design, vb,
