@@ -13,9 +13,9 @@ step fails, and the sign-off step fails on SIGNOFF FAIL or ERROR.
 Measured times
 --------------
 
-The times below are from ``.ci/run`` on a clean clone at commit bb848cc,
-the detector with its peak detector and the clamp on out1, with an empty
-HOME and the run held to two cores with ``taskset -c 0,1``, on a machine
+The times below are from ``.ci/run`` on a clean clone at commit 7116d17,
+the detector with the fold's sources over the OTA's tail and the hold
+wired apart, with an empty HOME and the run held to two cores with ``taskset -c 0,1``, on a machine
 that ran nothing else of ours on those cores. It ended SIGNOFF PASS with
 exit 0. The detector is signed off on its C-extracted netlist, since the
 RC-extracted whole detector simulates three to four times slower (see the
@@ -24,27 +24,29 @@ pending row unbuilt:signoff/rc-extraction).
 =================  =====================================  ===========
 Step               What it runs                           Time (s)
 =================  =====================================  ===========
-setup              Python environment from PyPI           24
-tables             gm/ID tables at 15 corners and the     57
+setup              Python environment from PyPI           39
+tables             gm/ID tables at 15 corners and the     63
                    mismatch coefficients
-test               pytest suite                           31
-size               sizing from the tables, 15 corners,    87
+test               pytest suite                           35
+size               sizing from the tables, 15 corners,    109
                    the mismatch stage and the peak
                    detector
-check              prediction check at 3 corners          47
-primitives         drc, lvs and pex of 13 test cells      5
+check              prediction check at 3 corners          48
+primitives         drc, lvs and pex of 13 test cells      6
 layout             detector layout from the netlist       1
-signoff            drc, lvs and C extraction of the       9
-                   detector
-                   amplitude and peak benches at 15       555
-                   corners and 40 mismatch samples each
-                   six planted faults                     455
-sigma              predicted sigma against the samples    5
-total                                                     1267
+signoff            drc, lvs and C extraction of the       955
+                   detector, the amplitude and peak
+                   benches at 15 corners and 40
+                   mismatch samples each, and five
+                   planted faults
+sigma              predicted sigma against the samples    3
+total                                                     1259
 =================  =====================================  ===========
 
-The run at commit 00dd643, with five planted faults, took 1632 s, of
-which the spec check took 786 s and the faults 438 s. The run at commit
+Within the sign-off, its report gives 578 s to the spec check and 376 s
+to the faults. The run at commit bb848cc, with six planted faults, took
+1267 s, and the run at commit 00dd643, with five, took 1632 s, of which
+the spec check took 786 s and the faults 438 s. The run at commit
 c3a4165, with the AVC and the bias alone on their RC-extracted netlist,
 took 659 s.
 
@@ -63,10 +65,10 @@ peak bench in the same runs, median (12.3 s to      12.3 s       the same runs
 14.0 s)
 amplitude and peak benches, RC-extracted whole      52 s, 50 s   signoff sim, two at once on an
 detector, tt_room                                                idle machine, commit 1e2b07c
-amplitude or peak run within the sign-off's spec    10.1 s       spec check's 555 s on two
-check, one core                                                  cores for 110 runs, bb848cc
-six planted faults: patch, layout, extraction and   455 s        faults check of the run at
-their rows at 15 corners, two cores                              bb848cc
+amplitude or peak run within the sign-off's spec    10.5 s       spec check's 578 s on two
+check, one core                                                  cores for 110 runs, 7116d17
+five planted faults: patch, layout, extraction and  376 s        faults check of the run at
+their rows at 15 corners, two cores                              7116d17
 prediction check deck at one corner, schematic,     13 s         studies/bench_time.py, three
 two transients, one core (11.5 s to 13.7 s)                      runs each at tt_room and
                                                                  ss_cold, commit c3a4165
@@ -79,7 +81,7 @@ which runs the detector through its tones on the schematic at one corner.
 Plan for the finished readout
 -----------------------------
 
-The detector's steps are now measured, 21.1 minutes on two cores in the
+The detector's steps are now measured, 21.0 minutes on two cores in the
 run above. The rest of the readout adds the views, the Verilog-A model,
 the datasheet, the mux and the readout, counted as in the plan before the
 peak detector landed.
@@ -87,7 +89,7 @@ peak detector landed.
 ==========================================  ============  ==============
 Step                                        ngspice runs  2 cores (min)
 ==========================================  ============  ==============
-the detector as measured at commit bb848cc  about 215     21.1
+the detector as measured at commit 7116d17  about 175     21.0
 views and the symbol netlist                a few         0.5
 Verilog-A: characterisation at 15 corners,  21            2.1
 compile, tracking at 3 corners
@@ -98,13 +100,13 @@ corners (10 s), guard ring check and its
 fault
 readout: drc, lvs, pex, sweep at 3          3             2.3
 corners at most 60 s a run
-total                                                     29.8
-reserve within 60 minutes                                 30.2
+total                                                     29.7
+reserve within 60 minutes                                 30.3
 ==========================================  ============  ==============
 
-The detector's spec and faults take 16.8 minutes of it. The amplitude
-bench runs 85 times, in the spec and in its two faults, and the peak bench
-100 times, with its three, so each second of a bench's run costs 0.7 to
-0.8 minutes of CI on two cores. The RC-extracted whole
+The detector's spec and faults take 15.9 minutes of it. The amplitude
+and peak benches run 85 times each, in the spec and in two faults each,
+so each second of a bench's run costs about 0.7 minutes of CI on two
+cores. The RC-extracted whole
 detector would take about 50 s a run, some 60 minutes for these runs
 alone, which is why it is not signed off in CI.

@@ -39,11 +39,10 @@ COMPARATOR_SHARE = 1 / 3
 
 def first_cut():
     return PeakSizes(pair_length=4.0, pair_fingers=4, source_fingers=4, diode_fingers=4, cascode_length=1.0,
-                     fold_length=20.0,
-                     fold_fingers=2, drive_length=2.0, clamp_length=1.0, upper_length=4.0, lower_length=4.0,
-                     limit_fingers=8, follower_length=2.0, follower_fingers=1, follower_mirror_length=4.0,
-                     follower_tail_length=8.0, zero_length=100.0, hold_side=22.0, hold_count=2, comparator_length=8.0,
-                     reset_length=4.0, quiet_length=300.0)
+                     fold_length=20.0, fold_fingers=2, drive_length=2.0, clamp_length=1.0, upper_length=4.0,
+                     lower_length=4.0, limit_fingers=8, follower_length=2.0, follower_fingers=1,
+                     follower_mirror_length=4.0, follower_tail_length=8.0, zero_length=100.0, hold_side=22.0,
+                     hold_count=2, comparator_length=8.0, reset_length=4.0, quiet_length=300.0)
 
 
 def _offset_parts(corner, design, stage, coefficients, pair_gm):
