@@ -543,9 +543,8 @@ def final_lines(design):
         f"size:   filter Cd {d.drain_cap_count} x {d.drain_cap_side:g} um, Rf {d.filter_length:g} um, "
         f"Cf {d.filter_cap_side:g} um",
         f"size:   OTA pair {d.pair_fingers} x 1/{d.pair_length:g} um, sources {d.source_fingers} fingers over a diode "
-        f"of {d.diode_fingers}, fold "
-        f"{d.fold_fingers} x 1/{d.fold_length:g} um, cascodes 1/{d.cascode_length:g} um, second stage "
-        f"1/{d.drive_length:g} um",
+        f"of {d.diode_fingers}, fold {d.fold_fingers} x 1/{d.fold_length:g} um, cascodes 1/{d.cascode_length:g} um, "
+        f"second stage 1/{d.drive_length:g} um",
         f"size:   stack 1/{d.upper_length:g} um over 1/{d.lower_length:g} um, limit {d.limit_fingers} fingers, "
         f"follower {d.follower_fingers} x 1/{d.follower_length:g} um, Cs {d.hold_count} x {d.hold_side:g} um, "
         f"Rz {d.zero_length:g} um",

@@ -65,30 +65,25 @@ def _offset_parts(corner, design, stage, coefficients, pair_gm):
     return parts, gm_id
 
 
-def steered_shares(contexts, design, inputs):
-    """The share of the tail that the fold keeps on the steered side, at each corner."""
-    return {name: steered_share(first_stage(corner, design, inputs[name].vb, inputs[name].highest))
-            for name, corner in contexts.items()}
-
-
 def source_options(contexts, design, inputs, least):
     """Fingers of the sources and of their bias diode whose sources carry more than the tail by at least a
     share of it at every corner, each with its stage at tt_room, and the worst share of those that fall
     short, with its corner."""
-    typical, given = contexts[TYPICAL], inputs[TYPICAL]
     kept, short = {}, {}
     for fingers in itertools.product(SOURCE_FINGERS, DIODE_FINGERS):
         trial = design.but(source_fingers=fingers[0], diode_fingers=fingers[1])
         try:
-            shares = steered_shares(contexts, trial, inputs)
+            stages = {name: first_stage(corner, trial, inputs[name].vb, inputs[name].highest)
+                      for name, corner in contexts.items()}
         except ModelError as error:
             short[fingers] = (-math.inf, str(error))
             continue
+        shares = {name: steered_share(stage) for name, stage in stages.items()}
         corner = min(shares, key=shares.get)
         if shares[corner] < least:
             short[fingers] = (shares[corner], corner)
         else:
-            kept[fingers] = first_stage(typical, trial, given.vb, given.highest)
+            kept[fingers] = stages[TYPICAL]
     return kept, short
 
 
